@@ -1,0 +1,80 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/palmac.toml
+
+CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp palmac_clkgen
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SYMBOLS := $(CELLS:%=cells/%.sym)
+PATTERNS := dot mc inl column fire supply
+DECKS := $(PATTERNS:%=benches/%.sp)
+
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+N ?= 30
+
+.PHONY: all netlists symbols decks rtl column mc test layout model sweep clean
+.DELETE_ON_ERROR:
+
+all: netlists decks rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+symbols: $(SYMBOLS)
+
+cells/%.sym: cells/%.sch tools/symbol.tcl
+	tclsh tools/symbol.tcl $< $@
+
+decks: $(DECKS)
+
+benches/supply.sp: benches/patterns/supply.pattern tools/bench.tcl tools/pattern.tcl
+	tclsh tools/bench.tcl $< $@ supply
+
+benches/%.sp: benches/patterns/%.pattern tools/bench.tcl tools/pattern.tcl
+	tclsh tools/bench.tcl $< $@
+
+rtl: build/palmac_seq.vvp
+
+build/palmac_seq.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s palmac_seq_cosim $^
+
+build/palmac_seq_tb.vvp: rtl/palmac_seq.sv tb/palmac_seq_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s palmac_seq_tb $^
+
+# corner names of the configuration; a bare process picks its corner
+corner = $(strip $(or \
+	$(if $(filter tt ss_cold ss_hot ff_hot,$(CORNER)),$(CORNER)), \
+	$(if $(filter tt,$(CORNER)),tt), \
+	$(if $(filter ss,$(CORNER)),$(if $(filter 85,$(TEMP)),ss_hot,ss_cold)), \
+	$(if $(filter ff,$(CORNER)),ff_hot)))
+at = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+
+check-corner:
+	@if [ -z "$(corner)" ]; then \
+	  echo "no corner '$(CORNER)': use tt, ss, ff, ss_cold, ss_hot or ff_hot" >&2; exit 2; fi
+
+column: check-corner all
+	signoff sim $(CONFIG) column --corner $(corner) $(at) --out build/signoff/column-$(corner)
+	@cat build/signoff/column-$(corner)/spec/column/$(corner)/post.log 2>/dev/null || true
+
+mc: check-corner all
+	signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner) | tee build/mc-$(corner).log
+	tclsh tools/yield.tcl build/mc-$(corner).log $(N)
+
+test: build/palmac_seq_tb.vvp
+	tclsh tests/all.tcl
+
+layout model sweep:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

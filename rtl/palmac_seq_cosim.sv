@@ -1,0 +1,21 @@
+`timescale 1ns / 1ps
+
+// d_cosim maps the leftmost bit to the first node of its list, so the
+// vectors run 0 to 8 in the order of the nodes
+module palmac_seq_cosim (
+    input  logic [0:8] din,
+    output logic [0:8] dout
+);
+
+    palmac_seq sequencer (
+        .clk     (din[0]),
+        .rst_n   (din[1]),
+        .dec     (din[2]),
+        .window  ({din[8], din[7], din[6], din[5], din[4], din[3]}),
+        .cmp_en  (dout[0]),
+        .rst_int (dout[1]),
+        .fire    (dout[2]),
+        .count   ({dout[8], dout[7], dout[6], dout[5], dout[4], dout[3]})
+    );
+
+endmodule

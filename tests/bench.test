@@ -1,0 +1,57 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools bench.tcl]
+
+proc deck_of {pattern_text {supply 0}} {
+    set pattern [makeFile $pattern_text case.pattern]
+    set deck [file join [temporaryDirectory] case.sp]
+    write_deck $pattern $deck $supply
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    file delete $deck
+    return $text
+}
+
+set two_cycles "title {t}\nthreshold 0.4\nwindow 5\nreset 1\ncycle {-3 0 0 0 0 0 0 2} {0.3 0 0 0 0 0 0 -0.2}\n"
+
+test weight-bits {-3 sets w0, w1 and sgn, +2 sets w1 alone, 45 ns before clk rises} -body {
+    set text [deck_of $two_cycles]
+    list [regexp -line {^vw0_0 w0_0_drive 0 pwl\(0n 0 155n 0 156n \{vdd\} 255n \{vdd\} 256n 0\)$} $text] \
+         [regexp -line {^vsgn0 sgn0_drive 0 pwl\(0n 0 155n 0 156n \{vdd\} 255n \{vdd\} 256n 0\)$} $text] \
+         [regexp -line {^vw0_7 w0_7_drive 0 pwl\(0n 0\)$} $text] \
+         [regexp -line {^vw1_7 w1_7_drive 0 pwl\(0n 0 155n 0 156n \{vdd\} 255n \{vdd\} 256n 0\)$} $text] \
+         [regexp -line {^vsgn7 sgn7_drive 0 pwl\(0n 0\)$} $text]
+} -result {1 1 1 1 1}
+
+test input-split {a differential input is split evenly about vcm, with its sign} -body {
+    set text [deck_of $two_cycles]
+    list [regexp -line {^vinp7 inp_drive7 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm-0.1\}} $text] \
+         [regexp -line {^vinn7 inn_drive7 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm\+0.1\}} $text]
+} -result {1 1}
+
+test window-and-reset {window 5 sets bits 0 and 2, rst_n rises before the first counted cycle} -body {
+    set text [deck_of $two_cycles]
+    list [regexp -line {^vwindow0 window0 0 \{vdd\}$} $text] \
+         [regexp -line {^vwindow1 window1 0 0$} $text] \
+         [regexp -line {^vwindow2 window2 0 \{vdd\}$} $text] \
+         [regexp -line {^vrst rst_drive 0 pwl\(0n 0 155n 0 156n \{vdd\}\)$} $text]
+} -result {1 1 1 1}
+
+test threshold-split {the threshold is split about vcm} -body {
+    set text [deck_of $two_cycles]
+    list [regexp -line {^vthp thp_drive 0 \{vcm \+ 0.2\}$} $text] [regexp -line {^vthn thn_drive 0 \{vcm - 0.2\}$} $text]
+} -result {1 1}
+
+test supply-figure {only the supply deck prints idd_ma} -body {
+    list [string match "*idd_ma*" [deck_of $two_cycles 0]] [string match "*idd_ma*" [deck_of $two_cycles 1]]
+} -result {0 1}
+
+test cycle-lines {one cycle line for every cycle and the idle one after} -body {
+    regexp -line {^while k <= (\d+)$} [deck_of $two_cycles] -> last
+    set last
+} -result 2
+
+cleanupTests

@@ -1,0 +1,29 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc run_make {args} {
+    global root
+    set status [catch {exec make -s -C $root {*}$args 2>@1} output]
+    list $status $output
+}
+
+test unknown-corner {a corner that does not exist is refused by name} -body {
+    lassign [run_make check-corner CORNER=nokit] status output
+    list $status [string match "*no corner 'nokit'*" $output]
+} -result {1 1}
+
+test process-corner {a bare process is taken as its corner} -body {
+    lassign [run_make check-corner CORNER=ss] status output
+    set status
+} -result 0
+
+foreach target {layout model sweep} {
+    test not-built-$target "make $target says that it is not built and fails" -body {
+        lassign [run_make $target] status output
+        list $status [string match "*not built yet*" $output]
+    } -result {1 1}
+}
+
+cleanupTests

@@ -1,0 +1,18 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+test sequencer-bench {the Icarus bench of the sequencer, reset test included, has no failure} -body {
+    set vvp [file join $root build palmac_seq_tb.vvp]
+    if {![file exists $vvp]} {
+        error "no $vvp: run make build/palmac_seq_tb.vvp"
+    }
+    set output [exec vvp -n $vvp]
+    if {![regexp -line {^seq failures = (\d+)$} $output -> failures]} {
+        error "the bench printed no failure count"
+    }
+    set failures
+} -result 0
+
+cleanupTests
