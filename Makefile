@@ -6,6 +6,7 @@ CONFIG := signoff/palmac.toml
 CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp palmac_clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
+GENERATED := $(patsubst tools/schematic/%.tcl,cells/%.sch,$(filter-out tools/schematic/schgen.tcl,$(wildcard tools/schematic/*.tcl)))
 PATTERNS := dot mc inl column fire supply
 DECKS := $(PATTERNS:%=benches/%.sp)
 
@@ -14,10 +15,10 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists symbols decks rtl column mc test layout model sweep clean
+.PHONY: all netlists schematics symbols decks rtl column mc test layout model sweep clean
 .DELETE_ON_ERROR:
 
-all: netlists decks rtl
+all: schematics netlists decks rtl
 
 netlists: $(NETLISTS)
 
@@ -26,6 +27,11 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+schematics: $(GENERATED)
+
+$(GENERATED): cells/%.sch: tools/schematic/%.tcl tools/schematic/schgen.tcl
+	tclsh $<
 
 symbols: $(SYMBOLS)
 
@@ -64,11 +70,11 @@ check-corner:
 
 column: check-corner all
 	signoff sim $(CONFIG) column --corner $(corner) $(at) --out build/signoff/column-$(corner)
-	@cat build/signoff/column-$(corner)/spec/column/$(corner)/post.log 2>/dev/null || true
+	@cat build/signoff/column-$(corner)/spec/column/$(corner)/post.log
 
 mc: check-corner all
-	signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner) | tee build/mc-$(corner).log
-	tclsh tools/yield.tcl build/mc-$(corner).log $(N)
+	signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner)
+	tclsh tools/yield.tcl build/signoff/mc-$(corner)/spec/mc $(N)
 
 test: build/palmac_seq_tb.vvp
 	tclsh tests/all.tcl

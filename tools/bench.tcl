@@ -158,7 +158,7 @@ proc write_deck {pattern_path deck_path supply} {
     lappend out "  let at_fire = ($pattern::start_ns + k * $pattern::period_ns + $pattern::fire_ns) * 1e-9"
     lappend out "  meas tran held find vout at=\$&at_hold"
     lappend out "  meas tran flag find v(fire) at=\$&at_fire"
-    lappend out "  let fired = flag > half"
+    lappend out "  let fired = flag gt half"
     lappend out "  echo \"cycle \$&k vout \$&held fire \$&fired\""
     lappend out "  let k = k + 1"
     lappend out "end"

@@ -1,0 +1,113 @@
+palmac_clkgen phases, delays and supply current
+
+vsup vdd 0 {vdd}
+vload vload 0 {vdd}
+
+* bench clock and the two bridge outputs, 200 ps edges
+vclk clock 0 pulse(0 {vdd} 20n 0.2n 0.2n 49.8n 100n)
+rclk clock clk 100
+ven enable 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd})
+ren enable cmp_en 50
+vrst reset 0 pwl(0 0 136n 0 136.2n {vdd} 236n {vdd} 236.2n 0)
+rrst reset rst_int 50
+
+xdut clk cmp_en rst_int phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb vdd 0 palmac_clkgen
+
+* loads: eight wdrv cells on the late phases, summing switches on the early ones,
+* two reset gates, the bridge on seqclk, all as gate and wire estimates
+cphi1 phi1 0 0.2p
+cphi1b phi1b 0 0.2p
+cphi2 phi2 0 0.2p
+cphi2b phi2b 0 0.2p
+cphi1e phi1e 0 0.1p
+cphi2e phi2e 0 0.1p
+crst rst 0 40f
+crstb rstb 0 40f
+cseq seqclk 0 20f
+cstrobe strobe 0 20f
+
+* the comparator on strobe, with its own supply
+vcp cp 0 {vcm + 0.1}
+vcn cn 0 {vcm - 0.1}
+xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
+
+.control
+save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
+tran 20p 400n
+let half = v(vdd)[0] / 2
+
+* phase 2 to phase 1 at the clk rise of 120 ns
+meas tran p2e_fall when v(phi2e) = half fall = 1 from = 118n to = 140n
+meas tran p2_fall when v(phi2) = half fall = 1 from = 118n to = 140n
+meas tran p2b_rise when v(phi2b) = half rise = 1 from = 118n to = 140n
+meas tran p1e_rise when v(phi1e) = half rise = 1 from = 118n to = 140n
+meas tran p1_rise when v(phi1) = half rise = 1 from = 118n to = 140n
+meas tran p1b_fall when v(phi1b) = half fall = 1 from = 118n to = 140n
+
+* phase 1 to phase 2 at the clk fall of 170 ns
+meas tran p1e_fall when v(phi1e) = half fall = 1 from = 168n to = 190n
+meas tran p1_fall when v(phi1) = half fall = 1 from = 168n to = 190n
+meas tran p1b_rise when v(phi1b) = half rise = 1 from = 168n to = 190n
+meas tran p2e_rise when v(phi2e) = half rise = 1 from = 168n to = 190n
+meas tran p2_rise when v(phi2) = half rise = 1 from = 168n to = 190n
+meas tran p2b_fall when v(phi2b) = half fall = 1 from = 168n to = 190n
+
+* derived edges in the same cycle
+meas tran strobe_rise when v(strobe) = half rise = 1 from = 118n to = 190n
+meas tran strobe_fall when v(strobe) = half fall = 1 from = 118n to = 190n
+meas tran seqclk_rise when v(seqclk) = half rise = 1 from = 118n to = 190n
+meas tran rst_rise when v(rst) = half rise = 1 from = 118n to = 190n
+meas tran rst_fall when v(rst) = half fall = 1 from = 118n to = 190n
+
+let ok = 1
+if length(p2e_fall) = 0 or length(p1b_fall) = 0 or length(p2b_fall) = 0
+  let ok = 0
+end
+if length(strobe_rise) = 0 or length(strobe_fall) = 0 or length(rst_rise) = 0 or length(rst_fall) = 0
+  let ok = 0
+end
+if length(seqclk_rise) = 0
+  let ok = 0
+end
+if ok = 0
+  echo "measurement failed"
+  quit 1
+end
+
+let off2 = max(max(p2e_fall, p2_fall), p2b_rise)
+let on1 = min(min(p1e_rise, p1_rise), p1b_fall)
+let gap21_ns = (on1 - off2) * 1e9
+let off1 = max(max(p1e_fall, p1_fall), p1b_rise)
+let on2 = min(min(p2e_rise, p2_rise), p2b_fall)
+let gap12_ns = (on2 - off1) * 1e9
+let late1_ns = (p1_fall - p1e_fall) * 1e9
+let late2_ns = (p2_fall - p2e_fall) * 1e9
+let skew1_ns = (p1_rise - p1b_fall) * 1e9
+let strobe_ns = (strobe_rise - p1_rise) * 1e9
+let strobe_end_ns = (p1_fall - strobe_fall) * 1e9
+let seqclk_ns = (seqclk_rise - p1_rise) * 1e9
+let rstwin_ns = (rst_rise - p1_rise) * 1e9
+let rst_end_ns = (p1e_fall - rst_fall) * 1e9
+echo "gap12_ns = $&gap12_ns"
+echo "gap21_ns = $&gap21_ns"
+echo "late1_ns = $&late1_ns"
+echo "late2_ns = $&late2_ns"
+echo "skew1_ns = $&skew1_ns"
+echo "strobe_ns = $&strobe_ns"
+echo "strobe_end_ns = $&strobe_end_ns"
+echo "seqclk_ns = $&seqclk_ns"
+echo "rstwin_ns = $&rstwin_ns"
+echo "rst_end_ns = $&rst_end_ns"
+
+* strobe held off while cmp_en is low, no reset outside the cycle after rst_int
+meas tran strobe_stray max v(strobe) from = 215n to = 300n
+meas tran rst_stray max v(rst) from = 215n to = 400n
+echo "strobe_stray_v = $&strobe_stray"
+echo "rst_stray_v = $&rst_stray"
+
+* whole cycles, loads included
+meas tran iavg avg i(vsup) from = 100n to = 300n
+let idd_ua = -iavg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,77 @@
+palmac start-up: bias alone on a 10 us ramp, the column on a 0.1 us ramp
+
+* bias cell alone, gates of the OTA as its load
+vbias_supply vdd_bias 0 pwl(0 0 10u {vdd})
+xbias vbn vbcn vbp vbcp vbcm vdd_bias 0 palmac_bias
+cvbn vbn 0 0.5p
+cvbcn vbcn 0 0.2p
+cvbp vbp vdd_bias 0.5p
+cvbcp vbcp vdd_bias 0.2p
+cvbcm vbcm 0 0.2p
+
+* column, powered off until 9.9 us so that it costs little before its ramp
+vsupply vdd_source 0 pwl(0 0 9.9u 0 10u {vdd})
+rsupply vdd_source vdd 0.2
+vground vss 0 0
+vcm_source vcm_drive 0 pwl(0 0 9.9u 0 10u {vcm})
+rcm vcm_drive vcm 50
+ccm vcm 0 20p
+vthp thp_drive 0 pwl(0 0 9.9u 0 10u {vcm+0.2})
+rthp thp_drive thp 1k
+vthn thn_drive 0 pwl(0 0 9.9u 0 10u {vcm-0.2})
+rthn thn_drive thn 1k
+vclk clk_drive 0 pulse(0 {vdd} 10.0999u 200p 200p 49.8n 100n)
+rclk clk_drive clk 100
+vrst rst_drive 0 pwl(0 0 10.255u 0 10.256u {vdd})
+rrst rst_drive rst_n 1k
+vinputs inputs vss 0
+vweights weights vss 0
+vwindow window vss 0
+
+xcolumn vdd vss vcm clk
++ vcm vcm vcm vcm vcm vcm vcm vcm
++ vcm vcm vcm vcm vcm vcm vcm vcm
++ weights weights weights weights weights weights weights weights
++ weights weights weights weights weights weights weights weights
++ weights weights weights weights weights weights weights weights
++ thp thn outp outn rst_n window window window window window window
++ fire count0 count1 count2 count3 count4 count5 palmac_column
+.include netlist/palmac_column.spice
+
+.tran 1n 12u 0 20n
+
+.control
+save v(vbn) v(vbcn) v(vbp) v(vbcp) v(vbcm) v(outp) v(outn) v(vcm)
++ v(xcolumn.vbn) v(xcolumn.vbp) v(xcolumn.cmfb)
+run
+
+* time past the ramp's end at which each node last leaves a band about its final value
+let worst = 0
+foreach node vbn vbcn vbp vbcp vbcm
+  let error = abs(v($node) - v($node)[length(v($node)) - 1])
+  let band = 0.01 * abs(v($node)[length(v($node)) - 1])
+  meas tran settled when error=$&band cross=LAST
+  let late = settled - 10u
+  if late gt worst
+    let worst = late
+  end
+end
+let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+meas tran cm_settled when cm_error=0.01 cross=LAST
+let late = cm_settled - 10u
+if late gt worst
+  let worst = late
+end
+foreach node xcolumn.vbn xcolumn.vbp xcolumn.cmfb
+  let error = abs(v($node) - v($node)[length(v($node)) - 1])
+  let band = 0.01 * abs(v($node)[length(v($node)) - 1])
+  meas tran settled when error=$&band cross=LAST
+  let late = settled - 10u
+  if late gt worst
+    let worst = late
+  end
+end
+let start_us = worst * 1e6
+echo "start_us = $&start_us"
+.endc
+.end

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan of the column was reviewed before any circuit work by reviewers who had only the
+specification and the plan, and who worked concrete cases by hand. A second reading of the plan
+added three cases (S1 to S3). Each finding is kept here with the test or run that covers it.
+Findings marked open are planned for the corners-and-mismatch work and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - rst_int stayed high into the next cycle's phase 1, so the reset cleared the sample
+       integrated in the firing cycle and a firing was missed and then made wrongly.
+     - High
+     - The reset switches are driven by rst_int and the reset window rstwin, which opens 20 ns
+       after phi1 rises and closes with phi1e. rst_int changes at seqclk, 10 ns after phi1 rises.
+     - fire bench: firings in consecutive cycles, a timeout right after a firing, and every
+       output after a reset against the ideal sum (row fire_corners, every corner).
+   * - R2
+     - Finite gain leaks (Ctop/Cf)/A of the held output every cycle, which a model with only a
+       gain error misses on a long pattern.
+     - Medium
+     - Gain of at least 75 dB is the budget, and the model will carry a leak term fitted from a
+       hold run.
+     - column bench: a sum held for nine cycles, with the leak a cycle printed (leak_pct). The
+       model's hold run is open.
+   * - R3
+     - The OTA offset is integrated every cycle, about 42 mV sigma after ten cycles.
+     - High
+     - Open. Input and output choppers switched in the gap before phi2 are planned.
+     - Open: accumulate-and-fire over 30 mismatch samples at ss_cold as a recorded make target.
+   * - R4
+     - At a large threshold one input pair of the StrongARM decides alone, so the offset is twice
+       one pair's mismatch.
+     - Medium
+     - Each input device is an nfet_01v8 of W L at least 30 um2, and the offset is measured at the
+       largest threshold.
+     - comp bench at a 0.8 V threshold (row comp_offset), with the zero-threshold offset printed
+       beside it.
+   * - R5
+     - Stability was checked only while integrating; hold and reset have a feedback factor near 1.
+     - High
+     - Non-dominant poles above 0.7 GHz, and margins in all three configurations.
+     - stab bench: pm_dm_deg, pm_unity_deg (worse of hold and reset) and pm_cm_deg (worst mode).
+   * - R6
+     - The mismatch budget left about one chance in ten of failing mc_yield at each corner.
+     - Medium
+     - Open. Input-referred offset of at most 1.2 mV sigma is the budget for the OTA.
+     - Open: an OTA offset run of 30 samples at ss_cold, recorded beside mc_yield.
+   * - R7
+     - At 85 C the output stacks do not fit full scale at 1.6 V, so the gain at full scale falls.
+     - High
+     - Open. Gain-boosted cascodes if the swing-end gain falls below 66 dB at ss_hot.
+     - Open: an open-loop gain sweep over the output swing at ss_hot and ff_hot.
+   * - R8
+     - The benches as planned needed about twice the CI time.
+     - Medium
+     - The 10 us ramp runs on palmac_bias alone, the column gets a 0.1 us ramp, column runs start
+       from initial conditions, and mc puts its three vectors in one run.
+     - README: CPU seconds a simulated microsecond and each bench's CPU time.
+   * - R9
+     - The sequencer could fire on a stale decision held by the SR latch.
+     - Low
+     - dec is read only in a cycle whose strobe was enabled.
+     - Icarus bench of the sequencer: dec held high through reset and the first cycle after it.
+   * - R10
+     - The sampled noise is about 0.45 mV, not 0.3 mV.
+     - Low
+     - None for now. The row is a stretch and gates nothing, and meeting it needs about twice the
+       capacitance.
+     - noise bench, printed at every corner.
+   * - S1
+     - rst_n did not clear the integrator, so charge held across a reset could make a false
+       firing.
+     - High
+     - rst_n low holds rst_int high and cmp_en low, and the first seqclk after release clears
+       Cf once more. The first input counted is the one sampled in that cycle.
+     - fire bench: a reset while 0.26 V is held, then 0.11 V that must not fire. Icarus bench:
+       reset in the middle of an accumulation.
+   * - S2
+     - A running sum below about -1.03 V clips the output, and the charge left on the sampling
+       capacitors makes a later false firing.
+     - Medium
+     - The lowest running sum between resets is an operating condition of the column (README).
+       The model's flag for a violation is open with the model.
+     - fire bench: a running sum of -1.029 V, then +1.029 V that must not fire, at every corner.
+   * - S3
+     - Weight timing was given against the internal phi1, which a user cannot see.
+     - Medium
+     - See the README, which gives weight setup and hold against clk.
+     - dot bench: weights change 5 ns after clk falls.
