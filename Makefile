@@ -7,7 +7,7 @@ CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 GENERATED := $(patsubst tools/schematic/%.tcl,cells/%.sch,$(filter-out tools/schematic/schgen.tcl,$(wildcard tools/schematic/*.tcl)))
-PATTERNS := dot mc inl column fire supply
+PATTERNS := dot mc inl column fire supply settle
 DECKS := $(PATTERNS:%=benches/%.sp)
 
 CORNER ?= tt
@@ -42,6 +42,9 @@ decks: $(DECKS)
 
 benches/supply.sp: benches/patterns/supply.pattern tools/bench.tcl tools/pattern.tcl
 	tclsh tools/bench.tcl $< $@ supply
+
+benches/settle.sp: benches/patterns/settle.pattern tools/bench.tcl tools/pattern.tcl
+	tclsh tools/bench.tcl $< $@ settle
 
 benches/%.sp: benches/patterns/%.pattern tools/bench.tcl tools/pattern.tcl
 	tclsh tools/bench.tcl $< $@

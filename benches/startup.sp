@@ -42,36 +42,32 @@ xcolumn vdd vss vcm clk
 
 .control
 save v(vbn) v(vbcn) v(vbp) v(vbcp) v(vbcm) v(outp) v(outn) v(vcm)
-+ v(xcolumn.vbn) v(xcolumn.vbp) v(xcolumn.cmfb)
++ v(xcolumn.vbn) v(xcolumn.vbcn) v(xcolumn.vbp) v(xcolumn.vbcp) v(xcolumn.cmfb)
 run
 
-* time past the ramp's end at which each node last leaves a band about its final value
+* last time that a node is more than 1 % of its final value away from it
 let worst = 0
-foreach node vbn vbcn vbp vbcp vbcm
-  let error = abs(v($node) - v($node)[length(v($node)) - 1])
-  let band = 0.01 * abs(v($node)[length(v($node)) - 1])
-  meas tran settled when error=$&band cross=LAST
-  let late = settled - 10u
-  if late gt worst
-    let worst = late
+foreach node vbn vbcn vbp vbcp vbcm xcolumn.vbn xcolumn.vbcn xcolumn.vbp xcolumn.vbcp xcolumn.cmfb
+  let final = v($node)[length(time) - 1]
+  let off = abs(v($node) - final) gt 0.01 * abs(final)
+  let last = vecmax(off * time)
+  if last gt worst
+    let worst = last
   end
 end
-let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-meas tran cm_settled when cm_error=0.01 cross=LAST
-let late = cm_settled - 10u
-if late gt worst
-  let worst = late
+
+* output common mode within 10 mV of vcm
+let cm_off = abs((v(outp) + v(outn)) / 2 - v(vcm)) gt 0.01
+let last = vecmax(cm_off * time)
+if last gt worst
+  let worst = last
 end
-foreach node xcolumn.vbn xcolumn.vbp xcolumn.cmfb
-  let error = abs(v($node) - v($node)[length(v($node)) - 1])
-  let band = 0.01 * abs(v($node)[length(v($node)) - 1])
-  meas tran settled when error=$&band cross=LAST
-  let late = settled - 10u
-  if late gt worst
-    let worst = late
-  end
+
+* nodes settled before the ramp ended count as zero
+let start_us = (worst - 10u) * 1e6
+if start_us lt 0
+  let start_us = 0
 end
-let start_us = worst * 1e6
 echo "start_us = $&start_us"
 .endc
 .end

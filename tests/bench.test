@@ -4,10 +4,10 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools bench.tcl]
 
-proc deck_of {pattern_text {supply 0}} {
+proc deck_of {pattern_text {option ""}} {
     set pattern [makeFile $pattern_text case.pattern]
     set deck [file join [temporaryDirectory] case.sp]
-    write_deck $pattern $deck $supply
+    write_deck $pattern $deck $option
     set channel [open $deck]
     set text [read $channel]
     close $channel
@@ -46,7 +46,7 @@ test threshold-split {the threshold is split about vcm} -body {
 } -result {1 1}
 
 test supply-figure {only the supply deck prints idd_ma} -body {
-    list [string match "*idd_ma*" [deck_of $two_cycles 0]] [string match "*idd_ma*" [deck_of $two_cycles 1]]
+    list [string match "*idd_ma*" [deck_of $two_cycles]] [string match "*idd_ma*" [deck_of $two_cycles supply]]
 } -result {0 1}
 
 test cycle-lines {one cycle line for every cycle and the idle one after} -body {

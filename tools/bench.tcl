@@ -1,5 +1,5 @@
 # Types out a column deck from a cycle pattern:
-#   tclsh tools/bench.tcl PATTERN DECK ?supply?
+#   tclsh tools/bench.tcl PATTERN DECK ?supply|settle?
 # Each cycle's inputs and weights change 45 ns before clk rises, in the
 # integrating half of the cycle before.
 
@@ -34,7 +34,7 @@ proc offset {volts} {
     format "{vcm%+g}" $volts
 }
 
-proc write_deck {pattern_path deck_path supply} {
+proc write_deck {pattern_path deck_path {option ""}} {
     set pattern [pattern::read $pattern_path]
     set cycles [dict get $pattern cycles]
     set count [llength $cycles]
@@ -141,12 +141,14 @@ proc write_deck {pattern_path deck_path supply} {
     for {set b 0} {$b < 6} {incr b} {lappend out "ccount$b count$b 0 20f"}
     lappend out ".include netlist/palmac_column.spice"
     lappend out ""
-    lappend out ".ic v(outp)={vcm} v(outn)={vcm}"
+    # the CMFB sense node floats at the operating point, so it starts at its
+    # typical value (vbcm at tt) and settles during the reset cycles
+    lappend out ".ic v(outp)={vcm} v(outn)={vcm} v(xcolumn.cmfb)={vcm - 0.1}"
     lappend out [format ".tran 0.2n %gn 0 0.5n" $stop]
     lappend out ""
 
     lappend out ".control"
-    lappend out "save v(vdd) v(outp) v(outn) v(fire) i(vsupply)"
+    lappend out "save v(vdd) v(outp) v(outn) v(fire) i(vsupply)[expr {$option eq "settle" ? " v(xcolumn.phi2)" : ""}]"
     lappend out "run"
     lappend out "let vout = v(outp) - v(outn)"
     lappend out "let half = v(vdd)\[0\] / 2"
@@ -162,7 +164,12 @@ proc write_deck {pattern_path deck_path supply} {
     lappend out "  echo \"cycle \$&k vout \$&held fire \$&fired\""
     lappend out "  let k = k + 1"
     lappend out "end"
-    if {$supply} {
+    if {$option eq "settle"} {
+        lappend out ""
+        lappend out "* waveforms for tools/settle.tcl"
+        lappend out "wrdata settle.txt vout v(xcolumn.phi2) v(vdd)"
+    }
+    if {$option eq "supply"} {
         set from [expr {($pattern::start_ns + $pattern::period_ns) * 1e-9}]
         set to [expr {($pattern::start_ns + $count * $pattern::period_ns) * 1e-9}]
         lappend out ""
@@ -181,8 +188,8 @@ proc write_deck {pattern_path deck_path supply} {
 
 if {[info exists argv0] && [file tail $argv0] eq "bench.tcl"} {
     if {[llength $argv] < 2 || [llength $argv] > 3} {
-        puts stderr "usage: tclsh tools/bench.tcl PATTERN DECK ?supply?"
+        puts stderr "usage: tclsh tools/bench.tcl PATTERN DECK ?supply|settle?"
         exit 2
     }
-    write_deck [lindex $argv 0] [lindex $argv 1] [expr {[lindex $argv 2] eq "supply"}]
+    write_deck {*}$argv
 }
