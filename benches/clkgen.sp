@@ -52,6 +52,10 @@ meas tran p2e_rise when v(phi2e) = half rise = 1 from = 168n to = 190n
 meas tran p2_rise when v(phi2) = half rise = 1 from = 168n to = 190n
 meas tran p2b_fall when v(phi2b) = half fall = 1 from = 168n to = 190n
 
+* clk edges of that cycle, for the weight timing at the pin
+meas tran clk_rise when v(clk) = half rise = 1 from = 118n to = 140n
+meas tran clk_fall when v(clk) = half fall = 1 from = 168n to = 190n
+
 * derived edges in the same cycle
 meas tran strobe_rise when v(strobe) = half rise = 1 from = 118n to = 190n
 meas tran strobe_fall when v(strobe) = half fall = 1 from = 118n to = 190n
@@ -66,7 +70,7 @@ end
 if length(strobe_rise) = 0 or length(strobe_fall) = 0 or length(rst_rise) = 0 or length(rst_fall) = 0
   let ok = 0
 end
-if length(seqclk_rise) = 0
+if length(seqclk_rise) = 0 or length(clk_rise) = 0 or length(clk_fall) = 0
   let ok = 0
 end
 if ok = 0
@@ -88,6 +92,10 @@ let strobe_end_ns = (p1_fall - strobe_fall) * 1e9
 let seqclk_ns = (seqclk_rise - p1_rise) * 1e9
 let rstwin_ns = (rst_rise - p1_rise) * 1e9
 let rst_end_ns = (p1e_fall - rst_fall) * 1e9
+let weight_hold_ns = (off1 - clk_fall) * 1e9
+let phase1_delay_ns = (on1 - clk_rise) * 1e9
+echo "weight_hold_ns = $&weight_hold_ns"
+echo "phase1_delay_ns = $&phase1_delay_ns"
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "late1_ns = $&late1_ns"

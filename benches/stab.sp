@@ -2,82 +2,11 @@ palmac_ota loop gain in integrate, hold and reset
 
 .param lbig=1t cbig=1
 
-* one side of the column: 24 sampling units, 7 feedback units, switches
-.subckt half x out inp vcm g1e g2e g1 g1b g2 g2b grs grsb vdd vss
-xs1 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs2 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs3 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs4 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs5 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs6 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs7 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs8 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs9 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs10 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs11 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs12 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs13 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs14 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs15 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs16 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs17 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs18 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs19 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs20 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs21 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs22 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs23 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xs24 sum bot sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf1 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf2 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf3 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf4 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf5 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf6 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xf7 x out sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
-xe1 sum g1e vcm vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=8
-xe2 sum g2e x vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=8
-xb1n bot g1 inp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4
-xb1p bot g1b inp vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8
-xb2n bot g2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4
-xb2p bot g2b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8
-xrn x grs out vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4
-xrp x grsb out vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=8
-* wire-load estimates (plain capacitors)
-cwsum sum vss 60f
-cwbot bot vss 120f
-cwfb out vss 35f
-cwx x vss 20f
-* comparator input gate
-xcmp vss out vss vss sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1
-.ends
+.include benches/rig.spice
 
-* ota with its bias, cmfb and both halves
-* The dc operating point comes in through big inductors and an ideal cmfb
-* setter (the switched-capacitor steady state), so every ac path is the real network.
-.subckt rig xg_p xg_n x_p x_n cmg cmc outp outn vdd vcm s1e=0 s2e=0 s1=0 s2=0 srs=0
-vg1e g1e 0 {s1e*vdd}
-vg2e g2e 0 {s2e*vdd}
-vg1 g1 0 {s1*vdd}
-vg1b g1b 0 {(1-s1)*vdd}
-vg2 g2 0 {s2*vdd}
-vg2b g2b 0 {(1-s2)*vdd}
-vgr grs 0 {srs*vdd}
-vgrb grsb 0 {(1-srs)*vdd}
-xbias vbn vbcn vbp vbcp vbcm vdd 0 palmac_bias
-xota xg_p xg_n outp outn cmg vbn vbcn vbp vbcp vdd 0 palmac_ota
-xcmfb outp outn vcm vbcm cmc g1 g1b g2 g2b vdd 0 palmac_cmfb
-xhp x_p outp inp vcm g1e g2e g1 g1b g2 g2b grs grsb vdd 0 half
-xhn x_n outn inn vcm g1e g2e g1 g1b g2 g2b grs grsb vdd 0 half
-rip inp vcm 1k
-rin inn vcm 1k
-ldp outp x_p {lbig}
-ldn outn x_n {lbig}
-rcp outp ocm 10g
-rcn outn ocm 10g
-ecm cmset vbcm ocm vcm 1
-lcm cmset cmc {lbig}
-.ends
+* Dynamic gmin stepping stalls for minutes on nine rigs at once, though each
+* converges alone in seconds; source stepping finds the point in about 15 s.
+.option gminsteps=0
 
 vsup vdd 0 {vdd}
 vref vref 0 {vcm}
@@ -87,21 +16,21 @@ vin in 0 dc 0 ac -0.5
 vic ic 0 dc 0 ac 1
 
 * differential loop broken at the ota gates
-xdi gip gin xip xin cmi cmi oip oin vdd vcm rig s1e=0 s2e=1 s1=0 s2=1 srs=0
+xdi gip gin xip xin cmi cmi oip oin vdd vcm palmac_rig s1e=0 s2e=1 s1=0 s2=1 srs=0
 lbip xip gip {lbig}
 lbin xin gin {lbig}
 cbip gip ip {cbig}
 cbin gin in {cbig}
 crip xip 0 1f
 crin xin 0 1f
-xdh ghp ghn xhp xhn cmh cmh ohp ohn vdd vcm rig s1e=1 s2e=0 s1=1 s2=0 srs=0
+xdh ghp ghn xhp xhn cmh cmh ohp ohn vdd vcm palmac_rig s1e=1 s2e=0 s1=1 s2=0 srs=0
 lbhp xhp ghp {lbig}
 lbhn xhn ghn {lbig}
 cbhp ghp ip {cbig}
 cbhn ghn in {cbig}
 crhp xhp 0 1f
 crhn xhn 0 1f
-xdr grp grn xrp xrn cmr cmr orp orn vdd vcm rig s1e=1 s2e=0 s1=1 s2=0 srs=1
+xdr grp grn xrp xrn cmr cmr orp orn vdd vcm palmac_rig s1e=1 s2e=0 s1=1 s2=0 srs=1
 lbrp xrp grp {lbig}
 lbrn xrn grn {lbig}
 cbrp grp ip {cbig}
@@ -110,9 +39,9 @@ crrp xrp 0 1f
 crrn xrn 0 1f
 
 * common-mode loop broken at the ota cmfb gate
-xci kip kin kip kin cgi cci qip qin vdd vcm rig s1e=0 s2e=1 s1=0 s2=1 srs=0
-xch khp khn khp khn cgh cch qhp qhn vdd vcm rig s1e=1 s2e=0 s1=1 s2=0 srs=0
-xcr krp krn krp krn cgr ccr qrp qrn vdd vcm rig s1e=1 s2e=0 s1=1 s2=0 srs=1
+xci kip kin kip kin cgi cci qip qin vdd vcm palmac_rig s1e=0 s2e=1 s1=0 s2=1 srs=0
+xch khp khn khp khn cgh cch qhp qhn vdd vcm palmac_rig s1e=1 s2e=0 s1=1 s2=0 srs=0
+xcr krp krn krp krn cgr ccr qrp qrn vdd vcm palmac_rig s1e=1 s2e=0 s1=1 s2=0 srs=1
 lbci cci cgi {lbig}
 lbch cch cgh {lbig}
 lbcr ccr cgr {lbig}

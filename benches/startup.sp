@@ -38,7 +38,9 @@ xcolumn vdd vss vcm clk
 + fire count0 count1 count2 count3 count4 count5 palmac_column
 .include netlist/palmac_column.spice
 
-.tran 1n 12u 0 20n
+* a step limit as in the column decks keeps ngspice from backing up across
+* a sequencer event, which d_cosim refuses
+.tran 1n 12u 0 0.5n
 
 .control
 save v(vbn) v(vbcn) v(vbp) v(vbcp) v(vbcm) v(outp) v(outn) v(vcm)

@@ -1,7 +1,9 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // d_cosim maps the leftmost bit to the first node of its list, so the
-// vectors run 0 to 8 in the order of the nodes
+// vectors run 0 to 8 in the order of the nodes. The 1 ns precision sets the
+// shim's tick: ngspice may step back a fraction of a nanosecond after an
+// event, which with a 1 ps tick is reported as a time reversal.
 module palmac_seq_cosim (
     input  logic [0:8] din,
     output logic [0:8] dout

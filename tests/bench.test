@@ -49,6 +49,16 @@ test supply-figure {only the supply deck prints idd_ma} -body {
     list [string match "*idd_ma*" [deck_of $two_cycles]] [string match "*idd_ma*" [deck_of $two_cycles supply]]
 } -result {0 1}
 
+test lead-zero {after a lead line of 0 the weights change as clk rises, and the idle cycle after keeps 45 ns} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 5\nreset 1\nlead 0\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    regexp -line {^vw0_0 w0_0_drive 0 pwl\(0n 0 200n 0 201n \{vdd\} 255n \{vdd\} 256n 0\)$} $text
+} -result 1
+
+test lead-range {a lead beyond the integrating half is refused} -body {
+    catch {deck_of "title {t}\nthreshold 0.4\nwindow 5\nlead 50\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"} message
+    string match "*lead is 0 to 45 ns*" $message
+} -result 1
+
 test cycle-lines {one cycle line for every cycle and the idle one after} -body {
     regexp -line {^while k <= (\d+)$} [deck_of $two_cycles] -> last
     set last

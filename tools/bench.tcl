@@ -1,7 +1,7 @@
 # Types out a column deck from a cycle pattern:
 #   tclsh tools/bench.tcl PATTERN DECK ?supply|settle?
-# Each cycle's inputs and weights change 45 ns before clk rises, in the
-# integrating half of the cycle before.
+# Each cycle's inputs and weights change in the integrating half of the
+# cycle before, by default 45 ns before clk rises.
 
 source [file join [file dirname [info script]] pattern.tcl]
 
@@ -13,14 +13,15 @@ proc pwl {points} {
     return "[string trimright $text])"
 }
 
-# levels per cycle as a pwl with 1 ns edges
-proc steps {levels} {
+# levels per cycle as a pwl with 1 ns edges, each placed its cycle's lead
+# ahead of the clk rise
+proc steps {levels leads} {
     set points [list 0 [lindex $levels 0]]
     set previous [lindex $levels 0]
     set k 0
-    foreach level $levels {
+    foreach level $levels lead $leads {
         if {$level ne $previous} {
-            set edge [expr {$pattern::start_ns + $k * $pattern::period_ns - $pattern::change_ns}]
+            set edge [expr {$pattern::start_ns + $k * $pattern::period_ns - $lead}]
             lappend points $edge $previous [expr {$edge + 1.0}] $level
             set previous $level
         }
@@ -42,7 +43,11 @@ proc write_deck {pattern_path deck_path {option ""}} {
     set window [dict get $pattern window]
 
     # one idle cycle at the end shows the last held output
-    lappend cycles [dict create reset 0 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0}]
+    lappend cycles [dict create reset 0 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0} lead $pattern::change_ns]
+    set leads {}
+    foreach cycle $cycles {
+        lappend leads [dict get $cycle lead]
+    }
     set stop [expr {$pattern::start_ns + ($count + 1) * $pattern::period_ns}]
 
     set out [list "palmac column: [dict get $pattern title]"]
@@ -74,9 +79,9 @@ proc write_deck {pattern_path deck_path {option ""}} {
             lappend positive [offset [expr {$v / 2.0}]]
             lappend negative [offset [expr {-$v / 2.0}]]
         }
-        lappend out "vinp$i inp_drive$i 0 [steps $positive]"
+        lappend out "vinp$i inp_drive$i 0 [steps $positive $leads]"
         lappend out "rinp$i inp_drive$i inp$i 1k"
-        lappend out "vinn$i inn_drive$i 0 [steps $negative]"
+        lappend out "vinn$i inn_drive$i 0 [steps $negative $leads]"
         lappend out "rinn$i inn_drive$i inn$i 1k"
     }
     lappend out ""
@@ -96,7 +101,7 @@ proc write_deck {pattern_path deck_path {option ""}} {
                 lappend levels [expr {$on ? "{vdd}" : "0"}]
             }
             set node [expr {$bit eq "sgn" ? "sgn$i" : "${bit}_$i"}]
-            lappend out "v$node ${node}_drive 0 [steps $levels]"
+            lappend out "v$node ${node}_drive 0 [steps $levels $leads]"
             lappend out "r$node ${node}_drive $node 1k"
         }
     }
@@ -107,7 +112,7 @@ proc write_deck {pattern_path deck_path {option ""}} {
     foreach cycle $cycles {
         lappend levels [expr {[dict get $cycle reset] ? "0" : "{vdd}"}]
     }
-    lappend out "vrst rst_drive 0 [steps $levels]"
+    lappend out "vrst rst_drive 0 [steps $levels $leads]"
     lappend out "rrst rst_drive rst_n 1k"
     for {set b 0} {$b < 6} {incr b} {
         set level [expr {($window >> $b) & 1 ? "{vdd}" : "0"}]

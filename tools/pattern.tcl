@@ -16,7 +16,9 @@ proc pattern::weight {w0 w1 sgn} {
 }
 
 # a pattern file holds lines of keyword and values; a cycle line carries
-# eight signed weights (-3..3) and eight differential inputs in volts
+# eight signed weights (-3..3) and eight differential inputs in volts, which
+# change lead ns before clk rises (45 ns, 5 ns after clk falls, unless a lead
+# line says otherwise)
 proc pattern::read {path} {
     if {![file readable $path]} {
         error "pattern: cannot read $path"
@@ -26,6 +28,7 @@ proc pattern::read {path} {
     close $channel
 
     set result [dict create title "" threshold "" window "" cycles {}]
+    set lead $pattern::change_ns
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -49,13 +52,20 @@ proc pattern::read {path} {
                 }
                 dict set result $keyword $value
             }
+            lead {
+                set value [lindex $line 1]
+                if {$words != 2 || ![string is double -strict $value] || $value < 0 || $value > 45} {
+                    error "pattern: $path:$number: lead is 0 to 45 ns before clk rises"
+                }
+                set lead $value
+            }
             reset {
                 set count [lindex $line 1]
                 if {$words != 2 || ![string is integer -strict $count] || $count < 1} {
                     error "pattern: $path:$number: reset needs a count of cycles"
                 }
                 for {set i 0} {$i < $count} {incr i} {
-                    dict lappend result cycles [dict create reset 1 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0}]
+                    dict lappend result cycles [dict create reset 1 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0} lead $lead]
                 }
             }
             cycle {
@@ -76,7 +86,7 @@ proc pattern::read {path} {
                         error "pattern: $path:$number: input $v is not within +/-0.3 V"
                     }
                 }
-                dict lappend result cycles [dict create reset 0 weights $weights inputs $inputs]
+                dict lappend result cycles [dict create reset 0 weights $weights inputs $inputs lead $lead]
             }
             default {
                 error "pattern: $path:$number: unknown keyword $keyword"
