@@ -47,29 +47,66 @@ save v(vbn) v(vbcn) v(vbp) v(vbcp) v(vbcm) v(outp) v(outn) v(vcm)
 + v(xcolumn.vbn) v(xcolumn.vbcn) v(xcolumn.vbp) v(xcolumn.vbcp) v(xcolumn.cmfb)
 run
 
-* last time that a node is more than 1 % of its final value away from it
-let worst = 0
-foreach node vbn vbcn vbp vbcp vbcm xcolumn.vbn xcolumn.vbcn xcolumn.vbp xcolumn.vbcp xcolumn.cmfb
+* bias cell alone: last time that a node is more than 1 % of its final value away from it
+let bias_last = 0
+foreach node vbn vbcn vbp vbcp vbcm
   let final = v($node)[length(time) - 1]
   let off = abs(v($node) - final) gt 0.01 * abs(final)
   let last = vecmax(off * time)
-  if last gt worst
-    let worst = last
+  if last gt bias_last
+    let bias_last = last
   end
 end
 
-* output common mode within 10 mV of vcm
-let cm_off = abs((v(outp) + v(outn)) / 2 - v(vcm)) gt 0.01
-let last = vecmax(cm_off * time)
-if last gt worst
-  let worst = last
+* column: its nodes ripple with the phases, so each is read once a cycle, 15 ns
+* into phase 1, where the comparator reads the held output. The output common
+* mode must be within 5 mV of its last reading, the others within 1 %.
+let cm = (v(outp) + v(outn)) / 2 - v(vcm)
+let cycles = 19
+let first = 10.1u + 15n
+let column_last = 0
+foreach node xcolumn.vbn xcolumn.vbcn xcolumn.vbp xcolumn.vbcp xcolumn.cmfb
+  let at_end = first + (cycles - 1) * 100n
+  meas tran final find v($node) at=$&at_end
+  let k = 0
+  while k lt cycles
+    let at = first + k * 100n
+    meas tran reading find v($node) at=$&at
+    if abs(reading - final) gt 0.01 * abs(final)
+      let column_last = at
+    end
+    let k = k + 1
+  end
 end
+let at_end = first + (cycles - 1) * 100n
+meas tran cm_final find cm at=$&at_end
+let k = 0
+while k lt cycles
+  let at = first + k * 100n
+  meas tran reading find cm at=$&at
+  if abs(reading - cm_final) gt 0.005
+    let column_last = at
+  end
+  let k = k + 1
+end
+let cm_offset_mv = cm_final * 1000
+echo "cm_offset_mv = $&cm_offset_mv"
 
-* nodes settled before the ramp ended count as zero
-let start_us = (worst - 10u) * 1e6
+* settled at the first reading after the last one out of its band; nodes
+* settled before the ramp ended count as zero
+let settled = bias_last
+if column_last gt 0
+  let column_settled = column_last + 100n
+  if column_settled gt settled
+    let settled = column_settled
+  end
+end
+let start_us = (settled - 10u) * 1e6
 if start_us lt 0
   let start_us = 0
 end
+let bias_us = (bias_last - 10u) * 1e6
+echo "bias_start_us = $&bias_us"
 echo "start_us = $&start_us"
 .endc
 .end

@@ -4,7 +4,7 @@ Design review
 The plan of the column was reviewed before any circuit work by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second reading of the plan
 added three cases (S1 to S3). Each finding is kept here with the test or run that covers it.
-Findings marked open are planned for the corners-and-mismatch work and the model.
+R3, R6, R7 and R10 are open, and are planned for the corners-and-mismatch work and the model.
 
 .. list-table::
    :header-rows: 1
@@ -94,5 +94,8 @@ Findings marked open are planned for the corners-and-mismatch work and the model
    * - S3
      - Weight timing was given against the internal phi1, which a user cannot see.
      - Medium
-     - See the README, which gives weight setup and hold against clk.
-     - dot bench: weights change 5 ns after clk falls.
+     - Weights and inputs may change from 5 ns after clk falls until clk rises. Phase 1 ends at
+       most 3.1 ns after clk falls at the slowest corner.
+     - dot bench: weights change 5 ns after clk falls for half of the vectors and as clk rises
+       for the other half, at every corner. Row weight_hold holds the end of phase 1 within
+       5 ns of the clk fall at every corner (clkgen bench).

@@ -3,6 +3,92 @@ Design failures
 
 Each failure met while building the column, with its cause and the fix that was made.
 
+Integrator and bias
+-------------------
+
+The first OTA reached only 48 to 50 dB.
+  Its top sources and PMOS cascodes were pfet_01v8_lvt, whose intrinsic gain is 8 to 21 at
+  0.3 V and falls further at long L. They are pfet_01v8 now (gm/gds 66 to 86 at L 0.5 to 1).
+
+The bias did not start at ss_cold.
+  The start-up device ran from vbp to vbn and, once on, held both at 0.54 V, a stable state
+  that source stepping found. It now injects current from vdd into vbn.
+
+The output common mode was 53 mV off.
+  vbcm came from a plain diode while the OTA's top sources work at 0.23 V. It now comes from
+  a one-tenth copy of an OTA half with the same finger widths, which leaves 3 mV at tt.
+
+The CMFB gates passed neither vcm nor vbcm at 1.6 V and -40 C.
+  Built from standard devices, they left the common mode 44 mV high. Every CMFB gate now
+  uses nfet_01v8_lvt and pfet_01v8_lvt.
+
+Capacitor array
+---------------
+
+The switches did not settle at ss_cold.
+  With 1/2 um bottom-plate gates, 4 and 8 um summing switches and a 1/2 um reset gate, the
+  single-cycle error was 20 % at ss_cold, because nfet_01v8_lvt with 0.8 V of gate drive and
+  0.8 V of body bias barely conducts at 1.6 V and -40 C. The summing switches are 20 um and
+  the reset nfet 12 um.
+
+The bottom-plate gates had a dead zone near 0.9 V.
+  pfet_01v8 measured 0.54 Mohm um there at ss_cold and left 0.085 % of error. The PMOS side is
+  pfet_01v8_lvt at L 0.35 um, which leaves 0.0027 %.
+
+A smaller sample switch left a residue.
+  A 10 um phi1e switch, tried to halve its injected charge, left 151 ppm at ss_cold and is
+  back at 20 um.
+
+Comparator and clocks
+---------------------
+
+The tail-switched StrongARM kicked 107 mV onto the held output.
+  The tail switch draws about 100 fC from the 32 um2 gates, and the threshold lines and the
+  integrator outputs have different source impedances, so the trip point moved by more than
+  50 mV. Every input now has the same 2.3 kohm and 0.47 pF filter, so the kicks of the
+  deciding pair are equal.
+
+Clocked switches above the input pairs made the latch dominate.
+  They cut the kick to 3 mV, but the input devices then sit in deep triode and several
+  samples fell outside 50 mV. The tail switch with the filters was kept.
+
+The set-reset latch made a 2 mV systematic offset.
+  The cross-coupled NAND gates loaded the latch nodes by the state that dec held. Each latch
+  node now drives an inverter, and the inverters drive a NOR latch.
+
+The offset was 3.05 mV sigma with 16/2 um input devices.
+  Input devices of 32/1 um at the same area give more gm, and 2 um2 latch devices bring it to
+  2.14 mV at tt.
+
+The reset window closed 0.26 ns after phi1e.
+  It is now closed by the inverted clock, with larger gates, and ends 0.05 to 0.19 ns after
+  phi1e, while the summing nodes are already held.
+
+Column
+------
+
+The first firing after release was missed at tt.
+  The cmfb node floats at the operating point and came out at 0.81 V against 0.70 V, so the
+  output common mode was still 81 mV low at the first strobe. A four-input StrongARM scales
+  the threshold by the ratio of the overdrives of its two pairs, so 0.41 V against a 0.3 V
+  threshold did not fire. The decks start the cmfb node at vcm - 0.1 V and hold the column in
+  reset for four cycles. The sensitivity of the threshold to the output common mode stays a
+  property of the comparator (about 4 % of the threshold for 10 mV at 0.25 V of overdrive).
+
+An operating point before the transient stopped the sequencer.
+  d_cosim does not restart after ``op``, so the cmfb start cannot be read from the bias in the
+  deck, and it is set from the typical corner instead.
+
+Column decks reported time reversals from the co-simulation.
+  ngspice steps back a fraction of a nanosecond after a rejected time point. With a 1 ps
+  precision the Icarus shim reports any such step as an error, though it carries on. The
+  sequencer's precision is 1 ns, which is the shim's tick.
+
+The stability deck stalled in its operating point.
+  Dynamic gmin stepping ran for over ten minutes on nine copies of the integrator, though each
+  converged alone in two seconds. The deck sets gminsteps to 0, so source stepping finds the
+  point in about 15 s.
+
 Sequencer and co-simulation
 ---------------------------
 

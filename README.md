@@ -1,0 +1,194 @@
+palmac
+======
+
+palmac is a charge-domain neuron column for SKY130. Every 100 ns cycle it samples eight signed
+differential inputs onto two-bit weighted MIM capacitors, moves that charge onto the feedback
+capacitors of a fully differential integrator, and compares the accumulated sum with a
+differential threshold. A firing resets the integrator. It runs at 10 MHz from 1.6 to 1.95 V
+and from -40 to 85 C.
+
+The summing nodes are released by an early phase while they sit at vcm, and the bottom-plate
+switches open later, so the charge that the switches inject is constant and common mode
+rather than dependent on the signal (bottom-plate sampling, as in *Dynamic Analog Circuits*,
+section 25.2.1, A Fully-Differential Sample-and-Hold).
+
+```
+ inp[7:0] inn[7:0]  vcm                             thp thn
+     |        |      |                               |   |
+ +---v--------v------v-------------+  x_p  +-------+ |   |  +-------------+
+ | palmac_array                    |------>|       |-outp-->|             | dec
+ | 48 sampling units, 14 feedback  |  x_n  | ota   |------->| palmac_comp |---+
+ | units, bottom-plate gates,      |------>|       |-outn-->| StrongARM   |   |
+ | summing and reset switches      |<-outp-|       |        +------^------+   |
+ +---^---------------^-------------+<-outn-+--^-^--+               | strobe   |
+     | gate pairs    | phi1e phi2e rst        | | cmfb             |          |
+ +---+-------+  +----+-------------+  +-------+-+--+--------+      |          |
+ | wdrv x8   |<-| palmac_clkgen    |  | palmac_bias | cmfb  |      |          |
+ | w0 w1 sgn |  | phases, strobe,  |  | constant-gm | (SC)  |      |          |
+ +-----------+  | seqclk, rstwin   |--+-------------+-------+------+          |
+      clk ----->|                  |                                          |
+                +---^--------------+      +----------------------+            |
+                    | cmp_en rst_int      | palmac_seq (d_cosim) |<-----------+
+                    +---------------------|                      |--> fire, count
+                                          +----------------------+
+```
+
+The ideal output of one cycle is
+
+    Vout = outp - outn = (1/7) * sum(w_i * v_i),   w_i in -3..3,   v_i = inp_i - inn_i
+
+so full weight on all eight inputs at 0.3 V gives 1.029 V. Errors are given in percent of 1 V.
+
+Results
+-------
+
+Every figure below comes from the schematic netlists with estimated wire loads, as every block
+is still a first cut; no layout is drawn yet. They are from one run of all benches at their
+rows' corners, `signoff sim signoff/palmac.toml dot mc inl column fire supply settle comp clkgen
+stab startup noise -j 8`, made while this version was built. CI repeats them with `signoff run`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Single-cycle dot-product error (dot) | at most 2 % | 1.38 | 9.38 | 7.57 | 1.03 | missed at ss, pending |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.029 | 0.115 | 0.116 | 0.005 | met |
+| Settling to 0.1 % (settle) | at most 40 ns at ss_cold | | 38.8 | | | met |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 at ss | | 0 | 0 | | missed, pending |
+| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | 2.14 | 2.07 | 2.51 | 2.19 | met |
+| Supply current (supply) | at most 1.1 mA at tt | 0.347 | | | | met |
+| Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
+| Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
+| Phase margin integrating (stab) | at least 60 deg | 96.2 | 117.9 | 108.1 | 95.2 | met |
+| Phase margin, worse of hold and reset (stab) | at least 45 deg | 63.0 | 73.6 | 69.9 | 60.9 | met |
+| Common-mode phase margin, worst mode (stab) | at least 45 deg | 92.9 | 93.2 | 93.7 | 92.8 | met |
+| Start-up (startup) | at most 5 us | 1.42 | 1.92 | 1.62 | 1.32 | met |
+| Model against transistors (model) | at most 1 % | | | | | not built, pending |
+| Sequencer bench, setup, hold, routing (seq, flow) | | | | | | not built, pending |
+| Error at ss, stretch (dot) | at most 1 % | | 9.38 | 7.57 | | missed, stretch |
+| Output noise, sampled estimate from .noise, stretch (noise) | at most 0.3 mV | 0.57 | 0.56 | 0.69 | 0.64 | missed, stretch |
+| Phase gaps, project row (clkgen) | at least 1 ns | 1.83 | 2.80 | 2.69 | 1.38 | met |
+| End of phase 1 after clk falls, project row (clkgen) | at most 5 ns | 2.08 | 3.09 | 3.05 | 1.58 | met |
+
+The start-up figures come from `signoff sim signoff/palmac.toml startup --corner C` for each
+corner, run after the start-up measure was corrected to read the output common mode once a
+cycle. Of the 0.347 mA at tt, the clock generator with its loads takes 37 uA (clkgen bench) and
+the comparator 7 uA (comp bench) in the same run.
+
+The rows that are not met yet, and every part that is not built, are listed with their reasons
+in `signoff/pending`, which CI prints.
+
+The held sum leaks 0.18 % a cycle at tt (leak_pct of the column bench in the same run, nine idle
+cycles at 0.15 V), which is the finite gain of the first-cut OTA (64.6 dB at the output centre,
+dc_gain_db of the stab bench).
+
+Pins
+----
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 1.95 V |
+| vcm | input | 0.8 V reference for the inputs, the bottom plates and the outputs |
+| clk | input | 10 MHz, 50 %, high is the sampling half |
+| inp[7:0], inn[7:0] | input | differential inputs, +/-0.3 V, common mode within 50 mV of vcm |
+| w0[7:0], w1[7:0], sgn[7:0] | input | weight magnitude w0 + 2 w1 and its sign |
+| thp, thn | input | threshold, 0.1 to 0.8 V differential about vcm |
+| outp, outn | output | integrator output |
+| rst_n | input | active-low reset of the sequencer and the integrator |
+| window[5:0] | input | cycles without a firing before the integrator is reset; 0 turns the timeout off |
+| fire | output | high for one cycle after a decision above the threshold |
+| count[5:0] | output | inputs held on the integrator |
+
+Operation
+---------
+
+Weights and inputs may change from 5 ns after clk falls until clk rises. Phase 1 ends at most
+3.1 ns after clk falls (ss_cold) and begins 3.0 ns or more after clk rises, so the window holds
+at every corner (clkgen bench, row weight_hold). The dot bench changes them at both ends of the
+window.
+
+The sequencer runs on seqclk, 10 ns after phase 1 begins at tt. In each cycle the comparator
+strobes the output held from the cycle before. A decision above the threshold sets fire for one
+cycle and clears the feedback capacitors in the reset window of the same cycle, which opens
+20 ns after phase 1 begins and closes with it. The input sampled in that cycle then integrates
+onto the cleared capacitors, so no input is lost. After window cycles without a firing the
+integrator is cleared in the same way. A decision is used only in a cycle whose strobe was
+enabled.
+
+rst_n acts at once. While it is low the integrator is cleared in every reset window and the
+comparator is off, and the cycle whose seqclk first finds it high clears the integrator once
+more, so charge left from before the reset never reaches a decision. The first input counted
+after release is the one sampled in that cycle.
+
+The running sum between resets must stay above -1.03 V. Below that the outputs clip, charge
+stays behind on the sampling capacitors, and a later cycle can fire wrongly.
+
+The comparator compares the sum of its two pairs' currents, so its effective threshold scales
+with the ratio of the overdrives of the output and threshold pairs. The output common mode
+must therefore have settled to vcm before the first decision. From power-up it settles within
+the start-up time below, and the benches hold rst_n low for four cycles after the initial
+condition.
+
+Running it
+----------
+
+The project needs `signoff`, the sign-off command installed on these machines, together with
+ngspice 45, xschem, Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. Only a run whose
+last line reads SIGNOFF PASS is signed off.
+
+    make column CORNER=tt VDD=1.8     # the 32-cycle column, each output beside its ideal sum
+    make test                         # the project's own tests
+
+`.ci/run` installs what it needs, builds everything, runs `signoff run` on every configuration
+in `signoff/`, prints the pending list and runs the tests.
+
+| Target | Action |
+|---|---|
+| `make` | netlists of the schematics, the decks from their patterns and the sequencer's .vvp |
+| `make column CORNER=tt VDD=1.8` | the column bench, printing each output beside the ideal sum and each firing |
+| `make mc CORNER=ss VDD=1.6 N=30` | the mismatch bench, printing how many samples met the 2 % limit |
+| `make test` | tcltest of the measurement scripts, the deck writer and the make targets, and the sequencer's Icarus bench |
+| `make layout`, `make model`, `make sweep` | not built yet; each exits with an error |
+
+CORNER takes tt, ss, ff or a corner name of the configuration (tt, ss_cold, ss_hot, ff_hot); ss
+is ss_cold unless TEMP=85.
+
+Simulation time
+---------------
+
+The column simulates at 85 to 95 CPU seconds a microsecond (86 s a microsecond at tt in the
+column bench, 3.8 us of circuit in 325 s). The run of all benches above took 157 CPU minutes,
+22 minutes on 8 cores. The CPU time of each bench, all its corners and samples together, was:
+
+| Bench | Runs | CPU s | Longest run, s |
+|---|---|---|---|
+| mc | 60 | 4490 | 98 |
+| startup | 4 | 1141 | 307 |
+| inl | 4 | 1019 | 282 |
+| dot | 4 | 738 | 214 |
+| comp | 120 | 698 | 8 |
+| fire | 4 | 661 | 177 |
+| column | 1 | 325 | 325 |
+| supply | 1 | 109 | 109 |
+| stab | 4 | 108 | 36 |
+| settle | 1 | 83 | 83 |
+| clkgen | 4 | 53 | 14 |
+| noise | 4 | 17 | 9 |
+
+Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder.
+
+Files
+-----
+
+| Folder | Contents |
+|---|---|
+| cells | leaf schematics and their symbols |
+| netlist | the column netlist |
+| rtl, tb | the sequencer, its d_cosim wrapper and its Icarus bench |
+| benches | ngspice decks; those of the column are typed out from benches/patterns |
+| tools | schematic generators, deck writer and post-processors (Tcl) |
+| signoff | configuration, locked limits and the pending list |
+| tests | tcltest cases |
+| doc | design review and failure notes |
+
+The array, drivers, OTA, bias, CMFB, comparator and clock generator schematics are typed out by
+the scripts in tools/schematic, and each says so. The symbols are typed out by
+tools/symbol.tcl. The column netlist is written by hand.
