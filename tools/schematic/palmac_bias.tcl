@@ -71,4 +71,10 @@ schgen::mos nfet_01v8 MS2 $nw 1 kick vbn vss vss 2
 schgen::mos nfet_01v8 MS3 1 1 vdd kick vbn vss 1
 schgen::note {off once vbn is up}
 
+# wire-load estimates
+foreach net {vbn vbcn vbp vbcp vbcm} {
+    schgen::wire Cwire_$net 20f $net vss
+}
+schgen::note {wire-load estimates: 20 fF on each bias line, about 150 um of metal2 to the OTA and CMFB}
+
 schgen::save palmac_bias

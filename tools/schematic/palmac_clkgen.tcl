@@ -79,4 +79,10 @@ schgen::nor3 M28 late20 resetb clkb rst_i 1 2
 schgen::inv M29 rst_i rstb 1 2
 schgen::inv M30 rstb rst 2 4
 
+# wire-load estimates
+foreach {net value} {phi1 40f phi1b 40f phi2 40f phi2b 40f phi1e 20f phi2e 20f strobe 10f seqclk 10f rst 10f rstb 10f} {
+    schgen::wire Cwire_$net $value $net vss
+}
+schgen::note {wire-load estimates: late phases 40 fF across the eight drivers, early phases 20 fF to the summing switches, others 10 fF}
+
 schgen::save palmac_clkgen

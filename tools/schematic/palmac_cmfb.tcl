@@ -52,4 +52,10 @@ gate 6 top_n cmfb phi2 phi2b
 gate 7 bottom_p outp phi2 phi2b
 gate 8 bottom_n outn phi2 phi2b
 
+# wire-load estimates
+foreach {net value} {cmfb 10f top_p 3f top_n 3f bottom_p 3f bottom_n 3f} {
+    schgen::wire Cwire_$net $value $net vss
+}
+schgen::note {wire-load estimates: cmfb 10 fF, switched plates 3 fF}
+
 schgen::save palmac_cmfb

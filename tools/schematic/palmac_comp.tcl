@@ -50,4 +50,10 @@ schgen::inv M16 latchn setn 1 2
 schgen::nor2 M17 setn decb dec 1 2
 schgen::nor2 M18 setp dec decb 1 2
 
+# wire-load estimates
+foreach {net value} {gateoutp 3f gateoutn 3f gatethp 3f gatethn 3f left 3f right 3f latchp 3f latchn 3f tail 3f dec 10f decb 10f} {
+    schgen::wire Cwire_$net $value $net vss
+}
+schgen::note {wire-load estimates: 3 fF inside, 10 fF on dec and decb to the bridge}
+
 schgen::save palmac_comp

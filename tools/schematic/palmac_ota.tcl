@@ -64,4 +64,10 @@ schgen::mos nfet_01v8 M12 $w $l sink_p cmfb vss vss $nf
 schgen::note {steered half, nominal gate vbcm}
 schgen::mos nfet_01v8 M13 $w $l sink_n cmfb vss vss $nf
 
+# wire-load estimates
+foreach {net value} {outp 20f outn 20f fold_p 8f fold_n 8f tail 5f sink_p 4f sink_n 4f cmfb 10f} {
+    schgen::wire Cwire_$net $value $net vss
+}
+schgen::note {wire-load estimates: outputs 20 fF to the array and comparator, folding nodes 8 fF, cmfb line 10 fF}
+
 schgen::save palmac_ota

@@ -55,4 +55,10 @@ foreach k {0 1} {
     inverter park${k}b park$k park${k}b
 }
 
+# wire-load estimates
+foreach net {sgnb thru0b cross0b park0 thru1b cross1b park1} {
+    schgen::wire Cwire_$net 2f $net vss
+}
+schgen::note {wire-load estimates: 2 fF on each inner node; the gate lines across the array are in palmac_array}
+
 schgen::save palmac_wdrv
