@@ -49,29 +49,28 @@ stab startup noise -j 8`, made while this version was built. CI repeats them wit
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.38 | 9.38 | 7.57 | 1.03 | missed at ss, pending |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.029 | 0.115 | 0.116 | 0.005 | met |
-| Settling to 0.1 % (settle) | at most 40 ns at ss_cold | | 38.8 | | | met |
+| Single-cycle dot-product error (dot) | at most 2 % | 1.41 | 8.96 | 7.86 | 1.02 | missed at ss, pending |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.033 | 0.117 | 0.071 | 0.006 | met |
+| Settling to 0.1 % (settle) | at most 40 ns at ss_cold | | 39.0 | | | met |
 | Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 at ss | | 0 | 0 | | missed, pending |
-| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | 2.14 | 2.07 | 2.51 | 2.19 | met |
-| Supply current (supply) | at most 1.1 mA at tt | 0.347 | | | | met |
+| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | 2.13 | 2.05 | 2.48 | 2.18 | met |
+| Supply current (supply) | at most 1.1 mA at tt | 0.352 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Phase margin integrating (stab) | at least 60 deg | 96.2 | 117.9 | 108.1 | 95.2 | met |
-| Phase margin, worse of hold and reset (stab) | at least 45 deg | 63.0 | 73.6 | 69.9 | 60.9 | met |
-| Common-mode phase margin, worst mode (stab) | at least 45 deg | 92.9 | 93.2 | 93.7 | 92.8 | met |
-| Start-up (startup) | at most 5 us | 1.42 | 1.92 | 1.62 | 1.32 | met |
+| Phase margin integrating (stab) | at least 60 deg | 95.9 | 117.3 | 107.6 | 95.0 | met |
+| Phase margin, worse of hold and reset (stab) | at least 45 deg | 63.7 | 73.8 | 70.1 | 61.8 | met |
+| Common-mode phase margin, worst mode (stab) | at least 45 deg | 92.9 | 93.0 | 93.7 | 92.9 | met |
+| Start-up (startup) | at most 5 us | 1.42 | 1.92 | 1.62 | 1.22 | met |
 | Model against transistors (model) | at most 1 % | | | | | not built, pending |
 | Sequencer bench, setup, hold, routing (seq, flow) | | | | | | not built, pending |
-| Error at ss, stretch (dot) | at most 1 % | | 9.38 | 7.57 | | missed, stretch |
-| Output noise, sampled estimate from .noise, stretch (noise) | at most 0.3 mV | 0.57 | 0.56 | 0.69 | 0.64 | missed, stretch |
-| Phase gaps, project row (clkgen) | at least 1 ns | 1.83 | 2.80 | 2.69 | 1.38 | met |
-| End of phase 1 after clk falls, project row (clkgen) | at most 5 ns | 2.08 | 3.09 | 3.05 | 1.58 | met |
+| Error at ss, stretch (dot) | at most 1 % | | 8.96 | 7.86 | | missed, stretch |
+| Output noise, sampled estimate from .noise, stretch (noise) | at most 0.3 mV | 0.57 | 0.56 | 0.68 | 0.63 | missed, stretch |
+| Phase gaps, project row (clkgen) | at least 1 ns | 1.85 | 2.83 | 2.72 | 1.40 | met |
+| End of phase 1 after clk falls, project row (clkgen) | at most 5 ns | 2.12 | 3.16 | 3.11 | 1.62 | met |
 
-The start-up figures come from `signoff sim signoff/palmac.toml startup --corner C` for each
-corner, run after the start-up measure was corrected to read the output common mode once a
-cycle. Of the 0.347 mA at tt, the clock generator with its loads takes 37 uA (clkgen bench) and
-the comparator 7 uA (comp bench) in the same run.
+Of the 0.352 mA at tt, the clock generator with its loads takes 41 uA (clkgen bench) and the
+comparator 8 uA (comp bench) in the same run. The sequencer's Icarus bench, with its reset test,
+makes 1715 checks with no failure (`make test`).
 
 The rows that are not met yet, and every part that is not built, are listed with their reasons
 in `signoff/pending`, which CI prints.
@@ -154,26 +153,27 @@ is ss_cold unless TEMP=85.
 Simulation time
 ---------------
 
-The column simulates at 85 to 95 CPU seconds a microsecond (86 s a microsecond at tt in the
-column bench, 3.8 us of circuit in 325 s). The run of all benches above took 157 CPU minutes,
-22 minutes on 8 cores. The CPU time of each bench, all its corners and samples together, was:
+The column simulates at about 100 CPU seconds a microsecond at tt (3.8 us of circuit in 385 s in
+the column bench) and up to 120 at ss_cold. The run of all benches above took 176 CPU minutes,
+25 minutes on 8 cores. The CPU time of each bench, all its corners and samples together, was:
 
 | Bench | Runs | CPU s | Longest run, s |
 |---|---|---|---|
-| mc | 60 | 4490 | 98 |
-| startup | 4 | 1141 | 307 |
-| inl | 4 | 1019 | 282 |
-| dot | 4 | 738 | 214 |
-| comp | 120 | 698 | 8 |
-| fire | 4 | 661 | 177 |
-| column | 1 | 325 | 325 |
-| supply | 1 | 109 | 109 |
-| stab | 4 | 108 | 36 |
-| settle | 1 | 83 | 83 |
-| clkgen | 4 | 53 | 14 |
-| noise | 4 | 17 | 9 |
+| mc | 60 | 5021 | 112 |
+| startup | 4 | 1288 | 351 |
+| inl | 4 | 1166 | 308 |
+| comp | 120 | 824 | 10 |
+| fire | 4 | 812 | 218 |
+| dot | 4 | 788 | 205 |
+| column | 1 | 385 | 385 |
+| supply | 1 | 134 | 134 |
+| stab | 4 | 107 | 32 |
+| clkgen | 4 | 68 | 19 |
+| settle | 1 | 65 | 65 |
+| noise | 4 | 21 | 12 |
 
-Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder.
+Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder, with
+eight runs sharing the eight cores.
 
 Files
 -----
