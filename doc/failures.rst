@@ -112,6 +112,12 @@ Fire flags read as zero and a stray file appeared in the run folder.
   In an ngspice control block ``>`` redirects output, so ``let fired = flag > half`` wrote a
   file. Comparisons in control blocks use ``gt`` and ``lt``.
 
+The start-up bench gave 1.97 us at every corner.
+  It held the output common mode to 10 mV about vcm at every time point, but the common mode
+  ripples with the phases and settles 0 to 36 mV below vcm at the strobe, so the band was
+  never kept and the figure was the end of the run. The column's nodes are now read once a
+  cycle, 15 ns into phase 1, and each must stay within its band about its last reading.
+
 Decks typed out by the pattern writer did not parse.
   The piecewise-linear sources lacked their closing parenthesis. The writer's test, which
   matches whole source lines, found it.

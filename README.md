@@ -173,7 +173,8 @@ the column bench) and up to 120 at ss_cold. The run of all benches above took 17
 | noise | 4 | 21 | 12 |
 
 Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder, with
-eight runs sharing the eight cores.
+eight runs sharing the eight cores. `.ci/run` on a clean clone took 27 minutes on 8 cores, of
+which signoff's spec check took 1297 s.
 
 Files
 -----
