@@ -72,6 +72,7 @@ falldelay M23 late10 late20 70 10
 schgen::note {10 ns more to the reset window}
 
 schgen::nor3 M24 late3 enableb onee_b strobe_i 0.5 1.5
+schgen::note {output gates: one gate load on strobe and seqclk, 2/4 um for the two reset gates}
 schgen::inv M25 strobe_i strobe_b 0.5 1
 schgen::inv M26 strobe_b strobe 1 2
 schgen::inv M27 late10 seqclk 0.5 1

@@ -10,6 +10,7 @@ proc gate {name a b on onb} {
     global size
     schgen::mos nfet_01v8_lvt MN$name $size(n_w) 0.15 $a $on $b vss 1
     schgen::mos pfet_01v8_lvt MP$name $size(p_w) 0.35 $a $onb $b vdd 1
+    schgen::note {gate: low vt on both sides, passes vcm and vbcm at 1.6 V and -40 C}
 }
 
 schgen::begin

@@ -48,6 +48,7 @@ schgen::inv M16 latchn setn 1 2
 
 # set-reset latch, setp sets dec
 schgen::nor2 M17 setn decb dec 1 2
+schgen::note {set-reset latch: small gates into the bridge load}
 schgen::nor2 M18 setp dec decb 1 2
 
 # wire-load estimates

@@ -53,6 +53,7 @@ schgen::mos pfet_01v8 M7 $w $l outn vbcp fold_n vdd $nf
 # nmos cascodes
 lassign [part ncas] w l nf
 schgen::mos nfet_01v8 M8 $w $l outp vbcn sink_p vss $nf
+schgen::note {nmos cascodes: short L, they need only keep the sinks in saturation}
 schgen::mos nfet_01v8 M9 $w $l outn vbcn sink_n vss $nf
 
 # sinks, half fixed and half steered by cmfb
