@@ -91,6 +91,12 @@ test no-threshold {a pattern with no threshold fails} -body {
     list $status [string match "*no threshold*" $output]
 } -result {1 1}
 
+test nan-input {a pattern input that is no finite number fails} -body {
+    set pattern [makeFile "title {t}\nthreshold 0.4\nwindow 1\ncycle {3 0 0 0 0 0 0 0} {nan 0 0 0 0 0 0 0}\n" nan.pattern]
+    lassign [post dot $pattern $cases/two_small.log] status output
+    list $status [string match "*input nan*" $output]
+} -result {1 1}
+
 test unknown-mode {an unknown mode fails} -body {
     lassign [post spread $cases/two.pattern $cases/two_small.log] status output
     set status

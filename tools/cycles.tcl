@@ -6,11 +6,6 @@ source [file join [file dirname [info script]] pattern.tcl]
 
 namespace eval cycles {}
 
-# Tcl reads nan and inf as doubles
-proc cycles::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 proc cycles::read_log {path count} {
     if {![file readable $path]} {
         error "cycles: cannot read $path"
@@ -26,7 +21,7 @@ proc cycles::read_log {path count} {
             error "cycles: garbled line: $line"
         }
         lassign $line - k - held - fired
-        if {![string is integer -strict $k] || ![finite $held] || $fired ni {0 1}} {
+        if {![string is integer -strict $k] || ![pattern::number $held] || $fired ni {0 1}} {
             error "cycles: garbled line: $line"
         }
         dict set vout $k $held

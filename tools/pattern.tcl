@@ -10,6 +10,11 @@ set pattern::hold_ns 15.0
 set pattern::fire_ns 40.0
 set pattern::full_scale 1.0
 
+# a finite number; Tcl reads nan and inf as doubles
+proc pattern::number {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
 proc pattern::weight {w0 w1 sgn} {
     set magnitude [expr {$w0 + 2 * $w1}]
     expr {$sgn ? -$magnitude : $magnitude}
@@ -44,7 +49,7 @@ proc pattern::read {path} {
             }
             threshold - window {
                 set value [lindex $line 1]
-                if {$words != 2 || ![string is double -strict $value]} {
+                if {$words != 2 || ![number $value]} {
                     error "pattern: $path:$number: $keyword needs one number"
                 }
                 if {$keyword eq "window" && (![string is integer -strict $value] || $value < 0 || $value > 63)} {
@@ -54,7 +59,7 @@ proc pattern::read {path} {
             }
             lead {
                 set value [lindex $line 1]
-                if {$words != 2 || ![string is double -strict $value] || $value < 0 || $value > 45} {
+                if {$words != 2 || ![number $value] || $value < 0 || $value > 45} {
                     error "pattern: $path:$number: lead is 0 to 45 ns before clk rises"
                 }
                 set lead $value
@@ -82,7 +87,7 @@ proc pattern::read {path} {
                     }
                 }
                 foreach v $inputs {
-                    if {![string is double -strict $v] || abs($v) > 0.3 + 1e-9} {
+                    if {![number $v] || abs($v) > 0.3 + 1e-9} {
                         error "pattern: $path:$number: input $v is not within +/-0.3 V"
                     }
                 }

@@ -23,7 +23,7 @@ proc settle::read_data {path} {
         }
         lassign $line time vout - phi2 - vdd
         foreach value [list $time $vout $phi2 $vdd] {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![pattern::number $value]} {
                 error "settle: garbled line: $line"
             }
         }
