@@ -71,13 +71,15 @@ check-corner:
 	@if [ -z "$(corner)" ]; then \
 	  echo "no corner '$(CORNER)': use tt, ss, ff, ss_cold, ss_hot or ff_hot" >&2; exit 2; fi
 
+# the table is printed whether or not a row was met, and signoff's status kept;
+# --at adds the supply to the run folder's name, and --out holds one run
 column: check-corner all
-	signoff sim $(CONFIG) column --corner $(corner) $(at) --out build/signoff/column-$(corner)
-	@cat build/signoff/column-$(corner)/spec/column/$(corner)/post.log
+	@status=0; signoff sim $(CONFIG) column --corner $(corner) $(at) --out build/signoff/column-$(corner) || status=$$?; \
+	cat build/signoff/column-$(corner)/spec/column/*/post.log && exit $$status
 
 mc: check-corner all
-	signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner)
-	tclsh tools/yield.tcl build/signoff/mc-$(corner)/spec/mc $(N)
+	@status=0; signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner) || status=$$?; \
+	tclsh tools/yield.tcl build/signoff/mc-$(corner)/spec/mc $(N) && exit $$status
 
 test: build/palmac_seq_tb.vvp
 	tclsh tests/all.tcl

@@ -118,6 +118,12 @@ The start-up bench gave 1.97 us at every corner.
   never kept and the figure was the end of the run. The column's nodes are now read once a
   cycle, 15 ns into phase 1, and each must stay within its band about its last reading.
 
+make column and make mc stopped without their tables.
+  signoff names a run folder after the supply given with ``--at`` (tt_vdd_1.8), which the
+  column target did not look for, and it exits 1 when a row is missed, which stopped the mc
+  target before it counted the samples. Both targets now print their table from whatever run
+  folder the bench left and then return signoff's status.
+
 Decks typed out by the pattern writer did not parse.
   The piecewise-linear sources lacked their closing parenthesis. The writer's test, which
   matches whole source lines, found it.
