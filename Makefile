@@ -43,9 +43,6 @@ decks: $(DECKS)
 benches/supply.sp: benches/patterns/supply.pattern tools/bench.tcl tools/pattern.tcl
 	tclsh tools/bench.tcl $< $@ supply
 
-benches/settle.sp: benches/patterns/settle.pattern tools/bench.tcl tools/pattern.tcl
-	tclsh tools/bench.tcl $< $@ settle
-
 benches/%.sp: benches/patterns/%.pattern tools/bench.tcl tools/pattern.tcl
 	tclsh tools/bench.tcl $< $@
 

@@ -34,16 +34,32 @@ test input-split {a differential input is split evenly about vcm, with its sign}
 
 test window-and-reset {window 5 sets bits 0 and 2, rst_n rises before the first counted cycle} -body {
     set text [deck_of $two_cycles]
-    list [regexp -line {^vwindow0 window0 0 \{vdd\}$} $text] \
-         [regexp -line {^vwindow1 window1 0 0$} $text] \
-         [regexp -line {^vwindow2 window2 0 \{vdd\}$} $text] \
+    list [regexp -line {^vwindow0 window0 0 pwl\(0n \{vdd\}\)$} $text] \
+         [regexp -line {^vwindow1 window1 0 pwl\(0n 0\)$} $text] \
+         [regexp -line {^vwindow2 window2 0 pwl\(0n \{vdd\}\)$} $text] \
          [regexp -line {^vrst rst_drive 0 pwl\(0n 0 155n 0 156n \{vdd\}\)$} $text]
 } -result {1 1 1 1}
 
 test threshold-split {the threshold is split about vcm} -body {
     set text [deck_of $two_cycles]
-    list [regexp -line {^vthp thp_drive 0 \{vcm \+ 0.2\}$} $text] [regexp -line {^vthn thn_drive 0 \{vcm - 0.2\}$} $text]
+    list [regexp -line {^vthp thp_drive 0 pwl\(0n \{vcm\+0.2\}\)$} $text] [regexp -line {^vthn thn_drive 0 pwl\(0n \{vcm-0.2\}\)$} $text]
 } -result {1 1}
+
+test threshold-after {a new threshold reaches the pins ahead of the strobe that judges its cycle} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 1\nreset 1\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\nthreshold 0.1\ncycle {3 0 0 0 0 0 0 0} {0.1 0 0 0 0 0 0 0}\n"]
+    regexp -line {^vthp thp_drive 0 pwl\(0n \{vcm\+0.2\} 355n \{vcm\+0.2\} 356n \{vcm\+0.05\}\)$} $text
+} -result 1
+
+test common-mode {a cm line moves both inputs of a pair} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 1\nreset 1\ncm -0.05\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    list [regexp -line {^vinp0 inp_drive0 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm\+0.1\} 255n \{vcm\+0.1\} 256n \{vcm\}\)$} $text] \
+         [regexp -line {^vinn0 inn_drive0 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm-0.2\} 255n \{vcm-0.2\} 256n \{vcm\}\)$} $text]
+} -result {1 1}
+
+test stretch {a stretched cycle keeps its high half and lengthens its low one} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 1\nreset 1\nstretch 400\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    regexp -line {^vclk clk_drive 0 pwl\(0n 0 99.9n 0 100.1n \{vdd\} 149.9n \{vdd\} 150.1n 0 199.9n 0 200.1n \{vdd\} 249.9n \{vdd\} 250.1n 0 699.9n 0 700.1n \{vdd\} 749.9n \{vdd\} 750.1n 0\)$} $text
+} -result 1
 
 test supply-figure {only the supply deck prints idd_ma} -body {
     list [string match "*idd_ma*" [deck_of $two_cycles]] [string match "*idd_ma*" [deck_of $two_cycles supply]]
@@ -59,9 +75,8 @@ test lead-range {a lead beyond the integrating half is refused} -body {
     string match "*lead is 0 to 45 ns*" $message
 } -result 1
 
-test cycle-lines {one cycle line for every cycle and the idle one after} -body {
-    regexp -line {^while k <= (\d+)$} [deck_of $two_cycles] -> last
-    set last
-} -result 2
+test waveforms {every deck writes the waveforms that the post-processors read} -body {
+    regexp -line {^wrdata wave.txt vout v\(xcolumn.strobe\) v\(fire\) v\(xcolumn.phi2\) v\(vdd\)$} [deck_of $two_cycles]
+} -result 1
 
 cleanupTests

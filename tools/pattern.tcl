@@ -1,4 +1,4 @@
-# Reading of the cycle patterns shared by the deck writer and the post-processor.
+# Reading of the cycle patterns shared by the deck writer and the post-processors.
 
 namespace eval pattern {}
 
@@ -6,7 +6,6 @@ namespace eval pattern {}
 set pattern::start_ns 100.0
 set pattern::period_ns 100.0
 set pattern::change_ns 45.0
-set pattern::hold_ns 15.0
 set pattern::fire_ns 40.0
 set pattern::full_scale 1.0
 
@@ -20,10 +19,12 @@ proc pattern::weight {w0 w1 sgn} {
     expr {$sgn ? -$magnitude : $magnitude}
 }
 
-# a pattern file holds lines of keyword and values; a cycle line carries
-# eight signed weights (-3..3) and eight differential inputs in volts, which
-# change lead ns before clk rises (45 ns, 5 ns after clk falls, unless a lead
-# line says otherwise)
+# A pattern file holds lines of keyword and values. A cycle line carries eight
+# signed weights (-3..3), eight differential inputs in volts and an optional
+# tag: near (the decision on its output is judged against the held output,
+# not the ideal sum) or chop (its held output is printed). The settings
+# threshold, window, cm (input common mode from vcm) and lead hold for the
+# cycles after them; stretch lengthens the low half of the next cycle only.
 proc pattern::read {path} {
     if {![file readable $path]} {
         error "pattern: cannot read $path"
@@ -33,7 +34,11 @@ proc pattern::read {path} {
     close $channel
 
     set result [dict create title "" threshold "" window "" cycles {}]
+    set threshold ""
+    set window ""
     set lead $pattern::change_ns
+    set cm 0.0
+    set stretch 0.0
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -43,41 +48,68 @@ proc pattern::read {path} {
             error "pattern: $path:$number: unreadable line"
         }
         set keyword [lindex $line 0]
+        set value [lindex $line 1]
+        if {$keyword in {threshold window lead cm stretch} && ($words != 2 || ![number $value])} {
+            error "pattern: $path:$number: $keyword needs one number"
+        }
         switch -- $keyword {
             title {
                 dict set result title [join [lrange $line 1 end]]
             }
-            threshold - window {
-                set value [lindex $line 1]
-                if {$words != 2 || ![number $value]} {
-                    error "pattern: $path:$number: $keyword needs one number"
+            threshold {
+                if {$value < 0.05 || $value > 0.9} {
+                    error "pattern: $path:$number: threshold is 0.05 to 0.9 V"
                 }
-                if {$keyword eq "window" && (![string is integer -strict $value] || $value < 0 || $value > 63)} {
+                set threshold $value
+            }
+            window {
+                if {![string is integer -strict $value] || $value < 0 || $value > 63} {
                     error "pattern: $path:$number: window is 0 to 63"
                 }
-                dict set result $keyword $value
+                set window $value
             }
             lead {
-                set value [lindex $line 1]
-                if {$words != 2 || ![number $value] || $value < 0 || $value > 45} {
+                if {$value < 0 || $value > 45} {
                     error "pattern: $path:$number: lead is 0 to 45 ns before clk rises"
                 }
                 set lead $value
             }
-            reset {
-                set count [lindex $line 1]
-                if {$words != 2 || ![string is integer -strict $count] || $count < 1} {
-                    error "pattern: $path:$number: reset needs a count of cycles"
+            cm {
+                if {abs($value) > 0.05 + 1e-9} {
+                    error "pattern: $path:$number: cm is within 50 mV of vcm"
                 }
-                for {set i 0} {$i < $count} {incr i} {
-                    dict lappend result cycles [dict create reset 1 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0} lead $lead]
-                }
+                set cm $value
             }
-            cycle {
-                if {$words != 3} {
-                    error "pattern: $path:$number: cycle needs a list of weights and a list of inputs"
+            stretch {
+                if {$value < 0 || $value > 1000} {
+                    error "pattern: $path:$number: stretch is 0 to 1000 ns"
                 }
-                lassign [lrange $line 1 2] weights inputs
+                set stretch $value
+            }
+            reset - cycle {
+                if {$threshold eq "" || $window eq ""} {
+                    error "pattern: $path:$number: threshold and window come before the first cycle"
+                }
+                set base [dict create reset 0 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0} \
+                              lead $lead cm $cm stretch $stretch threshold $threshold window $window tag ""]
+                set stretch 0.0
+                if {$keyword eq "reset"} {
+                    if {$words != 2 || ![string is integer -strict $value] || $value < 1} {
+                        error "pattern: $path:$number: reset needs a count of cycles"
+                    }
+                    dict set base reset 1
+                    for {set i 0} {$i < $value} {incr i} {
+                        dict lappend result cycles $base
+                    }
+                    continue
+                }
+                if {$words != 3 && $words != 4} {
+                    error "pattern: $path:$number: cycle needs a list of weights, a list of inputs and an optional tag"
+                }
+                lassign [lrange $line 1 3] weights inputs tag
+                if {$tag ni {"" near chop}} {
+                    error "pattern: $path:$number: unknown tag $tag"
+                }
                 if {[llength $weights] != 8 || [llength $inputs] != 8} {
                     error "pattern: $path:$number: eight weights and eight inputs"
                 }
@@ -91,22 +123,54 @@ proc pattern::read {path} {
                         error "pattern: $path:$number: input $v is not within +/-0.3 V"
                     }
                 }
-                dict lappend result cycles [dict create reset 0 weights $weights inputs $inputs lead $lead]
+                dict set base weights $weights
+                dict set base inputs $inputs
+                dict set base tag $tag
+                dict lappend result cycles $base
             }
             default {
                 error "pattern: $path:$number: unknown keyword $keyword"
             }
         }
     }
-    foreach key {threshold window} {
-        if {[dict get $result $key] eq ""} {
-            error "pattern: $path: no $key"
-        }
-    }
-    if {[llength [dict get $result cycles]] == 0} {
+    set cycles [dict get $result cycles]
+    if {[llength $cycles] == 0} {
         error "pattern: $path: no cycles"
     }
+    dict set result threshold [dict get [lindex $cycles 0] threshold]
+    dict set result window [dict get [lindex $cycles 0] window]
+
+    # a near decision must not change what follows, so every cycle clears
+    set k 0
+    foreach cycle $cycles {
+        if {[dict get $cycle tag] eq "near"} {
+            set next [lindex $cycles [expr {$k + 1}]]
+            if {[dict get $cycle window] != 1 || ($next ne "" && [dict get $next window] != 1)} {
+                error "pattern: $path: a near cycle and the one after it need window 1"
+            }
+        }
+        incr k
+    }
     return $result
+}
+
+# the idle cycle that every deck adds after the pattern, to show its last output
+proc pattern::idle {pattern} {
+    set last [lindex [dict get $pattern cycles] end]
+    dict create reset 0 weights {0 0 0 0 0 0 0 0} inputs {0 0 0 0 0 0 0 0} lead $pattern::change_ns \
+        cm 0.0 stretch 0.0 threshold [dict get $last threshold] window [dict get $last window] tag ""
+}
+
+# clk rising edge of every cycle and of the idle one, in ns
+proc pattern::starts {pattern} {
+    set time $pattern::start_ns
+    set starts {}
+    foreach cycle [concat [dict get $pattern cycles] [list [idle $pattern]]] {
+        lappend starts $time
+        set time [expr {$time + $pattern::period_ns + [dict get $cycle stretch]}]
+    }
+    lappend starts $time
+    return $starts
 }
 
 # ideal single-cycle output, Cu/Cf = 1/7
@@ -119,17 +183,17 @@ proc pattern::ideal {cycle} {
 }
 
 # The sequencer's rule, cycle by cycle, on the ideal sums: for cycle j the
-# held output judged at its strobe, whether that strobe was enabled, the fire
-# flag after its seqclk, and whether Cf is cleared in its reset window. rst_n
-# falls 45 ns ahead of a reset cycle and clears cmp_en at once, so that
-# cycle's strobe is off.
+# held output judged at its strobe, whether that strobe was enabled, the
+# threshold it used, the fire flag after its seqclk, and whether Cf is cleared
+# in its reset window. rst_n falls ahead of a reset cycle and clears cmp_en at
+# once, so that cycle's strobe is off.
 proc pattern::expect {pattern} {
-    set threshold [dict get $pattern threshold]
-    set window [dict get $pattern window]
     set armed 0
     set enabled 0
     set count 0
     set held 0.0
+    set threshold [dict get $pattern threshold]
+    set near 0
     set rows {}
     foreach cycle [dict get $pattern cycles] {
         set judged $held
@@ -147,6 +211,7 @@ proc pattern::expect {pattern} {
             set count 1
             set clear 1
         } else {
+            set window [dict get $cycle window]
             set fire [expr {$enabled && $held > $threshold}]
             set clear [expr {$fire || ($window != 0 && $count >= $window)}]
             if {$clear} {
@@ -160,7 +225,10 @@ proc pattern::expect {pattern} {
         } else {
             set held [expr {$held + [ideal $cycle]}]
         }
-        lappend rows [dict create judged $judged strobed $strobed fire $fire clear $clear after $held]
+        lappend rows [dict create judged $judged strobed $strobed threshold $threshold near $near \
+                          fire $fire clear $clear after $held]
+        set threshold [dict get $cycle threshold]
+        set near [expr {[dict get $cycle tag] eq "near"}]
     }
     return $rows
 }

@@ -1,70 +1,53 @@
-# Settling time of the last transfer of a settle deck, from the waveforms that
-# it wrote: tclsh tools/settle.tcl PATTERN ?DATA?
-# DATA holds time, vout, time, phi2 and time, vdd columns (ngspice wrdata);
-# it defaults to settle.txt in $SIGNOFF_DIR.
+# Settling of each stretched cycle of a settle deck, from the waveforms that it
+# wrote: tclsh tools/settle.tcl PATTERN ?WAVE?
+# The step is judged from phi2 rising against the value that the integrator
+# reaches at the end of the stretched phase 2.
 
-source [file join [file dirname [info script]] pattern.tcl]
+source [file join [file dirname [info script]] cycles.tcl]
 
-namespace eval settle {}
-
-proc settle::read_data {path} {
-    if {![file readable $path]} {
-        error "settle: cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {[llength $line] != 6} {
-            error "settle: garbled line: $line"
-        }
-        lassign $line time vout - phi2 - vdd
-        foreach value [list $time $vout $phi2 $vdd] {
-            if {![pattern::number $value]} {
-                error "settle: garbled line: $line"
-            }
-        }
-        lappend rows [list $time $vout $phi2 $vdd]
-    }
-    if {[llength $rows] < 10} {
-        error "settle: too few samples in $path"
-    }
-    return $rows
+namespace eval settle {
+    # the settled value is read this long before phi2 falls
+    variable end_ns 1.0
 }
 
-# time from phi2 rising in the window to the last sample outside a band of
-# 0.1 % of the step about the value at the end of the window
+# first falling crossing of half the supply between two times, or ""
+proc settle::falling {rows column from to} {
+    set i [cycles::locate $rows $from]
+    if {$i == 0} {incr i}
+    for {} {$i < [llength $rows]} {incr i} {
+        set row [lindex $rows $i]
+        if {[lindex $row 0] > $to} break
+        set level [expr {[lindex $row 5] / 2.0}]
+        if {[lindex $rows [expr {$i - 1}] $column] >= $level && [lindex $row $column] < $level} {
+            return [lindex $row 0]
+        }
+    }
+    return ""
+}
+
+# time from phi2 rising to the last sample outside a band of 0.1 % of the
+# step about the settled value; the step's size and the settled value
 proc settle::measure {rows from to} {
-    set start ""
-    set previous ""
-    foreach row $rows {
-        lassign $row time vout phi2 vdd
-        if {$time < $from} {
-            set previous $row
-            continue
-        }
-        if {$start eq "" && $previous ne "" && [lindex $previous 2] < $vdd / 2 && $phi2 >= $vdd / 2} {
-            set start $time
-            set initial [lindex $previous 1]
-        }
-        if {$time > $to} break
-        set final $vout
-        set previous $row
-    }
+    variable end_ns
+    set start [cycles::rising $rows 4 $from $to]
     if {$start eq ""} {
-        error "settle: phi2 does not rise between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
+        error "settle: phi2 does not rise between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$to * 1e9}]] ns"
     }
+    set stop [falling $rows 4 $start $to]
+    if {$stop eq ""} {
+        error "settle: phi2 does not fall before [format %.1f [expr {$to * 1e9}]] ns"
+    }
+    set end [expr {$stop - $end_ns * 1e-9}]
+    set initial [cycles::value_at $rows 1 $start]
+    set final [cycles::value_at $rows 1 $end]
     set band [expr {0.001 * abs($final - $initial)}]
     if {$band == 0} {
         error "settle: the output does not step"
     }
     set last $start
-    foreach row $rows {
-        lassign $row time vout
-        if {$time < $start || $time > $to} continue
+    for {set i [cycles::locate $rows $start]} {$i < [llength $rows]} {incr i} {
+        lassign [lindex $rows $i] time vout
+        if {$time > $end} break
         if {abs($vout - $final) > $band} {
             set last $time
         }
@@ -74,32 +57,40 @@ proc settle::measure {rows from to} {
 
 proc settle::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
-        error "usage: tclsh tools/settle.tcl PATTERN ?DATA?"
+        error "usage: tclsh tools/settle.tcl PATTERN ?WAVE?"
     }
-    lassign $arguments pattern_path data
-    if {$data eq ""} {
+    lassign $arguments pattern_path wave
+    if {$wave eq ""} {
         if {![info exists ::env(SIGNOFF_DIR)]} {
-            error "settle: no data given and SIGNOFF_DIR is not set"
+            error "settle: no waveform given and SIGNOFF_DIR is not set"
         }
-        set data [file join $::env(SIGNOFF_DIR) settle.txt]
+        set wave [file join $::env(SIGNOFF_DIR) wave.txt]
     }
     set pattern [pattern::read $pattern_path]
+    set rows [cycles::read_wave $wave]
+    set starts [pattern::starts $pattern]
 
-    # the last cycle with an input is the step
-    set step ""
+    set worst ""
     set k 0
     foreach cycle [dict get $pattern cycles] {
-        if {[pattern::ideal $cycle] != 0.0} {set step $k}
+        if {[dict get $cycle stretch] > 0} {
+            set from [expr {([lindex $starts $k] + 25.0) * 1e-9}]
+            # phase 2 ends a few ns after the next clk rise
+            set to [expr {([lindex $starts [expr {$k + 1}]] + 10.0) * 1e-9}]
+            lassign [measure $rows $from $to] settle final size
+            set ideal [pattern::ideal $cycle]
+            puts [format "cycle %2d  step %8.4f V  settled %8.4f V  ideal %8.4f V  settled error %6.3f %%  settling %6.2f ns" \
+                      $k $size $final $ideal [expr {100.0 * ($final - $ideal) / $pattern::full_scale}] $settle]
+            if {$worst eq "" || $settle > $worst} {
+                set worst $settle
+            }
+        }
         incr k
     }
-    if {$step eq ""} {
-        error "settle: the pattern has no step"
+    if {$worst eq ""} {
+        error "settle: the pattern has no stretched cycle"
     }
-    set from [expr {($pattern::start_ns + $step * $pattern::period_ns + 25.0) * 1e-9}]
-    set to [expr {($pattern::start_ns + ($step + 1) * $pattern::period_ns - 1.0) * 1e-9}]
-    lassign [measure [read_data $data] $from $to] settle final size
-    puts [format "step_v = %.4f" $size]
-    puts [format "settle_ns = %.3f" $settle]
+    puts [format "settle_ns = %.3f" $worst]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "settle.tcl"} {
