@@ -7,7 +7,7 @@ CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
 GENERATED := $(patsubst tools/schematic/%.tcl,cells/%.sch,$(filter-out tools/schematic/schgen.tcl,$(wildcard tools/schematic/*.tcl)))
-PATTERNS := dot mc inl column fire supply settle
+PATTERNS := dot mc inl column fire supply settle zero fixed
 DECKS := $(PATTERNS:%=benches/%.sp)
 
 CORNER ?= tt
@@ -35,8 +35,12 @@ $(GENERATED): cells/%.sch: tools/schematic/%.tcl tools/schematic/schgen.tcl
 
 symbols: $(SYMBOLS)
 
-cells/%.sym: cells/%.sch tools/symbol.tcl
-	tclsh tools/symbol.tcl $< $@
+# make_symbol keeps a symbol that exists, so the old one goes first
+cells/%.sym: cells/%.sch
+	@mkdir -p $(HOME)/.xschem
+	rm -f $@
+	xschem -q -x --rcfile $(XSCHEMRC) --command 'xschem make_symbol; exit' $<
+	@test -s $@ || { echo "xschem made no symbol for $<" >&2; exit 1; }
 
 decks: $(DECKS)
 
@@ -81,7 +85,15 @@ mc: check-corner all
 test: build/palmac_seq_tb.vvp
 	tclsh tests/all.tcl
 
-layout model sweep:
+# long records at ss_cold: 32 zero-input cycles over 30 mismatch samples,
+# then 60 cycles with weights fixed at +3 and -3; tables and status kept
+sweep: all
+	@status=0; signoff sim benches/sweep.toml zero --corner ss_cold --samples 30 -j 8 --out build/signoff/sweep-zero || status=$$?; \
+	for run in build/signoff/sweep-zero/spec/zero/*/; do echo "$$(basename $$run) $$(grep -h '^drift_signed_mv' $$run/post.log)"; done; \
+	signoff sim benches/sweep.toml fixed --corner ss_cold -j 1 --out build/signoff/sweep-fixed || status=$$?; \
+	cat build/signoff/sweep-fixed/spec/fixed/*/post.log && exit $$status
+
+layout model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

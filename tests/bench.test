@@ -75,6 +75,16 @@ test lead-range {a lead beyond the integrating half is refused} -body {
     string match "*lead is 0 to 45 ns*" $message
 } -result 1
 
+test repeat {a repeat line gives its count of equal cycles} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 0\nreset 1\nrepeat 3 {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    regexp -line {^vinp0 inp_drive0 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm\+0.15\} 455n \{vcm\+0.15\} 456n \{vcm\}\)$} $text
+} -result 1
+
+test repeat-count {a repeat line with no count fails} -body {
+    catch {deck_of "title {t}\nthreshold 0.4\nwindow 0\nrepeat {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"} message
+    string match "*repeat needs a count*" $message
+} -result 1
+
 test waveforms {every deck writes the waveforms that the post-processors read} -body {
     regexp -line {^wrdata wave.txt vout v\(xcolumn.strobe\) v\(fire\) v\(xcolumn.phi2\) v\(vdd\)$} [deck_of $two_cycles]
 } -result 1

@@ -143,6 +143,19 @@ test chop-output {the output after the chop pair is printed in mV} -body {
     list $status [figure $output chop_mv]
 } -result {0 -3.400}
 
+test drift-largest {the largest held output is found, of either sign and in either order} -body {
+    set p $cases/idle.pattern
+    set first [lindex [post drift $p [wave $p {0 0 0.001 -0.004 0.002} {0 0 0 0 0}]] 1]
+    set second [lindex [post drift $p [wave $p {0 0 -0.004 0.001 0.002} {0 0 0 0 0}]] 1]
+    list [figure $first drift_mv] [figure $first drift_signed_mv] [figure $second drift_mv]
+} -result {4.000 -4.000 4.000}
+
+test drift-unread {a drift run whose strobes never come fails} -body {
+    set p $cases/idle.pattern
+    lassign [post drift $p [wave $p {0 0 0.001 -0.004 0.002} {0 0 0 0 0} strobes {0 0 0 0 0}]] status output
+    list $status [string match "*no strobe*" $output]
+} -result {1 1}
+
 test near-window {a near cycle needs window 1 after it} -body {
     set p [makeFile "title {t}\nthreshold 0.4\nwindow 1\nreset 1\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0} near\nwindow 2\ncycle {0 0 0 0 0 0 0 0} {0 0 0 0 0 0 0 0}\n" w.pattern]
     lassign [post dot $p [wave $two $small $none]] status output

@@ -16,21 +16,21 @@ proc figure {output name} {
 }
 
 # the stretched step cycle runs from 200 to 700 ns, with phi2 high from 252
-# to 702 ns, past the next clk rise; the shape gives vout at a time after phi2 rises
+# to 702 ns, past the next clk rise, and a kick of 10 mV from 700 ns; the shape gives vout at a time after phi2 rises
 proc waveform {shape {size 1.0}} {
     set lines {}
     for {set step 0} {$step <= 10800} {incr step} {
         set time [expr {(180.0 + $step * 0.05) * 1e-9}]
         set after [expr {$time - 252e-9}]
         set phi2 [expr {$after >= 0 && $time < 702e-9 ? 1.8 : 0.0}]
-        set vout [expr {$after < 0 ? 0.0 : $size * [apply $shape $after]}]
+        set vout [expr {$after < 0 ? 0.0 : $size * [apply $shape $after] + ($time >= 700e-9 ? 0.01 : 0.0)}]
         set t [format %.6e $time]
         lappend lines [format "%s %.9f %s 0 %s 0 %s %.3f %s 1.8" $t $vout $t $t $t $phi2 $t]
     }
     makeFile [join $lines \n] wave.txt
 }
 
-test exponential {tau 5 ns settles to 0.1 % of its final value in 34.5 ns} -body {
+test exponential {tau 5 ns settles to 0.1 % of its final value in 34.5 ns, the kick as phase 2 ends left out} -body {
     lassign [run_settle $pattern [waveform {t {expr {1 - exp(-$t / 5e-9)}}}]] status output
     list $status [format %.1f [figure $output settle_ns]]
 } -result {0 34.5}

@@ -1,6 +1,6 @@
 # Figures of a column deck from the waveforms that it wrote:
 #   tclsh tools/cycles.tcl MODE PATTERN ?WAVE?
-# MODE is fires, dot, inl or mc. WAVE holds time and value columns of vout,
+# MODE is fires, dot, inl, mc or drift. WAVE holds time and value columns of vout,
 # strobe, fire, phi2 and vdd (ngspice wrdata) and defaults to wave.txt in
 # $SIGNOFF_DIR. Every held output is read where the comparator reads it.
 
@@ -294,6 +294,28 @@ proc cycles::inl {pattern held} {
     list [expr {100.0 * $worst / $pattern::full_scale}] $slope
 }
 
+# held outputs of a run with no input, in mV: each one and the largest in size
+proc cycles::drift {pattern held} {
+    set rows [cycles::expect $pattern]
+    set worst ""
+    set lines {}
+    set k 0
+    foreach row $rows {
+        if {[dict get $row strobed]} {
+            set value [expr {1000.0 * [require $held $k "a held output is read"]}]
+            lappend lines [format "cycle %2d  held %8.3f mV" $k $value]
+            if {$worst eq "" || abs($value) > abs($worst)} {
+                set worst $value
+            }
+        }
+        incr k
+    }
+    if {$worst eq ""} {
+        error "cycles: no enabled strobe to read a drift"
+    }
+    list $worst $lines
+}
+
 # held output after the last cycle tagged chop, in mV, or ""
 proc cycles::chop {pattern held} {
     set result ""
@@ -309,10 +331,10 @@ proc cycles::chop {pattern held} {
 
 proc cycles::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-        error "usage: tclsh tools/cycles.tcl fires|dot|inl|mc PATTERN ?WAVE?"
+        error "usage: tclsh tools/cycles.tcl fires|dot|inl|mc|drift PATTERN ?WAVE?"
     }
     lassign $arguments mode pattern_path wave
-    if {$mode ni {fires dot inl mc}} {
+    if {$mode ni {fires dot inl mc drift}} {
         error "cycles: unknown mode $mode"
     }
     if {$wave eq ""} {
@@ -324,6 +346,13 @@ proc cycles::main {arguments} {
     set pattern [pattern::read $pattern_path]
     lassign [sample $pattern [read_wave $wave]] held strobes fires
 
+    if {$mode eq "drift"} {
+        lassign [drift $pattern $held] worst lines
+        puts [join $lines \n]
+        puts [format "drift_mv = %.3f" [expr {abs($worst)}]]
+        puts [format "drift_signed_mv = %.3f" $worst]
+        return
+    }
     if {$mode eq "inl"} {
         lassign [inl $pattern $held] worst slope
         puts [format "gain = %.5f" $slope]

@@ -21,8 +21,9 @@ proc pattern::weight {w0 w1 sgn} {
 
 # A pattern file holds lines of keyword and values. A cycle line carries eight
 # signed weights (-3..3), eight differential inputs in volts and an optional
-# tag: near (the decision on its output is judged against the held output,
-# not the ideal sum) or chop (its held output is printed). The settings
+# tag, and a repeat line the same after a count of cycles. The tags are near
+# (the decision on its output is judged against the held output, not the
+# ideal sum) and chop (its held output is printed). The settings
 # threshold, window, cm (input common mode from vcm) and lead hold for the
 # cycles after them; stretch lengthens the low half of the next cycle only.
 proc pattern::read {path} {
@@ -86,7 +87,7 @@ proc pattern::read {path} {
                 }
                 set stretch $value
             }
-            reset - cycle {
+            reset - cycle - repeat {
                 if {$threshold eq "" || $window eq ""} {
                     error "pattern: $path:$number: threshold and window come before the first cycle"
                 }
@@ -102,6 +103,15 @@ proc pattern::read {path} {
                         dict lappend result cycles $base
                     }
                     continue
+                }
+                set times 1
+                if {$keyword eq "repeat"} {
+                    set times $value
+                    if {![string is integer -strict $times] || $times < 1} {
+                        error "pattern: $path:$number: repeat needs a count of cycles"
+                    }
+                    set line [lreplace $line 1 1]
+                    incr words -1
                 }
                 if {$words != 3 && $words != 4} {
                     error "pattern: $path:$number: cycle needs a list of weights, a list of inputs and an optional tag"
@@ -126,7 +136,9 @@ proc pattern::read {path} {
                 dict set base weights $weights
                 dict set base inputs $inputs
                 dict set base tag $tag
-                dict lappend result cycles $base
+                for {set i 0} {$i < $times} {incr i} {
+                    dict lappend result cycles $base
+                }
             }
             default {
                 error "pattern: $path:$number: unknown keyword $keyword"

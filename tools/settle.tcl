@@ -6,38 +6,21 @@
 source [file join [file dirname [info script]] cycles.tcl]
 
 namespace eval settle {
-    # the settled value is read this long before phi2 falls
+    # the settled value is read this long before the next clk rise, ahead
+    # of the kick of the summing switches opening
     variable end_ns 1.0
-}
-
-# first falling crossing of half the supply between two times, or ""
-proc settle::falling {rows column from to} {
-    set i [cycles::locate $rows $from]
-    if {$i == 0} {incr i}
-    for {} {$i < [llength $rows]} {incr i} {
-        set row [lindex $rows $i]
-        if {[lindex $row 0] > $to} break
-        set level [expr {[lindex $row 5] / 2.0}]
-        if {[lindex $rows [expr {$i - 1}] $column] >= $level && [lindex $row $column] < $level} {
-            return [lindex $row 0]
-        }
-    }
-    return ""
 }
 
 # time from phi2 rising to the last sample outside a band of 0.1 % of the
 # step about the settled value; the step's size and the settled value
-proc settle::measure {rows from to} {
-    variable end_ns
-    set start [cycles::rising $rows 4 $from $to]
+proc settle::measure {rows from end} {
+    set start [cycles::rising $rows 4 $from $end]
     if {$start eq ""} {
-        error "settle: phi2 does not rise between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$to * 1e9}]] ns"
+        error "settle: phi2 does not rise between [format %.1f [expr {$from * 1e9}]] and [format %.1f [expr {$end * 1e9}]] ns"
     }
-    set stop [falling $rows 4 $start $to]
-    if {$stop eq ""} {
-        error "settle: phi2 does not fall before [format %.1f [expr {$to * 1e9}]] ns"
+    if {[cycles::value_at $rows 4 $end] < [cycles::value_at $rows 5 $end] / 2.0} {
+        error "settle: phi2 falls before [format %.1f [expr {$end * 1e9}]] ns"
     }
-    set end [expr {$stop - $end_ns * 1e-9}]
     set initial [cycles::value_at $rows 1 $start]
     set final [cycles::value_at $rows 1 $end]
     set band [expr {0.001 * abs($final - $initial)}]
@@ -75,9 +58,8 @@ proc settle::main {arguments} {
     foreach cycle [dict get $pattern cycles] {
         if {[dict get $cycle stretch] > 0} {
             set from [expr {([lindex $starts $k] + 25.0) * 1e-9}]
-            # phase 2 ends a few ns after the next clk rise
-            set to [expr {([lindex $starts [expr {$k + 1}]] + 10.0) * 1e-9}]
-            lassign [measure $rows $from $to] settle final size
+            set end [expr {([lindex $starts [expr {$k + 1}]] - $settle::end_ns) * 1e-9}]
+            lassign [measure $rows $from $end] settle final size
             set ideal [pattern::ideal $cycle]
             puts [format "cycle %2d  step %8.4f V  settled %8.4f V  ideal %8.4f V  settled error %6.3f %%  settling %6.2f ns" \
                       $k $size $final $ideal [expr {100.0 * ($final - $ideal) / $pattern::full_scale}] $settle]
