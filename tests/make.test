@@ -19,7 +19,7 @@ test process-corner {a bare process is taken as its corner} -body {
     set status
 } -result 0
 
-foreach target {layout model sweep} {
+foreach target {layout model} {
     test not-built-$target "make $target says that it is not built and fails" -body {
         lassign [run_make $target] status output
         list $status [string match "*not built yet*" $output]

@@ -13,7 +13,11 @@ proc meets_of {path} {
         error "yield: $path has no meets figure"
     }
     regexp -line {^error_pct = (\S+)$} $text -> error
-    list $meets $error
+    foreach name {threshold_misses chop_mv} {
+        set $name "-"
+        regexp -line "^$name = (\\S+)$" $text -> $name
+    }
+    list $meets $error $threshold_misses $chop_mv
 }
 
 proc count {runs samples} {
@@ -27,9 +31,10 @@ proc count {runs samples} {
         error "yield: [llength $folders] sample runs in $runs, $samples expected"
     }
     foreach folder $folders {
-        lassign [meets_of [file join $folder post.log]] meets error
+        lassign [meets_of [file join $folder post.log]] meets error misses chop
         incr met $meets
-        lappend lines [format "%-24s error %s %%  %s" [file tail $folder] $error [expr {$meets ? "met" : "MISSED"}]]
+        lappend lines [format "%-24s error %s %%  %-6s  threshold misses %s  after a chop pair %s mV" \
+                           [file tail $folder] $error [expr {$meets ? "met" : "MISSED"}] $misses $chop]
     }
     list $met $lines
 }
