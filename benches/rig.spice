@@ -25,14 +25,18 @@ xcmfb outp outn vcm vbcm cmc g1 g1b g2 g2b vdd 0 palmac_cmfb
 xarray vcm x_p x_n outp outn g1e g2e grs grsb
 + inp inp inp inp inp inp inp inp
 + inn inn inn inn inn inn inn inn
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
-+ gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
++ gthru gthru gthru gthru gthru gthru gthru gthru
++ gthrub gthrub gthrub gthrub gthrub gthrub gthrub gthrub
++ gcross gcross gcross gcross gcross gcross gcross gcross
++ gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb
++ gpark gpark gpark gpark gpark gpark gpark gpark
++ gparkb gparkb gparkb gparkb gparkb gparkb gparkb gparkb
++ gthru gthru gthru gthru gthru gthru gthru gthru
++ gthrub gthrub gthrub gthrub gthrub gthrub gthrub gthrub
++ gcross gcross gcross gcross gcross gcross gcross gcross
++ gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb gcrossb
++ gpark gpark gpark gpark gpark gpark gpark gpark
++ gparkb gparkb gparkb gparkb gparkb gparkb gparkb gparkb
 + vdd 0 palmac_array
 * comparator inputs as the load
 xcomp outp outn cmp cmn 0 dec decb vdd 0 palmac_comp

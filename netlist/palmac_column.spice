@@ -19,14 +19,18 @@ xcmfb outp outn vcm vbcm cmfb phi1 phi1b phi2 phi2b vdd vss palmac_cmfb
 xarray vcm x_p x_n outp outn phi1e phi2e rst rstb
 + inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7
 + inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7
-+ thru0_0 thru0b_0 cross0_0 cross0b_0 park0_0 park0b_0 thru1_0 thru1b_0 cross1_0 cross1b_0 park1_0 park1b_0
-+ thru0_1 thru0b_1 cross0_1 cross0b_1 park0_1 park0b_1 thru1_1 thru1b_1 cross1_1 cross1b_1 park1_1 park1b_1
-+ thru0_2 thru0b_2 cross0_2 cross0b_2 park0_2 park0b_2 thru1_2 thru1b_2 cross1_2 cross1b_2 park1_2 park1b_2
-+ thru0_3 thru0b_3 cross0_3 cross0b_3 park0_3 park0b_3 thru1_3 thru1b_3 cross1_3 cross1b_3 park1_3 park1b_3
-+ thru0_4 thru0b_4 cross0_4 cross0b_4 park0_4 park0b_4 thru1_4 thru1b_4 cross1_4 cross1b_4 park1_4 park1b_4
-+ thru0_5 thru0b_5 cross0_5 cross0b_5 park0_5 park0b_5 thru1_5 thru1b_5 cross1_5 cross1b_5 park1_5 park1b_5
-+ thru0_6 thru0b_6 cross0_6 cross0b_6 park0_6 park0b_6 thru1_6 thru1b_6 cross1_6 cross1b_6 park1_6 park1b_6
-+ thru0_7 thru0b_7 cross0_7 cross0b_7 park0_7 park0b_7 thru1_7 thru1b_7 cross1_7 cross1b_7 park1_7 park1b_7
++ thru0_0 thru0_1 thru0_2 thru0_3 thru0_4 thru0_5 thru0_6 thru0_7
++ thru0b_0 thru0b_1 thru0b_2 thru0b_3 thru0b_4 thru0b_5 thru0b_6 thru0b_7
++ cross0_0 cross0_1 cross0_2 cross0_3 cross0_4 cross0_5 cross0_6 cross0_7
++ cross0b_0 cross0b_1 cross0b_2 cross0b_3 cross0b_4 cross0b_5 cross0b_6 cross0b_7
++ park0_0 park0_1 park0_2 park0_3 park0_4 park0_5 park0_6 park0_7
++ park0b_0 park0b_1 park0b_2 park0b_3 park0b_4 park0b_5 park0b_6 park0b_7
++ thru1_0 thru1_1 thru1_2 thru1_3 thru1_4 thru1_5 thru1_6 thru1_7
++ thru1b_0 thru1b_1 thru1b_2 thru1b_3 thru1b_4 thru1b_5 thru1b_6 thru1b_7
++ cross1_0 cross1_1 cross1_2 cross1_3 cross1_4 cross1_5 cross1_6 cross1_7
++ cross1b_0 cross1b_1 cross1b_2 cross1b_3 cross1b_4 cross1b_5 cross1b_6 cross1b_7
++ park1_0 park1_1 park1_2 park1_3 park1_4 park1_5 park1_6 park1_7
++ park1b_0 park1b_1 park1b_2 park1b_3 park1b_4 park1b_5 park1b_6 park1b_7
 + vdd vss palmac_array
 
 * weight drivers
