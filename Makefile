@@ -84,7 +84,15 @@ mc: check-corner all
 test: build/palmac_seq_tb.vvp
 	tclsh tests/all.tcl
 
-layout model sweep:
+# the array is drawn from scratch each time, since Magic reuses device cells left in its folder
+layout: build/netlist/palmac_array.spice
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/palmac_array.tcl
+	@test -s build/layout/palmac_array.gds || { echo "magic wrote no GDS for palmac_array" >&2; exit 1; }
+	signoff run signoff/palmac_array.toml --only drc,lvs
+	signoff extract signoff/palmac_array.toml palmac_array
+
+model sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

@@ -19,8 +19,6 @@ T {unit 7 x 7 um, 102 fF; weight 1 of Cf = 7 units} 620 -960 0 0 0.2 0.2 {}
 T {two units 7 x 7 um, weight 2} 620 -560 0 0 0.2 0.2 {}
 T {two units 7 x 7 um, weight 2} 620 70 0 0 0.2 0.2 {}
 T {unit 7 x 7 um, weight 1} 620 460 0 0 0.2 0.2 {}
-T {wire-load estimate: bottom plate 2.5 fF a unit,
-7.28 um metal3 plate to substrate and its stub} 900 -680 0 0 0.2 0.2 {}
 T {sample switch 20 um: 0.77 kohm at ss_cold against 2.5 pF
 (10 um left 150 ppm); opens at vcm, so its charge is common mode} 1300 -620 0 0 0.2 0.2 {}
 T {transfer switch 20 um: 0.77 kohm at ss_cold,
@@ -28,10 +26,6 @@ T {transfer switch 20 um: 0.77 kohm at ss_cold,
 T {feedback Cf = 7 units, top plates on x_p} 1720 -440 0 0 0.2 0.2 {}
 T {reset 12/4 um: 1.3 kohm at ss_cold,
 0.9 ns on 0.7 pF against the 28 ns window} 1960 -170 0 0 0.2 0.2 {}
-T {wire-load estimates: top plates 30 fF (metal4 in the gaps),
-virtual ground 10 fF, output 15 fF} 1300 -130 0 0 0.2 0.2 {}
-T {wire-load estimates: gate lines 10 fF,
-about 100 um of metal2 across the array} -900 -1000 0 0 0.2 0.2 {}
 N -380 -760 -380 -730 {}
 N -180 -760 -180 -730 {}
 N -40 -760 -40 -730 {}
@@ -44,7 +38,6 @@ N -40 -760 160 -760 {}
 N 160 -760 300 -760 {}
 N 300 -760 500 -760 {}
 N 500 -760 700 -760 {}
-N 700 -760 960 -760 {}
 N -380 -670 -380 -640 {}
 N -180 -670 -180 -640 {}
 N -380 -640 -180 -640 {}
@@ -70,7 +63,6 @@ N 160 -360 300 -360 {}
 N 300 -360 500 -360 {}
 N 500 -360 700 -360 {}
 N 700 -360 820 -360 {}
-N 820 -360 960 -360 {}
 N -380 -270 -380 -240 {}
 N -180 -270 -180 -240 {}
 N -380 -240 -180 -240 {}
@@ -96,7 +88,7 @@ N 1620 -390 1620 -360 {}
 N 1620 -360 1800 -360 {}
 N 1800 -360 2020 -360 {}
 N 2020 -360 2220 -360 {}
-N 2220 -360 2400 -360 {}
+N 2220 -360 2300 -360 {}
 N 1800 -360 1800 -330 {}
 N 2020 -360 2020 -330 {}
 N 2220 -360 2220 -330 {}
@@ -105,7 +97,7 @@ N 2020 -270 2020 -240 {}
 N 2220 -270 2220 -240 {}
 N 1800 -240 2020 -240 {}
 N 2020 -240 2220 -240 {}
-N 2220 -240 2500 -240 {}
+N 2220 -240 2300 -240 {}
 N -380 240 -380 270 {}
 N -180 240 -180 270 {}
 N -40 240 -40 270 {}
@@ -119,7 +111,6 @@ N 160 240 300 240 {}
 N 300 240 500 240 {}
 N 500 240 700 240 {}
 N 700 240 820 240 {}
-N 820 240 960 240 {}
 N -380 330 -380 360 {}
 N -180 330 -180 360 {}
 N -380 360 -180 360 {}
@@ -147,7 +138,6 @@ N -40 640 160 640 {}
 N 160 640 300 640 {}
 N 300 640 500 640 {}
 N 500 640 700 640 {}
-N 700 640 960 640 {}
 N -380 730 -380 760 {}
 N -180 730 -180 760 {}
 N -380 760 -180 760 {}
@@ -170,7 +160,7 @@ N 1620 210 1620 240 {}
 N 1620 240 1800 240 {}
 N 1800 240 2020 240 {}
 N 2020 240 2220 240 {}
-N 2220 240 2400 240 {}
+N 2220 240 2300 240 {}
 N 1800 240 1800 270 {}
 N 2020 240 2020 270 {}
 N 2220 240 2220 270 {}
@@ -179,7 +169,7 @@ N 2020 330 2020 360 {}
 N 2220 330 2220 360 {}
 N 1800 360 2020 360 {}
 N 2020 360 2220 360 {}
-N 2220 360 2500 360 {}
+N 2220 360 2300 360 {}
 C {devices/ipin.sym} -1100 -960 0 0 {name=p1 lab=vcm}
 C {devices/iopin.sym} -1100 -920 0 0 {name=p2 lab=x_p}
 C {devices/iopin.sym} -1100 -880 0 0 {name=p3 lab=x_n}
@@ -203,42 +193,6 @@ C {devices/ipin.sym} -1100 -120 0 0 {name=p20 lab=cross1[0:7]}
 C {devices/ipin.sym} -1100 -80 0 0 {name=p21 lab=cross1b[0:7]}
 C {devices/ipin.sym} -1100 -40 0 0 {name=p22 lab=park1[0:7]}
 C {devices/ipin.sym} -1100 0 0 0 {name=p23 lab=park1b[0:7]}
-C {devices/capa.sym} -800 -900 0 0 {name=Cwire_thru0[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -930 0 0 {name=l1 lab=thru0[0:7]}
-C {devices/lab_pin.sym} -800 -870 0 0 {name=l2 lab=vss}
-C {devices/capa.sym} -800 -800 0 0 {name=Cwire_thru0b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -830 0 0 {name=l3 lab=thru0b[0:7]}
-C {devices/lab_pin.sym} -800 -770 0 0 {name=l4 lab=vss}
-C {devices/capa.sym} -800 -700 0 0 {name=Cwire_cross0[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -730 0 0 {name=l5 lab=cross0[0:7]}
-C {devices/lab_pin.sym} -800 -670 0 0 {name=l6 lab=vss}
-C {devices/capa.sym} -800 -600 0 0 {name=Cwire_cross0b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -630 0 0 {name=l7 lab=cross0b[0:7]}
-C {devices/lab_pin.sym} -800 -570 0 0 {name=l8 lab=vss}
-C {devices/capa.sym} -800 -500 0 0 {name=Cwire_park0[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -530 0 0 {name=l9 lab=park0[0:7]}
-C {devices/lab_pin.sym} -800 -470 0 0 {name=l10 lab=vss}
-C {devices/capa.sym} -800 -400 0 0 {name=Cwire_park0b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -430 0 0 {name=l11 lab=park0b[0:7]}
-C {devices/lab_pin.sym} -800 -370 0 0 {name=l12 lab=vss}
-C {devices/capa.sym} -800 -300 0 0 {name=Cwire_thru1[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -330 0 0 {name=l13 lab=thru1[0:7]}
-C {devices/lab_pin.sym} -800 -270 0 0 {name=l14 lab=vss}
-C {devices/capa.sym} -800 -200 0 0 {name=Cwire_thru1b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -230 0 0 {name=l15 lab=thru1b[0:7]}
-C {devices/lab_pin.sym} -800 -170 0 0 {name=l16 lab=vss}
-C {devices/capa.sym} -800 -100 0 0 {name=Cwire_cross1[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -130 0 0 {name=l17 lab=cross1[0:7]}
-C {devices/lab_pin.sym} -800 -70 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} -800 0 0 0 {name=Cwire_cross1b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 -30 0 0 {name=l19 lab=cross1b[0:7]}
-C {devices/lab_pin.sym} -800 30 0 0 {name=l20 lab=vss}
-C {devices/capa.sym} -800 100 0 0 {name=Cwire_park1[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 70 0 0 {name=l21 lab=park1[0:7]}
-C {devices/lab_pin.sym} -800 130 0 0 {name=l22 lab=vss}
-C {devices/capa.sym} -800 200 0 0 {name=Cwire_park1b[0:7] m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} -800 170 0 0 {name=l23 lab=park1b[0:7]}
-C {devices/lab_pin.sym} -800 230 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -380 -760 0 0 {name=l30 lab=bot_p1[0:7]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=Mthru_p1n[0:7] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -700 2 1 {name=Mthru_p1p[0:7] L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -262,8 +216,6 @@ C {devices/lab_pin.sym} 300 -700 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 500 -700 0 1 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 300 -640 0 0 {name=l45 lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -820 0 0 {name=Cp1[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/capa.sym} 960 -730 0 0 {name=Cwire_bot_p1[0:7] m=1 value=2.5f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 960 -700 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} -380 -360 0 0 {name=l50 lab=bot_p2[0:7]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -300 0 0 {name=Mthru_p2n[0:7] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -300 2 1 {name=Mthru_p2p[0:7] L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -288,8 +240,6 @@ C {devices/lab_pin.sym} 500 -300 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 300 -240 0 0 {name=l65 lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -420 0 0 {name=Cp2a[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -420 0 0 {name=Cp2b[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/capa.sym} 960 -330 0 0 {name=Cwire_bot_p2[0:7] m=1 value=5f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 960 -300 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1100 -880 0 1 {name=l70 lab=sp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -420 0 0 {name=Msample_p L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 -420 0 0 {name=l71 lab=phi1e}
@@ -298,8 +248,6 @@ C {devices/lab_pin.sym} 1400 -390 0 0 {name=l73 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=Mtransfer_p L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l74 lab=phi2e}
 C {devices/lab_pin.sym} 1620 -420 0 1 {name=l75 lab=vss}
-C {devices/capa.sym} 1500 -450 0 0 {name=Cwire_sp m=1 value=30f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1500 -420 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cfp[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l77 lab=rst}
@@ -307,12 +255,8 @@ C {devices/lab_pin.sym} 2020 -300 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 2 1 {name=Mreset_pp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=l79 lab=rstb}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} 2400 -360 0 1 {name=l81 lab=x_p}
-C {devices/capa.sym} 2400 -330 0 0 {name=Cwire_x_p m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 2400 -300 0 0 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 2500 -240 0 1 {name=l83 lab=outp}
-C {devices/capa.sym} 2500 -210 0 0 {name=Cwire_outp m=1 value=15f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 2500 -180 0 0 {name=l84 lab=vss}
+C {devices/lab_pin.sym} 2300 -360 0 1 {name=l81 lab=x_p}
+C {devices/lab_pin.sym} 2300 -240 0 1 {name=l83 lab=outp}
 C {devices/lab_pin.sym} -380 240 0 0 {name=l90 lab=bot_n2[0:7]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 300 0 0 {name=Mthru_n2n[0:7] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 300 2 1 {name=Mthru_n2p[0:7] L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -337,8 +281,6 @@ C {devices/lab_pin.sym} 500 300 0 1 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 300 360 0 0 {name=l105 lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 180 0 0 {name=Cn2a[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 180 0 0 {name=Cn2b[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/capa.sym} 960 270 0 0 {name=Cwire_bot_n2[0:7] m=1 value=5f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 960 300 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} -380 640 0 0 {name=l110 lab=bot_n1[0:7]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 700 0 0 {name=Mthru_n1n[0:7] L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 700 2 1 {name=Mthru_n1p[0:7] L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -362,8 +304,6 @@ C {devices/lab_pin.sym} 300 700 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 500 700 0 1 {name=l124 lab=vdd}
 C {devices/lab_pin.sym} 300 760 0 0 {name=l125 lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 580 0 0 {name=Cn1[0:7] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/capa.sym} 960 670 0 0 {name=Cwire_bot_n1[0:7] m=1 value=2.5f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 960 700 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 1100 520 0 1 {name=l130 lab=sn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 180 0 0 {name=Msample_n L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1360 180 0 0 {name=l131 lab=phi1e}
@@ -372,8 +312,6 @@ C {devices/lab_pin.sym} 1400 210 0 0 {name=l133 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=Mtransfer_n L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 180 0 0 {name=l134 lab=phi2e}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l135 lab=vss}
-C {devices/capa.sym} 1500 150 0 0 {name=Cwire_sn m=1 value=30f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1500 180 0 0 {name=l136 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cfn[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l137 lab=rst}
@@ -381,11 +319,7 @@ C {devices/lab_pin.sym} 2020 300 0 1 {name=l138 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 300 2 1 {name=Mreset_np L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l139 lab=rstb}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l140 lab=vdd}
-C {devices/lab_pin.sym} 2400 240 0 1 {name=l141 lab=x_n}
-C {devices/capa.sym} 2400 270 0 0 {name=Cwire_x_n m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 2400 300 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 2500 360 0 1 {name=l143 lab=outn}
-C {devices/capa.sym} 2500 390 0 0 {name=Cwire_outn m=1 value=15f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 2500 420 0 0 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 2300 240 0 1 {name=l141 lab=x_n}
+C {devices/lab_pin.sym} 2300 360 0 1 {name=l143 lab=outn}
 C {devices/iopin.sym} -1100 960 0 0 {name=p24 lab=vdd}
 C {devices/iopin.sym} -1100 1000 0 0 {name=p25 lab=vss}
