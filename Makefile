@@ -15,7 +15,7 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists schematics symbols decks rtl column mc test layout model sweep clean
+.PHONY: all netlists schematics symbols decks rtl column mc test draw layout plot model sweep clean
 .DELETE_ON_ERROR:
 
 all: schematics netlists decks rtl
@@ -85,12 +85,18 @@ test: build/palmac_seq_tb.vvp
 	tclsh tests/all.tcl
 
 # the array is drawn from scratch each time, since Magic reuses device cells left in its folder
-layout: build/netlist/palmac_array.spice
+draw:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/palmac_array.tcl
 	@test -s build/layout/palmac_array.gds || { echo "magic wrote no GDS for palmac_array" >&2; exit 1; }
+
+layout: build/netlist/palmac_array.spice draw
 	signoff run signoff/palmac_array.toml --only drc,lvs
 	signoff extract signoff/palmac_array.toml palmac_array
+
+# klayout's python module, which signoff's machines name in PYTHON_EXE
+plot: draw
+	$(PYTHON_EXE) tools/plot_array.py build/layout/palmac_array.gds doc/palmac_array.png
 
 model sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
