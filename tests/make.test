@@ -19,7 +19,12 @@ test process-corner {a bare process is taken as its corner} -body {
     set status
 } -result 0
 
-foreach target {layout model sweep} {
+test draw-writes-gds {make draw writes the array's GDS from the layout script} -body {
+    lassign [run_make draw] status output
+    list $status [file size [file join $root build layout palmac_array.gds]]
+} -match glob -result {0 [1-9]*}
+
+foreach target {model sweep} {
     test not-built-$target "make $target says that it is not built and fails" -body {
         lassign [run_make $target] status output
         list $status [string match "*not built yet*" $output]
