@@ -373,7 +373,7 @@ foreach side {p n} {
     rect locali [apply $fx -5.2] 11.0 [apply $fx -4.9] 13.2
 
     # output track down to the reset pair
-    set x [apply $fx -8.0]
+    set x [apply $fx -9.2]
     lappend reach(out$side) $x
     rect metal3 [expr {$x - 0.15}] 12.45 [expr {$x + 0.15}] [expr {$track(out$side) + 0.15}]
     via2 $x 12.6
