@@ -3,8 +3,10 @@ Design review
 
 The plan of the column was reviewed before any circuit work by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second reading of the plan
-added three cases (S1 to S3). Each finding is kept here with the test or run that covers it.
-R3, R6, R7 and R10 are open, and are planned for the corners-and-mismatch work and the model.
+added three cases (S1 to S3). The first landed column was reviewed again by running CI on a clean
+clone, the dot bench at every corner on vectors the project had not seen, and a run with the
+phases and inner nodes saved (C1 to C8). Each finding is kept here with the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
