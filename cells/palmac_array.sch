@@ -24,8 +24,8 @@ T {sample switch 20 um: 0.77 kohm at ss_cold against 2.5 pF
 T {transfer switch 20 um: 0.77 kohm at ss_cold,
 1.9 ns against 2.5 pF inside the integrator settling} 1300 -560 0 0 0.2 0.2 {}
 T {feedback Cf = 7 units, top plates on x_p} 1720 -440 0 0 0.2 0.2 {}
-T {reset 3/1 um: about 5 kohm at ss_cold, 3.6 ns on 0.7 pF against the
-28 ns window; its drain-source coupling adds to Cf, 2.9 fF at 12/4 um} 1960 -170 0 0 0.2 0.2 {}
+T {reset 12/4 um: 1.3 kohm at ss_cold,
+0.9 ns on 0.7 pF against the 28 ns window} 1960 -170 0 0 0.2 0.2 {}
 N -380 -760 -380 -730 {}
 N -180 -760 -180 -730 {}
 N -40 -760 -40 -730 {}
@@ -249,10 +249,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=Mtransfer_p L=0.15 W=20 n
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l74 lab=phi2e}
 C {devices/lab_pin.sym} 1620 -420 0 1 {name=l75 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cfp[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pn L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l77 lab=rst}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 2 1 {name=Mreset_pp L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 2 1 {name=Mreset_pp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=l79 lab=rstb}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 2300 -360 0 1 {name=l81 lab=x_p}
@@ -313,10 +313,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=Mtransfer_n L=0.15 W=20 nf
 C {devices/lab_pin.sym} 1580 180 0 0 {name=l134 lab=phi2e}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l135 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cfn[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nn L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l137 lab=rst}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 300 2 1 {name=Mreset_np L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 300 2 1 {name=Mreset_np L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l139 lab=rstb}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l140 lab=vdd}
 C {devices/lab_pin.sym} 2300 240 0 1 {name=l141 lab=x_n}

@@ -6,8 +6,8 @@ load palmac_array -silent
 # switch sizes (um), kept equal to the schematic's
 set transfer_width 20
 set sample_width 20
-set reset_n_width 3
-set reset_p_width 1
+set reset_n_width 12
+set reset_p_width 4
 set gate_n {1 2}
 set gate_p {1.5 3}
 
@@ -336,8 +336,8 @@ foreach side {p n} {
     set reset_p_x [apply $fx -6.0]
     place $sample_def $sample_x 13.0
     place $transfer_def $transfer_x 13.0
-    place $reset_n_def $reset_n_x 13.2
-    place $reset_p_def $reset_p_x 13.2
+    place $reset_n_def $reset_n_x 13.0
+    place $reset_p_def $reset_p_x 13.5
 
     # terminals: vcm and the top plates on the sample switch, the virtual ground and the
     # output on the reset pair
@@ -345,22 +345,20 @@ foreach side {p n} {
     rect metal2 [apply $fx -18.0] 20.85 [apply $fx -13.6] 21.15
     via1 [apply $fx -17.78] 21.0
     via1 [apply $fx -13.78] 21.0
-    rect metal2 [apply $fx -14.3] 13.65 [apply $fx -5.6] 13.95
-    rect metal2 [apply $fx -5.95] 13.4 [apply $fx -5.6] 13.95
-    via1 [apply $fx -14.22] 13.8
-    via1 [apply $fx -9.78] 13.8
-    via1 [apply $fx -5.78] 13.55
-    rect metal2 [apply $fx -10.4] 12.45 [apply $fx -6.0] 12.75
-    rect metal2 [apply $fx -6.4] 12.45 [apply $fx -6.0] 13.25
-    via1 [apply $fx -10.22] 12.6
-    via1 [apply $fx -6.22] 13.1
-    pin x_$side metal2 [apply $fx -12.0] 13.65 [apply $fx -11.0] 13.95
-    pin out$side metal2 [apply $fx -9.0] 12.45 [apply $fx -8.5] 12.75
+    rect metal2 [apply $fx -14.3] 14.85 [apply $fx -5.6] 15.15
+    via1 [apply $fx -14.22] 15.0
+    via1 [apply $fx -9.78] 15.0
+    via1 [apply $fx -5.78] 15.0
+    rect metal2 [apply $fx -10.4] 11.85 [apply $fx -6.0] 12.15
+    via1 [apply $fx -10.22] 12.0
+    via1 [apply $fx -6.22] 12.0
+    pin x_$side metal2 [apply $fx -12.0] 14.85 [apply $fx -11.0] 15.15
+    pin out$side metal2 [apply $fx -9.0] 11.85 [apply $fx -8.5] 12.15
 
     # gates down to the phase rails
     foreach x [list $sample_x $transfer_x $reset_n_x $reset_p_x] net {phi1e phi2e rst rstb} {
         set y [dict get $phase_rail $net]
-        set pad [expr {$x == $reset_p_x ? 12.6 : ($x == $reset_n_x ? 11.54 : 2.81)}]
+        set pad [expr {$x == $reset_p_x ? 11.34 : ($x == $reset_n_x ? 6.81 : 2.81)}]
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.16}] [expr {$x + 0.1}] $pad
         via1 $x $y
     }
@@ -368,15 +366,14 @@ foreach side {p n} {
     # guard rings: nfets to the vss strip, the pfet to the vdd strip, in local interconnect
     rect locali [apply $fx -19.0] 0.15 [apply $fx 0.5] 0.45
     foreach x [list $sample_x $transfer_x] { rect locali [expr {$x - 0.3}] 0.15 [expr {$x + 0.3}] 2.3 }
-    rect locali [expr {$reset_n_x - 0.3}] 0.15 [expr {$reset_n_x + 0.3}] 11.0
+    rect locali [expr {$reset_n_x - 0.3}] 0.15 [expr {$reset_n_x + 0.3}] 6.3
     rect locali [apply $fx -5.2] 11.0 [apply $fx 0.5] 11.5
-    rect locali [apply $fx -5.2] 11.0 [apply $fx -4.9] 13.2
 
     # output track down to the reset pair
     set x [apply $fx -9.2]
     lappend reach(out$side) $x
-    rect metal3 [expr {$x - 0.15}] 12.45 [expr {$x + 0.15}] [expr {$track(out$side) + 0.15}]
-    via2 $x 12.6
+    rect metal3 [expr {$x - 0.15}] 11.85 [expr {$x + 0.15}] [expr {$track(out$side) + 0.15}]
+    via2 $x 12.0
 
     # top plates down to the sample and transfer switches
     set x [apply $fx -16.0]
@@ -391,9 +388,9 @@ foreach side {p n} {
     via4 $xs $y
     set xv [apply $fx -7.0]
     rect metal4 [expr {min($xs, $xv) - 0.4}] [expr {$y - 0.4}] [expr {max($xs, $xv) + 0.4}] [expr {$y + 0.4}]
-    rect metal4 [expr {$xv - 0.4}] 13.6 [expr {$xv + 0.4}] [expr {$y + 0.4}]
-    via3 $xv 13.8
-    via2 $xv 13.8
+    rect metal4 [expr {$xv - 0.4}] 14.8 [expr {$xv + 0.4}] [expr {$y + 0.4}]
+    via3 $xv 15.0
+    via2 $xv 15.0
 }
 
 # channel tracks in metal3
