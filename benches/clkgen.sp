@@ -10,8 +10,11 @@ ven enable 0 pwl(0 {vdd} 200n {vdd} 200.2n 0 300n 0 300.2n {vdd})
 ren enable cmp_en 50
 vrst reset 0 pwl(0 0 136n 0 136.2n {vdd} 236n {vdd} 236.2n 0)
 rrst reset rst_int 50
+vrstn column_reset 0 pwl(0 0 95n 0 95.2n {vdd})
+rrstn column_reset rst_n 1k
 
-xdut clk cmp_en rst_int phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb vdd 0 palmac_clkgen
+xdut clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd 0
++ palmac_clkgen
 
 * loads: eight wdrv cells on the late phases, summing switches on the early ones,
 * two reset gates, the bridge on seqclk, all as gate and wire estimates
@@ -26,6 +29,10 @@ crstb rstb 0 40f
 cseq seqclk 0 20f
 cstrobe strobe 0 20f
 
+* OTA chopper gates on each chop line
+cchop chop 0 0.1p
+cchopb chopb 0 0.1p
+
 * the comparator on strobe, with its own supply
 vcp cp 0 {vcm + 0.1}
 vcn cn 0 {vcm - 0.1}
@@ -33,6 +40,7 @@ xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
 
 .control
 save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
++ v(chop) v(chopb)
 tran 20p 400n
 let half = v(vdd)[0] / 2
 
@@ -106,6 +114,52 @@ echo "strobe_end_ns = $&strobe_end_ns"
 echo "seqclk_ns = $&seqclk_ns"
 echo "rstwin_ns = $&rstwin_ns"
 echo "rst_end_ns = $&rst_end_ns"
+
+* chop edges in the gaps after the clk falls of 170 ns (rising) and 270 ns (falling)
+let low = v(vdd)[0] * 0.1
+let high = v(vdd)[0] * 0.9
+meas tran p1_fall_b when v(phi1) = half fall = 1 from = 268n to = 290n
+meas tran p2e_rise_b when v(phi2e) = half rise = 1 from = 268n to = 290n
+meas tran chop_leave_a when v(chop) = low rise = 1 from = 100n to = 200n
+meas tran chop_reach_a when v(chop) = high rise = 1 from = 100n to = 200n
+meas tran chopb_leave_a when v(chopb) = high fall = 1 from = 100n to = 200n
+meas tran chopb_reach_a when v(chopb) = low fall = 1 from = 100n to = 200n
+meas tran chop_leave_b when v(chop) = high fall = 1 from = 200n to = 300n
+meas tran chop_reach_b when v(chop) = low fall = 1 from = 200n to = 300n
+meas tran chopb_leave_b when v(chopb) = low rise = 1 from = 200n to = 300n
+meas tran chopb_reach_b when v(chopb) = high rise = 1 from = 200n to = 300n
+if length(p1_fall_b) = 0 or length(p2e_rise_b) = 0 or length(chop_leave_a) = 0 or length(chop_reach_a) = 0
+  let ok = 0
+end
+if length(chopb_leave_a) = 0 or length(chopb_reach_a) = 0 or length(chop_leave_b) = 0 or length(chop_reach_b) = 0
+  let ok = 0
+end
+if length(chopb_leave_b) = 0 or length(chopb_reach_b) = 0
+  let ok = 0
+end
+if ok = 0
+  echo "chop measurement failed"
+  quit 1
+end
+let leave_a = min(chop_leave_a, chopb_leave_a)
+let reach_a = max(chop_reach_a, chopb_reach_a)
+let leave_b = min(chop_leave_b, chopb_leave_b)
+let reach_b = max(chop_reach_b, chopb_reach_b)
+let chop_after_ns = min(leave_a - p1_fall, leave_b - p1_fall_b) * 1e9
+let chop_before_ns = min(p2e_rise - reach_a, p2e_rise_b - reach_b) * 1e9
+let chop_margin_ns = min(chop_after_ns, chop_before_ns)
+let chop_skew_ns = max(abs(chop_reach_a - chopb_reach_a), abs(chop_reach_b - chopb_reach_b)) * 1e9
+echo "chop_after_ns = $&chop_after_ns"
+echo "chop_before_ns = $&chop_before_ns"
+echo "chop_margin_ns = $&chop_margin_ns"
+echo "chop_skew_ns = $&chop_skew_ns"
+
+* chop low through reset and until the first gap after release, one edge a gap
+meas tran chop_early max v(chop) from = 1n to = 170n
+meas tran chop_held_a min v(chop) from = 190n to = 270n
+meas tran chop_held_b max v(chop) from = 290n to = 370n
+let chop_stray_v = max(chop_early, max(v(vdd)[0] - chop_held_a, chop_held_b))
+echo "chop_stray_v = $&chop_stray_v"
 
 * strobe held off while cmp_en is low, no reset outside the cycle after rst_int
 meas tran strobe_stray max v(strobe) from = 215n to = 300n

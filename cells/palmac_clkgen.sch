@@ -25,8 +25,18 @@ T {10 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
 T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 0 0.15 0.15 {}
 T {output gates: one gate load on strobe
 and seqclk, 2/4 um for the two reset gates} 840 2230 0 0 0.15 0.15 {}
-T {wire-load estimates: late phases 40 fF across the eight drivers,
+T {wire-load estimates: late phases 40 fF across the eight drivers, chop lines 30 fF to the OTA,
 early phases 20 fF to the summing switches, others 10 fF} 120 2740 0 0 0.2 0.2 {}
+T {chop toggle: master follows state_b while phi1 is high, the slave takes it when phi1 falls,
+so chop changes once a cycle in the gap before phase 2. rst_n low holds chop low and
+forces master_b high, so the first toggle after release comes at the next fall of phi1} 1380 640 0 0 0.2 0.2 {}
+T {transmission gates: 0.42 / 0.84 um,
+small load on phi1 and phi1b} 1400 1000 0 0 0.15 0.15 {}
+T {nand, nor and keepers: 0.42 / 0.84 um
+minimum gates, only the next gate as load} 1700 1060 0 0 0.15 0.15 {}
+T {chop drivers: 3 / 6 um as the late phases,
+about 0.13 pF of chopper gates and wire each} 1440 1660 0 0 0.15 0.15 {}
+T {reset buffers: one small gate on the rst_n line} 1140 -160 0 0 0.15 0.15 {}
 N 180 -50 180 50 {}
 N 220 -20 220 20 {}
 N 140 0 180 0 {}
@@ -151,21 +161,92 @@ N 640 2540 680 2540 {}
 N 680 2490 680 2590 {}
 N 720 2520 720 2560 {}
 N 720 2540 780 2540 {}
+N 1140 -50 1140 50 {}
+N 1180 -20 1180 20 {}
+N 1100 0 1140 0 {}
+N 1180 0 1240 0 {}
+N 1240 0 1280 0 {}
+N 1280 -50 1280 50 {}
+N 1320 -20 1320 20 {}
+N 1320 0 1380 0 {}
+N 1420 860 1420 870 {}
+N 1540 860 1540 870 {}
+N 1420 860 1540 860 {}
+N 1420 930 1420 940 {}
+N 1540 930 1540 940 {}
+N 1420 940 1540 940 {}
+N 1720 880 1720 900 {}
+N 1720 900 1720 920 {}
+N 1800 880 1800 900 {}
+N 1720 900 1800 900 {}
+N 1800 900 1840 900 {}
+N 1720 980 1720 990 {}
+N 1940 850 1940 950 {}
+N 1980 880 1980 920 {}
+N 1900 900 1940 900 {}
+N 1980 900 2040 900 {}
+N 2120 860 2120 870 {}
+N 2240 860 2240 870 {}
+N 2120 860 2240 860 {}
+N 2120 930 2120 940 {}
+N 2240 930 2240 940 {}
+N 2120 940 2240 940 {}
+N 1420 1210 1420 1220 {}
+N 1540 1210 1540 1220 {}
+N 1420 1210 1540 1210 {}
+N 1420 1280 1420 1290 {}
+N 1540 1280 1540 1290 {}
+N 1420 1290 1540 1290 {}
+N 1720 1160 1720 1170 {}
+N 1720 1230 1720 1250 {}
+N 1720 1250 1720 1270 {}
+N 1720 1250 1800 1250 {}
+N 1800 1250 1800 1270 {}
+N 1800 1250 1840 1250 {}
+N 1940 1200 1940 1300 {}
+N 1980 1230 1980 1270 {}
+N 1900 1250 1940 1250 {}
+N 1980 1250 2040 1250 {}
+N 2120 1210 2120 1220 {}
+N 2240 1210 2240 1220 {}
+N 2120 1210 2240 1210 {}
+N 2120 1280 2120 1290 {}
+N 2240 1280 2240 1290 {}
+N 2120 1290 2240 1290 {}
+N 1440 1500 1440 1600 {}
+N 1480 1530 1480 1570 {}
+N 1400 1550 1440 1550 {}
+N 1480 1550 1540 1550 {}
+N 1540 1550 1580 1550 {}
+N 1580 1500 1580 1600 {}
+N 1620 1530 1620 1570 {}
+N 1620 1550 1680 1550 {}
+N 1840 1500 1840 1600 {}
+N 1880 1530 1880 1570 {}
+N 1800 1550 1840 1550 {}
+N 1880 1550 1940 1550 {}
+N 1940 1550 1980 1550 {}
+N 1980 1500 1980 1600 {}
+N 2020 1530 2020 1570 {}
+N 2020 1550 2080 1550 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} -300 30 0 0 {name=p2 lab=cmp_en}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=rst_int}
-C {devices/opin.sym} -240 90 0 0 {name=p4 lab=phi1e}
-C {devices/opin.sym} -240 120 0 0 {name=p5 lab=phi1}
-C {devices/opin.sym} -240 150 0 0 {name=p6 lab=phi1b}
-C {devices/opin.sym} -240 180 0 0 {name=p7 lab=phi2e}
-C {devices/opin.sym} -240 210 0 0 {name=p8 lab=phi2}
-C {devices/opin.sym} -240 240 0 0 {name=p9 lab=phi2b}
-C {devices/opin.sym} -240 270 0 0 {name=p10 lab=strobe}
-C {devices/opin.sym} -240 300 0 0 {name=p11 lab=seqclk}
-C {devices/opin.sym} -240 330 0 0 {name=p12 lab=rst}
-C {devices/opin.sym} -240 360 0 0 {name=p13 lab=rstb}
-C {devices/iopin.sym} -300 390 0 1 {name=p14 lab=vdd}
-C {devices/iopin.sym} -300 420 0 1 {name=p15 lab=vss}
+C {devices/ipin.sym} -300 90 0 0 {name=p16 lab=rst_n}
+C {devices/opin.sym} -240 120 0 0 {name=p4 lab=phi1e}
+C {devices/opin.sym} -240 150 0 0 {name=p5 lab=phi1}
+C {devices/opin.sym} -240 180 0 0 {name=p6 lab=phi1b}
+C {devices/opin.sym} -240 210 0 0 {name=p7 lab=phi2e}
+C {devices/opin.sym} -240 240 0 0 {name=p8 lab=phi2}
+C {devices/opin.sym} -240 270 0 0 {name=p9 lab=phi2b}
+C {devices/opin.sym} -240 300 0 0 {name=p10 lab=strobe}
+C {devices/opin.sym} -240 330 0 0 {name=p11 lab=seqclk}
+C {devices/opin.sym} -240 360 0 0 {name=p12 lab=rst}
+C {devices/opin.sym} -240 390 0 0 {name=p13 lab=rstb}
+C {devices/opin.sym} -240 420 0 0 {name=p17 lab=chop}
+C {devices/opin.sym} -240 450 0 0 {name=p18 lab=chopb}
+C {devices/iopin.sym} -300 480 0 1 {name=p14 lab=vdd}
+C {devices/iopin.sym} -300 510 0 1 {name=p15 lab=vss}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l1 lab=clk}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=M1p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=M1n L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -453,3 +534,134 @@ C {devices/lab_pin.sym} 920 2860 0 0 {name=l201 lab=vss}
 C {devices/capa.sym} 1020 2830 0 0 {name=Cwire_rstb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1020 2800 0 0 {name=l202 lab=rstb}
 C {devices/lab_pin.sym} 1020 2860 0 0 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l204 lab=rst_n}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -50 0 0 {name=M31p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 50 0 0 {name=M31n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -80 0 0 {name=l205 lab=vdd}
+C {devices/lab_pin.sym} 1180 -50 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 1180 80 0 0 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1180 50 0 1 {name=l208 lab=vss}
+C {devices/lab_pin.sym} 1240 0 0 1 {name=l209 lab=chop_clear}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -50 0 0 {name=M32p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=M32n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -80 0 0 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 1320 -50 0 1 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 1320 80 0 0 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 1320 50 0 1 {name=l213 lab=vss}
+C {devices/lab_pin.sym} 1380 0 0 1 {name=l214 lab=chop_run}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=M33n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 1 {name=M33p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l215 lab=phi1}
+C {devices/lab_pin.sym} 1580 900 0 1 {name=l216 lab=phi1b}
+C {devices/lab_pin.sym} 1420 900 0 1 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 1540 900 0 0 {name=l218 lab=vdd}
+C {devices/lab_pin.sym} 1420 860 0 0 {name=l219 lab=state_b}
+C {devices/lab_pin.sym} 1540 940 0 1 {name=l220 lab=master}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 850 0 0 {name=M34pa L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 850 0 0 {name=M34pb L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 950 0 0 {name=M34na L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1020 0 0 {name=M34nb L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 820 0 0 {name=l221 lab=vdd}
+C {devices/lab_pin.sym} 1720 850 0 1 {name=l222 lab=vdd}
+C {devices/lab_pin.sym} 1800 820 0 0 {name=l223 lab=vdd}
+C {devices/lab_pin.sym} 1800 850 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 1680 850 0 0 {name=l225 lab=master}
+C {devices/lab_pin.sym} 1760 850 0 0 {name=l226 lab=chop_run}
+C {devices/lab_pin.sym} 1680 950 0 0 {name=l227 lab=master}
+C {devices/lab_pin.sym} 1680 1020 0 0 {name=l228 lab=chop_run}
+C {devices/lab_pin.sym} 1720 950 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 1720 1020 0 1 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 1720 1050 0 0 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 1840 900 0 1 {name=l232 lab=master_b}
+C {devices/lab_pin.sym} 1900 900 0 0 {name=l233 lab=master_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 850 0 0 {name=M35p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 950 0 0 {name=M35n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 820 0 0 {name=l234 lab=vdd}
+C {devices/lab_pin.sym} 1980 850 0 1 {name=l235 lab=vdd}
+C {devices/lab_pin.sym} 1980 980 0 0 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 1980 950 0 1 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 2040 900 0 1 {name=l238 lab=master_f}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M36n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 900 0 1 {name=M36p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l239 lab=phi1b}
+C {devices/lab_pin.sym} 2280 900 0 1 {name=l240 lab=phi1}
+C {devices/lab_pin.sym} 2120 900 0 1 {name=l241 lab=vss}
+C {devices/lab_pin.sym} 2240 900 0 0 {name=l242 lab=vdd}
+C {devices/lab_pin.sym} 2120 860 0 0 {name=l243 lab=master_f}
+C {devices/lab_pin.sym} 2240 940 0 1 {name=l244 lab=master}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1250 0 0 {name=M37n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1250 0 1 {name=M37p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1250 0 0 {name=l245 lab=phi1b}
+C {devices/lab_pin.sym} 1580 1250 0 1 {name=l246 lab=phi1}
+C {devices/lab_pin.sym} 1420 1250 0 1 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 1540 1250 0 0 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 1420 1210 0 0 {name=l249 lab=master_b}
+C {devices/lab_pin.sym} 1540 1290 0 1 {name=l250 lab=slave}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1130 0 0 {name=M38pa L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1200 0 0 {name=M38pb L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1300 0 0 {name=M38na L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 0 {name=M38nb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1100 0 0 {name=l251 lab=vdd}
+C {devices/lab_pin.sym} 1720 1130 0 1 {name=l252 lab=vdd}
+C {devices/lab_pin.sym} 1720 1200 0 1 {name=l253 lab=vdd}
+C {devices/lab_pin.sym} 1680 1130 0 0 {name=l254 lab=chop_clear}
+C {devices/lab_pin.sym} 1680 1200 0 0 {name=l255 lab=slave}
+C {devices/lab_pin.sym} 1680 1300 0 0 {name=l256 lab=slave}
+C {devices/lab_pin.sym} 1760 1300 0 0 {name=l257 lab=chop_clear}
+C {devices/lab_pin.sym} 1720 1330 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 1720 1300 0 1 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 1800 1330 0 0 {name=l260 lab=vss}
+C {devices/lab_pin.sym} 1800 1300 0 1 {name=l261 lab=vss}
+C {devices/lab_pin.sym} 1840 1250 0 1 {name=l262 lab=state}
+C {devices/lab_pin.sym} 1900 1250 0 0 {name=l263 lab=state}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1200 0 0 {name=M39p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1300 0 0 {name=M39n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1170 0 0 {name=l264 lab=vdd}
+C {devices/lab_pin.sym} 1980 1200 0 1 {name=l265 lab=vdd}
+C {devices/lab_pin.sym} 1980 1330 0 0 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 1980 1300 0 1 {name=l267 lab=vss}
+C {devices/lab_pin.sym} 2040 1250 0 1 {name=l268 lab=state_b}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=M40n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 1250 0 1 {name=M40p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1250 0 0 {name=l269 lab=phi1}
+C {devices/lab_pin.sym} 2280 1250 0 1 {name=l270 lab=phi1b}
+C {devices/lab_pin.sym} 2120 1250 0 1 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 2240 1250 0 0 {name=l272 lab=vdd}
+C {devices/lab_pin.sym} 2120 1210 0 0 {name=l273 lab=state_b}
+C {devices/lab_pin.sym} 2240 1290 0 1 {name=l274 lab=slave}
+C {devices/lab_pin.sym} 1400 1550 0 0 {name=l275 lab=state}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1500 0 0 {name=M41p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1600 0 0 {name=M41n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1470 0 0 {name=l276 lab=vdd}
+C {devices/lab_pin.sym} 1480 1500 0 1 {name=l277 lab=vdd}
+C {devices/lab_pin.sym} 1480 1630 0 0 {name=l278 lab=vss}
+C {devices/lab_pin.sym} 1480 1600 0 1 {name=l279 lab=vss}
+C {devices/lab_pin.sym} 1540 1550 0 1 {name=l280 lab=state_d}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=M42p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M42n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 0 {name=l281 lab=vdd}
+C {devices/lab_pin.sym} 1620 1500 0 1 {name=l282 lab=vdd}
+C {devices/lab_pin.sym} 1620 1630 0 0 {name=l283 lab=vss}
+C {devices/lab_pin.sym} 1620 1600 0 1 {name=l284 lab=vss}
+C {devices/lab_pin.sym} 1680 1550 0 1 {name=l285 lab=chop}
+C {devices/lab_pin.sym} 1800 1550 0 0 {name=l286 lab=slave}
+C {sky130_fd_pr/pfet_01v8.sym} 1860 1500 0 0 {name=M43p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1600 0 0 {name=M43n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1470 0 0 {name=l287 lab=vdd}
+C {devices/lab_pin.sym} 1880 1500 0 1 {name=l288 lab=vdd}
+C {devices/lab_pin.sym} 1880 1630 0 0 {name=l289 lab=vss}
+C {devices/lab_pin.sym} 1880 1600 0 1 {name=l290 lab=vss}
+C {devices/lab_pin.sym} 1940 1550 0 1 {name=l291 lab=slave_d}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=M44p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=M44n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l292 lab=vdd}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l293 lab=vdd}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l294 lab=vss}
+C {devices/lab_pin.sym} 2020 1600 0 1 {name=l295 lab=vss}
+C {devices/lab_pin.sym} 2080 1550 0 1 {name=l296 lab=chopb}
+C {devices/capa.sym} 1120 2830 0 0 {name=Cwire_chop m=1 value=30f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 1120 2800 0 0 {name=l297 lab=chop}
+C {devices/lab_pin.sym} 1120 2860 0 0 {name=l298 lab=vss}
+C {devices/capa.sym} 1220 2830 0 0 {name=Cwire_chopb m=1 value=30f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 1220 2800 0 0 {name=l299 lab=chopb}
+C {devices/lab_pin.sym} 1220 2860 0 0 {name=l300 lab=vss}

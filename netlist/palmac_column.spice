@@ -56,7 +56,8 @@ xdriver7 phi1 phi1b phi2 phi2b w0_7 w1_7 sgn7
 + vdd vss palmac_wdrv
 
 * phases and comparator
-xclock clk cmp_en rst_int phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb vdd vss palmac_clkgen
+xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd vss
++ palmac_clkgen
 xcomp outp outn thp thn strobe dec decb vdd vss palmac_comp
 
 * sequencer through d_cosim
