@@ -36,7 +36,7 @@ cchopb chopb 0 0.1p
 * the comparator on strobe, with its own supply
 vcp cp 0 {vcm + 0.1}
 vcn cn 0 {vcm - 0.1}
-xcomp cp cn cn cp phi1e phi2 phi2b phi2e strobe dec decb vload 0 palmac_comp
+xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
 
 .control
 save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)

@@ -22,26 +22,15 @@ rtn tsrcn thn 1k
 ctp thp 0 0.5p
 ctn thn 0 0.5p
 
-* phases and strobe from the bench clock, each through two kit inverters as the clock
-* generator drives them, with its order: phi2e, phi2, phi1e, strobe
-.subckt driver in out vdrv
-xn1 mid in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 mid in vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 out mid vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-vp2e s2e 0 pulse({vdd} 0 1n 0.2n 0.2n 52n 100n)
-vp2 s2 0 pulse({vdd} 0 2n 0.2n 0.2n 50n 100n)
-vp2b s2b 0 pulse(0 {vdd} 2n 0.2n 0.2n 50n 100n)
-vp1e s1e 0 pulse(0 {vdd} 3n 0.2n 0.2n 45n 100n)
-vstr sstr 0 pulse(0 {vdd} 6n 0.2n 0.2n 42n 100n)
-xd2e s2e phi2e vdrv driver
-xd2 s2 phi2 vdrv driver
-xd2b s2b phi2b vdrv driver
-xd1e s1e phi1e vdrv driver
-xdstr sstr strobe vdrv driver
+* strobe through two kit inverters, as the clock generator drives it
+vclk clock 0 pulse(0 {vdd} 5n 0.2n 0.2n 45n 100n)
+rclk clock drive 200
+xn1 strobeb drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 strobeb drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 strobe strobeb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 strobe strobeb vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xdut outp outn thp thn phi1e phi2 phi2b phi2e strobe dec decb vdd 0 palmac_comp
+xdut outp outn thp thn strobe dec decb vdd 0 palmac_comp
 
 * bridge input and wire, estimate
 cdec dec 0 10f
@@ -98,16 +87,11 @@ let split = abs(v(xdut.latchp) - v(xdut.latchn))
 meas tran tdec when split = half rise = 1
 let tdec_ns = (tdec - tstrobe) * 1e9
 echo "tdec_ns = $&tdec_ns"
-* kick: what the plates and the strobe do to the held output in phase 1, and what is
-* left of it when phase 1 ends
 let kick = (v(outp) - v(srcp)) - (v(outn) - v(srcn))
-meas tran kickmax max kick from=4n to=48n
-meas tran kickmin min kick from=4n to=48n
+meas tran kickmax max kick from=4n to=15n
+meas tran kickmin min kick from=4n to=15n
 let kick_mv = max(abs(kickmax), abs(kickmin)) * 1000
 echo "kick_mv = $&kick_mv"
-meas tran kickend find kick at=48n
-let kick_end_mv = abs(kickend) * 1000
-echo "kick_end_mv = $&kick_end_mv"
 meas tran iavg avg i(vsup) from=5n to=305n
 let idd_ua = -iavg * 1e6
 echo "idd_ua = $&idd_ua"

@@ -35,7 +35,7 @@ xarray vcm x_p x_n outp outn g1e g2e grs grsb
 + gthru gthrub gcross gcrossb gpark gparkb gthru gthrub gcross gcrossb gpark gparkb
 + vdd 0 palmac_array
 * comparator inputs as the load
-xcomp outp outn cmp cmn g1e g2 g2b g2e 0 dec decb vdd 0 palmac_comp
+xcomp outp outn cmp cmn 0 dec decb vdd 0 palmac_comp
 vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}
 * inputs at vcm through the source impedance of the column benches

@@ -59,7 +59,7 @@ rtn tsrcn thn 1k
 ctp thp 0 0.5p
 ctn thn 0 0.5p
 
-xcomp outp outn thp thn phi1e phi2 phi2b phi2e strobe dec decb vdd 0 palmac_comp
+xcomp outp outn thp thn strobe dec decb vdd 0 palmac_comp
 
 * bridge input and wire, estimate
 cdec dec 0 10f

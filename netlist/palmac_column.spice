@@ -58,7 +58,7 @@ xdriver7 phi1 phi1b phi2 phi2b w0_7 w1_7 sgn7
 * phases and comparator
 xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd vss
 + palmac_clkgen
-xcomp outp outn thp thn phi1e phi2 phi2b phi2e strobe dec decb vdd vss palmac_comp
+xcomp outp outn thp thn strobe dec decb vdd vss palmac_comp
 
 * sequencer through d_cosim
 * thresholds sit at mid-supply of the 1.6 V corner, so they hold up to 1.95 V
