@@ -52,7 +52,8 @@ xdriver7 vdd phi1 thru0_7 phi1b thru0b_7 phi2 cross0_7 cross0b_7 phi2b w0_7 park
 + w1_7 park0b_7 thru1_7 sgn7 thru1b_7 cross1_7 cross1b_7 park1_7 park1b_7 vss palmac_wdrv
 
 * phases and comparator
-xclock clk cmp_en rst_int phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb vdd vss palmac_clkgen
+xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd vss
++ palmac_clkgen
 xcomp outp outn thp thn strobe dec decb vdd vss palmac_comp
 
 * sequencer through d_cosim
