@@ -6,7 +6,6 @@ CONFIG := signoff/palmac.toml
 CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp palmac_clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
-GENERATED := $(patsubst tools/schematic/%.tcl,cells/%.sch,$(filter-out tools/schematic/schgen.tcl,$(wildcard tools/schematic/*.tcl)))
 PATTERNS := dot mc inl column fire supply settle zero fixed
 DECKS := $(PATTERNS:%=benches/%.sp)
 
@@ -15,10 +14,10 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists schematics symbols decks rtl column mc test draw layout plot model sweep clean
+.PHONY: all netlists symbols decks rtl column mc test draw layout plot model sweep clean
 .DELETE_ON_ERROR:
 
-all: schematics netlists decks rtl draw
+all: netlists decks rtl draw
 
 netlists: $(NETLISTS)
 
@@ -27,11 +26,6 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
-
-schematics: $(GENERATED)
-
-$(GENERATED): cells/%.sch: tools/schematic/%.tcl tools/schematic/schgen.tcl
-	tclsh $<
 
 symbols: $(SYMBOLS)
 
