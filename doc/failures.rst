@@ -22,8 +22,44 @@ The CMFB gates passed neither vcm nor vbcm at 1.6 V and -40 C.
   Built from standard devices, they left the common mode 44 mV high. Every CMFB gate now
   uses nfet_01v8_lvt and pfet_01v8_lvt.
 
+The gain-boosted OTA lost its phase margin in hold and reset.
+  With low-Vdsat sources, cascodes and sinks, replica shift voltages and four boosters, the
+  schematic reached 74.5 to 81.7 dB over +/-0.4 V a side and 66.1 to 79.9 dB at +/-0.52 V,
+  but unity_phase_margin fell to 22.0 (tt), 42.8 (ss_cold), 30.7 (ss_hot) and 18.3 deg
+  (ff_hot). The boosters' unity-gain frequency (about 30 MHz) lies below the hold and reset
+  crossover (about 180 MHz), and the folding-node and pair-drain poles take the rest. Three
+  attempts were made: smaller top sources and cascodes with the output chopper moved to the
+  pair drains (ss_hot 15.8 to 26.8 deg), four times the booster current (the boosters peaked
+  near 200 MHz, reverted), and 0.6 pF on each output with wider chopper gates (30.7 deg at
+  ss_hot, settling 81.3 ns at ss_cold). The design did not land, and the first-cut OTA stays.
+
+The boosted OTA's offset was 5.37 mV sigma.
+  Its top sources and sinks sit only 15 to 45 mV above Vdsat, so each booster's input offset
+  becomes a current error that the chopper of the input pair does not reach. Booster pairs of
+  sixteen times the area gave 3.13 mV in a trial whose phase margin was not checked.
+
 Capacitor array
 ---------------
+
+The reset pair at 3/1 um left up to 14 % of the last output at ss_cold.
+  It was cut from 12/4 um because its drain-to-source wiring adds about 2.9 fF, 0.4 %, to Cf.
+  At tt it settled, but on the extracted array at ss_cold each output kept part of the one
+  before (the dot bench read 14.2 %). It is back at 12/4 um (8.71 % at ss_cold, all of it the
+  OTA's smooth gain error).
+
+The capacitor ratios of the drawn array read low.
+  Coupling from the outputs to the summing nodes adds to Cf, and each two-unit capacitor has
+  less fringe than a feedback unit. Partial contacts on the reset pair changed nothing, the
+  3/1 um reset pair (above) was given up, and moving the output drop 1.8 um from the x_p
+  metal4 went with it. ratio_error reads 0.143 to 0.240 % against 0.10 %.
+
+Magic reused device cells left in its folder.
+  A second run drew old devices and gave thousands of false DRC errors. make draw starts from
+  an empty build/layout.
+
+Metal3 near a MIM capacitor broke capm.11.
+  Metal3 not tied to a capacitor must keep 1.34 um from it. The inner dummies are tied through
+  metal4, and every bottom-plate line lands on a metal3 tab just outside its plate.
 
 The switches did not settle at ss_cold.
   With 1/2 um bottom-plate gates, 4 and 8 um summing switches and a 1/2 um reset gate, the
@@ -41,6 +77,16 @@ A smaller sample switch left a residue.
 
 Comparator and clocks
 ---------------------
+
+The four-input StrongARM follows the output common mode.
+  On the thresh bench, with outputs 10 mV either side of thresholds of 0.1, 0.4 and 0.8 V,
+  every case at vcm - 50 mV read below and every case at vcm + 20 mV read above (6 of 12
+  wrong at tt, ss_cold and ff_hot). A comparator that samples the threshold on capacitors was
+  tried three times. With its plates held on the outputs the tail's kick came back through
+  switches at different voltages (48 mV at a 0.8 V threshold). With floating plates, release
+  charge and slow plate settling near 1 V left 0 to 3 misses and comp_offset rose to 4.41 mV at
+  ff_hot. A front end of twice the size gave 4.35 mV. The four-input comparator stays, and
+  the row threshold_misses is open.
 
 The tail-switched StrongARM kicked 107 mV onto the held output.
   The tail switch draws about 100 fC from the 32 um2 gates, and the threshold lines and the
@@ -107,6 +153,21 @@ A second transient in one deck left the sequencer's outputs at zero.
 
 Benches
 -------
+
+The held output was read inside the comparator's kickback.
+  The decks read vout 15 ns after clk rises, after the strobe at every corner. The decks now
+  write their waveforms and the post-processors read each output 0.5 ns before the strobe's
+  rising edge found in the same run. dot at tt went from 1.41 to 0.50 % on the schematic.
+
+Settling was judged against the end of its own window.
+  The settle bench now stretches the low half of the step cycle by 400 ns and judges against
+  the value 1 ns before the next clk rise. The value at phi2 falling was tried first and lay
+  inside the kick of the summing switches opening, which read as 441 ns.
+
+xschem netlisted ports in the order of the old symbol.
+  make_symbol writes only where no symbol exists and orders pins by their height on the
+  sheet, and the netlist's .subckt line follows the symbol. make symbols deletes each symbol
+  first, and the column netlist follows the new orders.
 
 Fire flags read as zero and a stray file appeared in the run folder.
   In an ngspice control block ``>`` redirects output, so ``let fired = flag > half`` wrote a
