@@ -101,3 +101,58 @@ covers it.
      - dot bench: weights change 5 ns after clk falls for half of the vectors and as clk rises
        for the other half, at every corner. Row weight_hold holds the end of phase 1 within
        5 ns of the clk fall at every corner (clkgen bench).
+   * - C1
+     - The column benches read the held output 15 ns after clk rises, inside the comparator's
+       kickback (strobe at 9.1 ns at tt, 14.1 ns at ss_cold).
+     - High
+     - Every held output is read 0.5 ns before the rising edge of the strobe that decides on
+       it, found in the same run's waveforms.
+     - dot, mc, inl, column and fire through tools/cycles.tcl; its tests read a synthetic
+       waveform kicked by 60 mV after a strobe at 9 and at 14.1 ns.
+   * - C2
+     - settle was judged against the output at the end of its own window.
+     - High
+     - The step cycle's low half is stretched by 400 ns, and settling is judged from phi2
+       rising against the value 1 ns before the next clk rise, on the real array, CMFB and
+       comparator. Giving the OTA the speed for 40 ns is open (pending).
+     - settle bench, two steps at vcm - 50 and + 50 mV; a test with a 0.5 % doublet of 100 ns
+       that reads 155 ns.
+   * - C3
+     - The output stacks have no headroom at the swing ends at 1.6 V.
+     - High
+     - Open. A gain-boosted folded cascode with replica shifts met the gain at three corners
+       but lost unity_phase_margin (doc/failures.rst).
+     - stab bench at every corner; the gain rows come with an OTA that meets them.
+   * - C4
+     - The four-input StrongARM's threshold follows the output common mode.
+     - High
+     - Open. Three sampled-threshold comparators broke comp_offset at ff_hot.
+     - thresh bench (row threshold_misses, every corner); dot and mc print the decisions on
+       outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
+   * - C5
+     - Charge that does not pass through the OTA, and the OTA offset, add up every cycle.
+     - High
+     - The chop phase is built in the clock generator; the OTA's chopper switches are open.
+       The drawn array keeps gate lines away from the top plates.
+     - clkgen rows chop_in_gap and chop_held; mc prints each sample's output after a chop pair;
+       make sweep records the drift.
+   * - C6
+     - The summing nodes' common mode follows the input common mode and starves the phi2e
+       switches at ss_cold.
+     - Medium
+     - Open. A 60 um transfer switch took settling at vcm - 50 mV from 94.5 to 75.9 ns but
+       moved the settled value at vcm + 50 mV from 0.46 to 0.78 %, and is not taken.
+     - dot (every corner) and settle (ss_cold) run full weights at vcm - 50 and + 50 mV.
+   * - C7
+     - The leaf schematics were typed out by generators and could not be read as circuits.
+     - Medium
+     - Every leaf is drawn in xschem, with vector instances and symbols from make_symbol, and
+       the generators are deleted.
+     - netgen matched each redrawn leaf to its netlist from before; CI regenerates the
+       symbols and decks and fails on a difference.
+   * - C8
+     - The single-cycle error was not split into its causes.
+     - Medium
+     - The dot and mc benches print gain error, offset and the largest residual of a
+       straight-line fit.
+     - tools/cycles.tcl test with a gain of 0.98 and 5 mV of offset.
