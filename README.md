@@ -42,42 +42,36 @@ so full weight on all eight inputs at 0.3 V gives 1.029 V. Errors are given in p
 Results
 -------
 
-Every figure below comes from the schematic netlists with estimated wire loads, as every block
-is still a first cut; no layout is drawn yet. They are from one run of all benches at their
-rows' corners, `signoff sim signoff/palmac.toml dot mc inl column fire supply settle comp clkgen
-stab startup noise -j 8`, made while this version was built. CI repeats them with `signoff run`.
+The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
+its C-only extraction. The other blocks are schematics with estimated wire loads. The figures
+below come from single-bench runs made while this version was built (`signoff sim
+signoff/palmac.toml BENCH --corner CORNER -j 1`), each named by its bench and corner. CI repeats
+every row with `signoff run`, and its output is the record for the corners not listed here.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.41 | 8.96 | 7.86 | 1.02 | missed at ss, pending |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.033 | 0.117 | 0.071 | 0.006 | met |
-| Settling to 0.1 % (settle) | at most 40 ns at ss_cold | | 39.0 | | | met |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 at ss | | 0 | 0 | | missed, pending |
-| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | 2.13 | 2.05 | 2.48 | 2.18 | met |
-| Supply current (supply) | at most 1.1 mA at tt | 0.352 | | | | met |
-| Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
-| Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Phase margin integrating (stab) | at least 60 deg | 95.9 | 117.3 | 107.6 | 95.0 | met |
-| Phase margin, worse of hold and reset (stab) | at least 45 deg | 63.7 | 73.8 | 70.1 | 61.8 | met |
-| Common-mode phase margin, worst mode (stab) | at least 45 deg | 92.9 | 93.0 | 93.7 | 92.9 | met |
-| Start-up (startup) | at most 5 us | 1.42 | 1.92 | 1.62 | 1.22 | met |
-| Model against transistors (model) | at most 1 % | | | | | not built, pending |
-| Sequencer bench, setup, hold, routing (seq, flow) | | | | | | not built, pending |
-| Error at ss, stretch (dot) | at most 1 % | | 8.96 | 7.86 | | missed, stretch |
-| Output noise, sampled estimate from .noise, stretch (noise) | at most 0.3 mV | 0.57 | 0.56 | 0.68 | 0.63 | missed, stretch |
-| Phase gaps, project row (clkgen) | at least 1 ns | 1.85 | 2.83 | 2.72 | 1.40 | met |
-| End of phase 1 after clk falls, project row (clkgen) | at most 5 ns | 2.12 | 3.16 | 3.11 | 1.62 | met |
+| Row | Limit | Figure | Run, source | Status |
+|---|---|---|---|---|
+| Single-cycle dot-product error (dot) | at most 2 % | 0.80 % at tt, 8.71 % at ss_cold | dot tt and ss_cold, extracted array | missed at ss_cold, pending |
+| Gain error, offset, residual (dot) | | -0.71 %, 0.29 mV, 0.06 % at tt; -4.26 %, -3.53 mV, 3.98 % at ss_cold | same runs | printed |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | 94.5 ns | settle ss_cold, schematic array | missed, pending |
+| Mismatch samples within 2 % (mc) | at least 0.93 | 0 of 2 trial samples, 2.08 to 2.25 % | mc ss_cold, 2 samples, schematic array | missed, pending |
+| Capacitor ratio to Cf (ratio, palmac_array) | at most 0.10 % | 0.143 to 0.240 % over 30 samples | ratio tt, extracted array | missed, pending |
+| Decisions 10 mV from a threshold (thresh) | 0 wrong | 6 of 12 at tt, ss_cold and ff_hot | thresh, schematic | missed, pending |
+| Chop edge inside the phase gap (clkgen) | at least 0 ns | 0.32, 0.53, 0.46, 0.22 ns (tt, ss_cold, ss_hot, ff_hot) | clkgen, schematic | met |
+| Phase margins, integrating, hold and reset, common mode (stab) | 60, 45, 45 deg | 92.9, 70.7, 92.5 deg at tt | stab tt, extracted array | met |
+| Start-up (startup) | at most 5 us | 1.42 us at tt | startup tt | met |
+| Wrong firings, short pattern (fire) | 0 | 0 at tt | fire tt, schematic array | met |
+| Output noise, stretch (noise) | at most 0.3 mV | 0.47 mV at tt | noise tt | missed, stretch |
 
-Of the 0.352 mA at tt, the clock generator with its loads takes 41 uA (clkgen bench) and the
-comparator 8 uA (comp bench) in the same run. The sequencer's Icarus bench, with its reset test,
-makes 1715 checks with no failure (`make test`).
+The array passes signoff's DRC and LVS (262 devices, 26,900 um2), and its planted fault, one
+unit of input 3 wired to the plate of input 4, is caught by LVS.
 
-The rows that are not met yet, and every part that is not built, are listed with their reasons
-in `signoff/pending`, which CI prints.
-
-The held sum leaks 0.18 % a cycle at tt (leak_pct of the column bench in the same run, nine idle
-cycles at 0.15 V), which is the finite gain of the first-cut OTA (64.6 dB at the output centre,
-dc_gain_db of the stab bench).
+Reading the held output just before the strobe moved dot at tt from 1.41 % (read 15 ns after clk
+rises, inside the comparator's kickback) to 0.50 % on the schematic array. The extracted array
+adds 0.3 %, mostly through the coupling of the outputs and the reset pair to the summing nodes
+that the ratio row shows. At ss_cold the first-cut OTA compresses full scale (64.6 dB at the
+output centre), and settling is 94.5 ns once it is judged against a long phase 2. The rows not
+met yet, and every part that is not built, are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 Pins
 ----
@@ -145,7 +139,11 @@ in `signoff/`, prints the pending list and runs the tests.
 | `make column CORNER=tt VDD=1.8` | the column bench, printing each output beside the ideal sum and each firing |
 | `make mc CORNER=ss VDD=1.6 N=30` | the mismatch bench, printing how many samples met the 2 % limit |
 | `make test` | tcltest of the measurement scripts, the deck writer and the make targets, and the sequencer's Icarus bench |
-| `make layout`, `make model`, `make sweep` | not built yet; each exits with an error |
+| `make draw` | the array's GDS from layout/palmac_array.tcl (part of `make`) |
+| `make layout` | draws the array, runs signoff's DRC and LVS on it and extracts it |
+| `make plot` | doc/palmac_array.png from the GDS, with KLayout's Python module |
+| `make sweep` | 32 zero-input cycles over 30 samples and 60 fixed-weight cycles at ss_cold, on the extracted array, printing the drift |
+| `make model` | not built yet; exits with an error |
 
 CORNER takes tt, ss, ff or a corner name of the configuration (tt, ss_cold, ss_hot, ff_hot); ss
 is ss_cold unless TEMP=85.
@@ -185,11 +183,13 @@ Files
 | netlist | the column netlist |
 | rtl, tb | the sequencer, its d_cosim wrapper and its Icarus bench |
 | benches | ngspice decks; those of the column are typed out from benches/patterns |
-| tools | schematic generators, deck writer and post-processors (Tcl) |
+| tools | deck writer, post-processors (Tcl) and the layout plot |
+| layout | Magic script that draws palmac_array |
 | signoff | configuration, locked limits and the pending list |
 | tests | tcltest cases |
 | doc | design review and failure notes |
 
-The array, drivers, OTA, bias, CMFB, comparator and clock generator schematics are typed out by
-the scripts in tools/schematic, and each says so. The symbols are typed out by
-tools/symbol.tcl. The column netlist is written by hand.
+Every leaf is drawn in xschem, and its symbol is made by xschem's make_symbol (`make symbols`),
+whose pin order sets the order of the netlisted subcircuit. The column netlist is written by
+hand. The column decks are typed out by tools/bench.tcl from the patterns in benches/patterns,
+and each says so.
