@@ -6,7 +6,9 @@ palmac_ota loop gain in integrate, hold and reset
 
 * Dynamic gmin stepping stalls for minutes on nine rigs at once, though each
 * converges alone in seconds; source stepping finds the point in about 15 s.
-.option gminsteps=0
+* With the extracted array it failed at ff_hot on the operating point before
+* the ac run, which a 1 Tohm shunt on every node mends.
+.option gminsteps=0 rshunt=1e12
 
 vsup vdd 0 {vdd}
 vref vref 0 {vcm}

@@ -164,6 +164,11 @@ Settling was judged against the end of its own window.
   the value 1 ns before the next clk rise. The value at phi2 falling was tried first and lay
   inside the kick of the summing switches opening, which read as 441 ns.
 
+The stab bench hung at ff_hot on the extracted array.
+  Source stepping failed on the operating point that ngspice repeats before the ac run, and
+  the transient operating point that followed ran past 25 minutes in CI. A 1 Tohm shunt on
+  every node (rshunt) lets it converge in about 90 s, with phase margins as before.
+
 xschem netlisted ports in the order of the old symbol.
   make_symbol writes only where no symbol exists and orders pins by their height on the
   sheet, and the netlist's .subckt line follows the symbol. make symbols deletes each symbol
