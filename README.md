@@ -44,34 +44,42 @@ Results
 
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
 its C-only extraction. The other blocks are schematics with estimated wire loads. The figures
-below come from single-bench runs made while this version was built (`signoff sim
-signoff/palmac.toml BENCH --corner CORNER -j 1`), each named by its bench and corner. CI repeats
-every row with `signoff run`, and its output is the record for the corners not listed here.
+below come from `.ci/run` on a clean clone of this version. The first such run hung in the stab
+bench at ff_hot and was stopped, and its other benches had run whole; the stab figures come from
+`signoff sim signoff/palmac.toml stab --corner ff_hot` and `--corner tt` after the fix
+(doc/failures.rst), and the CI run that followed repeats every row.
 
-| Row | Limit | Figure | Run, source | Status |
-|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 0.80 % at tt, 8.71 % at ss_cold | dot tt and ss_cold, extracted array | missed at ss_cold, pending |
-| Gain error, offset, residual (dot) | | -0.71 %, 0.29 mV, 0.06 % at tt; -4.26 %, -3.53 mV, 3.98 % at ss_cold | same runs | printed |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | 94.5 ns | settle ss_cold, schematic array | missed, pending |
-| Mismatch samples within 2 % (mc) | at least 0.93 | 0 of 2 trial samples, 2.08 to 2.25 % | mc ss_cold, 2 samples, schematic array | missed, pending |
-| Capacitor ratio to Cf (ratio, palmac_array) | at most 0.10 % | 0.143 to 0.240 % over 30 samples | ratio tt, extracted array | missed, pending |
-| Decisions 10 mV from a threshold (thresh) | 0 wrong | 6 of 12 at tt, ss_cold and ff_hot | thresh, schematic | missed, pending |
-| Chop edge inside the phase gap (clkgen) | at least 0 ns | 0.32, 0.53, 0.46, 0.22 ns (tt, ss_cold, ss_hot, ff_hot) | clkgen, schematic | met |
-| Phase margins, integrating, hold and reset, common mode (stab) | 60, 45, 45 deg | 92.9, 70.7, 92.5 deg at tt | stab tt, extracted array | met |
-| Start-up (startup) | at most 5 us | 1.42 us at tt | startup tt | met |
-| Wrong firings, short pattern (fire) | 0 | 0 at tt | fire tt, schematic array | met |
-| Output noise, stretch (noise) | at most 0.3 mV | 0.47 mV at tt | noise tt | missed, stretch |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Single-cycle dot-product error (dot) | at most 2 % | 1.09 | 8.71 | 3.74 | 1.30 | missed at ss, pending |
+| Gain error of the straight-line fit (dot), % | | -0.99 | -4.26 | -2.97 | -1.14 | printed |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.007 | 0.121 | 0.040 | 0.011 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 103.0 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0 | 0 | | missed, pending |
+| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | met | met | met | met | met |
+| Decisions 10 mV from a threshold, wrong (thresh) | 0 | 6 | 6 | 6 | 6 | missed, pending |
+| Supply current (supply) | at most 1.1 mA at tt | 0.349 | | | | met |
+| Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
+| Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
+| Start-up (startup), us | at most 5 us | 1.42 | 1.92 | 1.62 | 1.12 | met |
+| Phase margin in hold and reset (stab) | at least 45 deg | 70.7 | | | 69.4 | met |
+| Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.32 | 0.53 | 0.46 | 0.22 | met |
+| Phase gaps (clkgen), ns | at least 1 | 1.85 | 2.83 | 2.72 | 1.40 | met |
+| Output noise, stretch (noise), mV | at most 0.3 | 0.47 | 0.41 | 0.52 | 0.53 | missed, stretch |
+| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt) | at most 0.10 % | 0.143 to 0.240 | | | | missed, pending |
 
 The array passes signoff's DRC and LVS (262 devices, 26,900 um2), and its planted fault, one
 unit of input 3 wired to the plate of input 4, is caught by LVS.
 
 Reading the held output just before the strobe moved dot at tt from 1.41 % (read 15 ns after clk
 rises, inside the comparator's kickback) to 0.50 % on the schematic array. The extracted array
-adds 0.3 %, mostly through the coupling of the outputs and the reset pair to the summing nodes
-that the ratio row shows. At ss_cold the first-cut OTA compresses full scale (64.6 dB at the
-output centre), and settling is 94.5 ns once it is judged against a long phase 2. The rows not
-met yet, and every part that is not built, are listed with their reasons in `signoff/pending`,
-which CI prints.
+adds about 0.6 % of gain error at tt, through the coupling of the outputs and the reset pair to
+the summing nodes that the ratio row shows. At ss the first-cut OTA compresses full scale (64.6
+dB at the output centre), and settling is 103 ns once it is judged against a long phase 2. The
+mc bench misses 17 (ss_cold) and 8 (ss_hot) threshold decisions over its 30 samples, and the
+output after one chop pair of zero input spreads from -39 to 13 mV at ss_cold, because the OTA
+is not chopped yet. The rows not met yet, and every part that is not built, are listed with
+their reasons in `signoff/pending`, which CI prints.
 
 Pins
 ----
