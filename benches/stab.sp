@@ -6,9 +6,10 @@ palmac_ota loop gain in integrate, hold and reset
 
 * Dynamic gmin stepping stalls for minutes on nine rigs at once, though each
 * converges alone in seconds; source stepping finds the point in about 15 s.
-* With the extracted array it failed at ff_hot on the operating point before
-* the ac run, which a 1 Tohm shunt on every node mends.
-.option gminsteps=0 rshunt=1e12
+* With the extracted array the operating point before the ac run failed at
+* ff_hot and ss_hot and fell into a transient operating point that ran for
+* half an hour; KLU with a 1 Tohm shunt on every node finds it in seconds.
+.option gminsteps=0 rshunt=1e12 klu
 
 vsup vdd 0 {vdd}
 vref vref 0 {vcm}

@@ -167,7 +167,9 @@ Settling was judged against the end of its own window.
 The stab bench hung at ff_hot on the extracted array.
   Source stepping failed on the operating point that ngspice repeats before the ac run, and
   the transient operating point that followed ran past 25 minutes in CI. A 1 Tohm shunt on
-  every node (rshunt) lets it converge in about 90 s, with phase margins as before.
+  every node (rshunt) mended ff_hot but not ss_hot, and more Newton iterations (itl1) or
+  dynamic gmin stepping did not help. With KLU as well, every corner runs in under two
+  minutes, with phase margins within 5 degrees of the first landing's.
 
 xschem netlisted ports in the order of the old symbol.
   make_symbol writes only where no symbol exists and orders pins by their height on the
