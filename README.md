@@ -44,10 +44,10 @@ Results
 
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
 its C-only extraction. The other blocks are schematics with estimated wire loads. The figures
-below come from `.ci/run` on a clean clone of this version. The first such run hung in the stab
-bench at ff_hot and was stopped, and its other benches had run whole; the stab figures come from
-`signoff sim signoff/palmac.toml stab --corner ff_hot` and `--corner tt` after the fix
-(doc/failures.rst), and the CI run that followed repeats every row.
+below come from `.ci/run` on a clean clone of this version. Two such runs hung in the stab bench
+(doc/failures.rst) and were stopped, and their other benches ran whole with the same circuits.
+The stab figures come from `signoff sim signoff/palmac.toml stab --corner CORNER` with the
+mended deck at each corner, and the CI run that followed repeats every row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,9 @@ bench at ff_hot and was stopped, and its other benches had run whole; the stab f
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
 | Start-up (startup), us | at most 5 us | 1.42 | 1.92 | 1.62 | 1.12 | met |
-| Phase margin in hold and reset (stab) | at least 45 deg | 70.7 | | | 69.4 | met |
+| Phase margin integrating (stab), deg | at least 60 | 94.7 | 114.7 | 105.8 | 93.7 | met |
+| Phase margin, worse of hold and reset (stab), deg | at least 45 | 70.7 | 77.4 | 74.6 | 69.4 | met |
+| Common-mode phase margin, worst mode (stab), deg | at least 45 | 92.5 | 92.6 | 93.3 | 92.4 | met |
 | Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.32 | 0.53 | 0.46 | 0.22 | met |
 | Phase gaps (clkgen), ns | at least 1 | 1.85 | 2.83 | 2.72 | 1.40 | met |
 | Output noise, stretch (noise), mV | at most 0.3 | 0.47 | 0.41 | 0.52 | 0.53 | missed, stretch |
