@@ -186,6 +186,14 @@ The start-up bench gave 1.97 us at every corner.
   never kept and the figure was the end of the run. The column's nodes are now read once a
   cycle, 15 ns into phase 1, and each must stay within its band about its last reading.
 
+The start-up bench could not report more than about 1.9 us.
+  Its window ended 1.9 us after the column's ramp and each node was judged against its own
+  last reading, so a node still moving at the end counted as settled there. At ss_cold the
+  figure was the end of the window (1.92 us). The column's window now runs 5.5 us after its
+  ramp, past the 5 us limit, and reads 2.02 us at ss_cold. The bias cell's 10 us ramp, which
+  kept the whole column powered off and simulated for 10 us, moved to a deck of its own
+  (row bias_startup), judged 6 us after its ramp.
+
 make column and make mc stopped without their tables.
   signoff names a run folder after the supply given with ``--at`` (tt_vdd_1.8), which the
   column target did not look for, and it exits 1 when a row is missed, which stopped the mc
