@@ -13,7 +13,7 @@ rrst reset rst_int 50
 vrstn column_reset 0 pwl(0 0 95n 0 95.2n {vdd})
 rrstn column_reset rst_n 1k
 
-xdut clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd 0
+xdut clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb phi2eb vdd 0
 + palmac_clkgen
 
 * loads: eight wdrv cells on the late phases, summing switches on the early ones,
@@ -24,6 +24,7 @@ cphi2 phi2 0 0.2p
 cphi2b phi2b 0 0.2p
 cphi1e phi1e 0 0.1p
 cphi2e phi2e 0 0.1p
+cphi2eb phi2eb 0 0.15p
 crst rst 0 40f
 crstb rstb 0 40f
 cseq seqclk 0 20f
@@ -39,13 +40,14 @@ vcn cn 0 {vcm - 0.1}
 xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
 
 .control
-save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
+save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2eb) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
 + v(chop) v(chopb)
 tran 20p 400n
 let half = v(vdd)[0] / 2
 
 * phase 2 to phase 1 at the clk rise of 120 ns
 meas tran p2e_fall when v(phi2e) = half fall = 1 from = 118n to = 140n
+meas tran p2eb_rise when v(phi2eb) = half rise = 1 from = 118n to = 140n
 meas tran p2_fall when v(phi2) = half fall = 1 from = 118n to = 140n
 meas tran p2b_rise when v(phi2b) = half rise = 1 from = 118n to = 140n
 meas tran p1e_rise when v(phi1e) = half rise = 1 from = 118n to = 140n
@@ -57,6 +59,7 @@ meas tran p1e_fall when v(phi1e) = half fall = 1 from = 168n to = 190n
 meas tran p1_fall when v(phi1) = half fall = 1 from = 168n to = 190n
 meas tran p1b_rise when v(phi1b) = half rise = 1 from = 168n to = 190n
 meas tran p2e_rise when v(phi2e) = half rise = 1 from = 168n to = 190n
+meas tran p2eb_fall when v(phi2eb) = half fall = 1 from = 168n to = 190n
 meas tran p2_rise when v(phi2) = half rise = 1 from = 168n to = 190n
 meas tran p2b_fall when v(phi2b) = half fall = 1 from = 168n to = 190n
 
@@ -75,6 +78,9 @@ let ok = 1
 if length(p2e_fall) = 0 or length(p1b_fall) = 0 or length(p2b_fall) = 0
   let ok = 0
 end
+if length(p2eb_rise) = 0 or length(p2eb_fall) = 0
+  let ok = 0
+end
 if length(strobe_rise) = 0 or length(strobe_fall) = 0 or length(rst_rise) = 0 or length(rst_fall) = 0
   let ok = 0
 end
@@ -86,11 +92,11 @@ if ok = 0
   quit 1
 end
 
-let off2 = max(max(p2e_fall, p2_fall), p2b_rise)
+let off2 = max(max(max(p2e_fall, p2eb_rise), p2_fall), p2b_rise)
 let on1 = min(min(p1e_rise, p1_rise), p1b_fall)
 let gap21_ns = (on1 - off2) * 1e9
 let off1 = max(max(p1e_fall, p1_fall), p1b_rise)
-let on2 = min(min(p2e_rise, p2_rise), p2b_fall)
+let on2 = min(min(min(p2e_rise, p2eb_fall), p2_rise), p2b_fall)
 let gap12_ns = (on2 - off1) * 1e9
 let late1_ns = (p1_fall - p1e_fall) * 1e9
 let late2_ns = (p2_fall - p2e_fall) * 1e9

@@ -11,6 +11,7 @@ vxp xp 0 dc {vcm}
 vxn xn 0 dc {vcm}
 vphi1e phi1e 0 0
 vphi2e phi2e 0 {vdd}
+vphi2eb phi2eb 0 0
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 
@@ -50,7 +51,7 @@ vcrossb cb 0 {vdd}
 
 xarray vcm xp xn op on phi1e phi2e rst rstb
 + inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7
-+ inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7
++ inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7 phi2eb
 + t0 t0 t0 t0 t0 t0 t0 t0
 + t0b t0b t0b t0b t0b t0b t0b t0b
 + c c c c c c c c

@@ -7,6 +7,7 @@
 .subckt palmac_rig xg_p xg_n x_p x_n cmg cmc outp outn vdd vcm s1e=0 s2e=0 s1=0 s2=0 srs=0
 vg1e g1e 0 {s1e*vdd}
 vg2e g2e 0 {s2e*vdd}
+vg2eb g2eb 0 {(1-s2e)*vdd}
 vg1 g1 0 {s1*vdd}
 vg1b g1b 0 {(1-s1)*vdd}
 vg2 g2 0 {s2*vdd}
@@ -24,7 +25,7 @@ xota xg_p xg_n outp outn cmg vbn vbcn vbp vbcp vdd 0 palmac_ota
 xcmfb outp outn vcm vbcm cmc g1 g1b g2 g2b vdd 0 palmac_cmfb
 xarray vcm x_p x_n outp outn g1e g2e grs grsb
 + inp inp inp inp inp inp inp inp
-+ inn inn inn inn inn inn inn inn
++ inn inn inn inn inn inn inn inn g2eb
 + gthru gthru gthru gthru gthru gthru gthru gthru
 + gthrub gthrub gthrub gthrub gthrub gthrub gthrub gthrub
 + gcross gcross gcross gcross gcross gcross gcross gcross

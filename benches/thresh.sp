@@ -12,7 +12,7 @@ rrst reset rst_int 50
 vrstn column_reset 0 pwl(0 0 50n 0 50.2n {vdd})
 rrstn column_reset rst_n 1k
 
-xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd 0
+xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb phi2eb vdd 0
 + palmac_clkgen
 
 * clock generator loads as in the column, gate and wire estimates
@@ -22,6 +22,7 @@ cphi2 phi2 0 0.2p
 cphi2b phi2b 0 0.2p
 cphi1e phi1e 0 0.1p
 cphi2e phi2e 0 0.1p
+cphi2eb phi2eb 0 0.15p
 crst rst 0 40f
 crstb rstb 0 40f
 cseq seqclk 0 20f

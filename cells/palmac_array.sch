@@ -21,9 +21,10 @@ T {two units 7 x 7 um, weight 2} 620 70 0 0 0.2 0.2 {}
 T {unit 7 x 7 um, weight 1} 620 460 0 0 0.2 0.2 {}
 T {sample switch 20 um: 0.77 kohm at ss_cold against 2.5 pF
 (10 um left 150 ppm); opens at vcm, so its charge is common mode} 1300 -620 0 0 0.2 0.2 {}
-T {transfer switch 20 um: 0.77 kohm at ss_cold,
-1.9 ns against 2.5 pF inside the integrator settling} 1300 -560 0 0 0.2 0.2 {}
-T {feedback Cf = 7 units, top plates on x_p} 1720 -440 0 0 0.2 0.2 {}
+T {transfer gate 20/0.15 n, 20/0.35 lvt p: at ss_cold the nfet
+rises from 0.8 to 13 kohm as x climbs from vcm to vcm + 0.1 V,
+and the pfet holds the pair at 1.2 kohm or less there} 1300 -580 0 0 0.2 0.2 {}
+T {feedback Cf = 7 units, top plates on x_p} 1780 -200 0 0 0.2 0.2 {}
 T {reset 12/4 um: 1.3 kohm at ss_cold,
 0.9 ns on 0.7 pF against the 28 ns window} 1960 -170 0 0 0.2 0.2 {}
 N -380 -760 -380 -730 {}
@@ -85,7 +86,11 @@ N 1500 -480 1620 -480 {}
 N 1400 -480 1400 -450 {}
 N 1620 -480 1620 -450 {}
 N 1620 -390 1620 -360 {}
-N 1620 -360 1800 -360 {}
+N 1620 -360 1720 -360 {}
+N 1720 -360 1800 -360 {}
+N 1620 -480 1720 -480 {}
+N 1720 -480 1720 -450 {}
+N 1720 -390 1720 -360 {}
 N 1800 -360 2020 -360 {}
 N 2020 -360 2220 -360 {}
 N 2220 -360 2300 -360 {}
@@ -157,7 +162,11 @@ N 1500 120 1620 120 {}
 N 1400 120 1400 150 {}
 N 1620 120 1620 150 {}
 N 1620 210 1620 240 {}
-N 1620 240 1800 240 {}
+N 1620 240 1720 240 {}
+N 1720 240 1800 240 {}
+N 1620 120 1720 120 {}
+N 1720 120 1720 150 {}
+N 1720 210 1720 240 {}
 N 1800 240 2020 240 {}
 N 2020 240 2220 240 {}
 N 2220 240 2300 240 {}
@@ -177,6 +186,7 @@ C {devices/iopin.sym} -1100 -840 0 0 {name=p4 lab=outp}
 C {devices/iopin.sym} -1100 -800 0 0 {name=p5 lab=outn}
 C {devices/ipin.sym} -1100 -760 0 0 {name=p6 lab=phi1e}
 C {devices/ipin.sym} -1100 -720 0 0 {name=p7 lab=phi2e}
+C {devices/ipin.sym} -1100 -520 0 0 {name=p26 lab=phi2eb}
 C {devices/ipin.sym} -1100 -680 0 0 {name=p8 lab=rst}
 C {devices/ipin.sym} -1100 -640 0 0 {name=p9 lab=rstb}
 C {devices/ipin.sym} -1100 -600 0 0 {name=p10 lab=inp[0:7]}
@@ -248,6 +258,9 @@ C {devices/lab_pin.sym} 1400 -390 0 0 {name=l73 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=Mtransfer_p L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l74 lab=phi2e}
 C {devices/lab_pin.sym} 1620 -420 0 1 {name=l75 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 2 1 {name=Mtransfer_pp L=0.35 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -420 0 0 {name=l76 lab=phi2eb}
+C {devices/lab_pin.sym} 1720 -420 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cfp[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l77 lab=rst}
@@ -312,6 +325,9 @@ C {devices/lab_pin.sym} 1400 210 0 0 {name=l133 lab=vcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=Mtransfer_n L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 180 0 0 {name=l134 lab=phi2e}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l135 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 180 2 1 {name=Mtransfer_np L=0.35 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 180 0 0 {name=l136 lab=phi2eb}
+C {devices/lab_pin.sym} 1720 180 0 1 {name=l144 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cfn[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l137 lab=rst}

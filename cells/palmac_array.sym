@@ -4,80 +4,83 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -72 -6 0 0 0.3 0.3 {}
-T {@name} 135 -202 0 0 0.2 0.2 {}
-P 4 5 130 -190 -130 -190 -130 190 130 190 130 -190 {}
-B 5 -152.5 -182.5 -147.5 -177.5 {name=vcm dir=in}
-L 4 -150 -180 -130 -180 {}
-T {vcm} -125 -184 0 0 0.2 0.2 {}
-B 5 147.5 -182.5 152.5 -177.5 {name=x_p dir=inout}
-L 7 130 -180 150 -180 {}
-T {x_p} 125 -184 0 1 0.2 0.2 {}
-B 5 147.5 -162.5 152.5 -157.5 {name=x_n dir=inout}
-L 7 130 -160 150 -160 {}
-T {x_n} 125 -164 0 1 0.2 0.2 {}
-B 5 147.5 -142.5 152.5 -137.5 {name=outp dir=inout}
-L 7 130 -140 150 -140 {}
-T {outp} 125 -144 0 1 0.2 0.2 {}
-B 5 147.5 -122.5 152.5 -117.5 {name=outn dir=inout}
-L 7 130 -120 150 -120 {}
-T {outn} 125 -124 0 1 0.2 0.2 {}
-B 5 -152.5 -162.5 -147.5 -157.5 {name=phi1e dir=in}
-L 4 -150 -160 -130 -160 {}
-T {phi1e} -125 -164 0 0 0.2 0.2 {}
-B 5 -152.5 -142.5 -147.5 -137.5 {name=phi2e dir=in}
-L 4 -150 -140 -130 -140 {}
-T {phi2e} -125 -144 0 0 0.2 0.2 {}
-B 5 -152.5 -122.5 -147.5 -117.5 {name=rst dir=in}
-L 4 -150 -120 -130 -120 {}
-T {rst} -125 -124 0 0 0.2 0.2 {}
-B 5 -152.5 -102.5 -147.5 -97.5 {name=rstb dir=in}
-L 4 -150 -100 -130 -100 {}
-T {rstb} -125 -104 0 0 0.2 0.2 {}
-B 5 -152.5 -82.5 -147.5 -77.5 {name=inp[0:7] dir=in}
-L 4 -150 -80 -130 -80 {}
-T {inp[0:7]} -125 -84 0 0 0.2 0.2 {}
-B 5 -152.5 -62.5 -147.5 -57.5 {name=inn[0:7] dir=in}
-L 4 -150 -60 -130 -60 {}
-T {inn[0:7]} -125 -64 0 0 0.2 0.2 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=thru0[0:7] dir=in}
-L 4 -150 -40 -130 -40 {}
-T {thru0[0:7]} -125 -44 0 0 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=thru0b[0:7] dir=in}
-L 4 -150 -20 -130 -20 {}
-T {thru0b[0:7]} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=cross0[0:7] dir=in}
-L 4 -150 0 -130 0 {}
-T {cross0[0:7]} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=cross0b[0:7] dir=in}
-L 4 -150 20 -130 20 {}
-T {cross0b[0:7]} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=park0[0:7] dir=in}
-L 4 -150 40 -130 40 {}
-T {park0[0:7]} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=park0b[0:7] dir=in}
-L 4 -150 60 -130 60 {}
-T {park0b[0:7]} -125 56 0 0 0.2 0.2 {}
-B 5 -152.5 77.5 -147.5 82.5 {name=thru1[0:7] dir=in}
-L 4 -150 80 -130 80 {}
-T {thru1[0:7]} -125 76 0 0 0.2 0.2 {}
-B 5 -152.5 97.5 -147.5 102.5 {name=thru1b[0:7] dir=in}
-L 4 -150 100 -130 100 {}
-T {thru1b[0:7]} -125 96 0 0 0.2 0.2 {}
-B 5 -152.5 117.5 -147.5 122.5 {name=cross1[0:7] dir=in}
-L 4 -150 120 -130 120 {}
-T {cross1[0:7]} -125 116 0 0 0.2 0.2 {}
-B 5 -152.5 137.5 -147.5 142.5 {name=cross1b[0:7] dir=in}
-L 4 -150 140 -130 140 {}
-T {cross1b[0:7]} -125 136 0 0 0.2 0.2 {}
-B 5 -152.5 157.5 -147.5 162.5 {name=park1[0:7] dir=in}
-L 4 -150 160 -130 160 {}
-T {park1[0:7]} -125 156 0 0 0.2 0.2 {}
-B 5 -152.5 177.5 -147.5 182.5 {name=park1b[0:7] dir=in}
-L 4 -150 180 -130 180 {}
-T {park1b[0:7]} -125 176 0 0 0.2 0.2 {}
-B 5 147.5 -102.5 152.5 -97.5 {name=vdd dir=inout}
-L 7 130 -100 150 -100 {}
-T {vdd} 125 -104 0 1 0.2 0.2 {}
-B 5 147.5 -82.5 152.5 -77.5 {name=vss dir=inout}
-L 7 130 -80 150 -80 {}
-T {vss} 125 -84 0 1 0.2 0.2 {}
+T {@name} 135 -212 0 0 0.2 0.2 {}
+P 4 5 130 -200 -130 -200 -130 200 130 200 130 -200 {}
+B 5 -152.5 -192.5 -147.5 -187.5 {name=vcm dir=in}
+L 4 -150 -190 -130 -190 {}
+T {vcm} -125 -194 0 0 0.2 0.2 {}
+B 5 147.5 -192.5 152.5 -187.5 {name=x_p dir=inout}
+L 7 130 -190 150 -190 {}
+T {x_p} 125 -194 0 1 0.2 0.2 {}
+B 5 147.5 -172.5 152.5 -167.5 {name=x_n dir=inout}
+L 7 130 -170 150 -170 {}
+T {x_n} 125 -174 0 1 0.2 0.2 {}
+B 5 147.5 -152.5 152.5 -147.5 {name=outp dir=inout}
+L 7 130 -150 150 -150 {}
+T {outp} 125 -154 0 1 0.2 0.2 {}
+B 5 147.5 -132.5 152.5 -127.5 {name=outn dir=inout}
+L 7 130 -130 150 -130 {}
+T {outn} 125 -134 0 1 0.2 0.2 {}
+B 5 -152.5 -172.5 -147.5 -167.5 {name=phi1e dir=in}
+L 4 -150 -170 -130 -170 {}
+T {phi1e} -125 -174 0 0 0.2 0.2 {}
+B 5 -152.5 -152.5 -147.5 -147.5 {name=phi2e dir=in}
+L 4 -150 -150 -130 -150 {}
+T {phi2e} -125 -154 0 0 0.2 0.2 {}
+B 5 -152.5 -132.5 -147.5 -127.5 {name=rst dir=in}
+L 4 -150 -130 -130 -130 {}
+T {rst} -125 -134 0 0 0.2 0.2 {}
+B 5 -152.5 -112.5 -147.5 -107.5 {name=rstb dir=in}
+L 4 -150 -110 -130 -110 {}
+T {rstb} -125 -114 0 0 0.2 0.2 {}
+B 5 -152.5 -92.5 -147.5 -87.5 {name=inp[0:7] dir=in}
+L 4 -150 -90 -130 -90 {}
+T {inp[0:7]} -125 -94 0 0 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=inn[0:7] dir=in}
+L 4 -150 -70 -130 -70 {}
+T {inn[0:7]} -125 -74 0 0 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=phi2eb dir=in}
+L 4 -150 -50 -130 -50 {}
+T {phi2eb} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=thru0[0:7] dir=in}
+L 4 -150 -30 -130 -30 {}
+T {thru0[0:7]} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=thru0b[0:7] dir=in}
+L 4 -150 -10 -130 -10 {}
+T {thru0b[0:7]} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=cross0[0:7] dir=in}
+L 4 -150 10 -130 10 {}
+T {cross0[0:7]} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=cross0b[0:7] dir=in}
+L 4 -150 30 -130 30 {}
+T {cross0b[0:7]} -125 26 0 0 0.2 0.2 {}
+B 5 -152.5 47.5 -147.5 52.5 {name=park0[0:7] dir=in}
+L 4 -150 50 -130 50 {}
+T {park0[0:7]} -125 46 0 0 0.2 0.2 {}
+B 5 -152.5 67.5 -147.5 72.5 {name=park0b[0:7] dir=in}
+L 4 -150 70 -130 70 {}
+T {park0b[0:7]} -125 66 0 0 0.2 0.2 {}
+B 5 -152.5 87.5 -147.5 92.5 {name=thru1[0:7] dir=in}
+L 4 -150 90 -130 90 {}
+T {thru1[0:7]} -125 86 0 0 0.2 0.2 {}
+B 5 -152.5 107.5 -147.5 112.5 {name=thru1b[0:7] dir=in}
+L 4 -150 110 -130 110 {}
+T {thru1b[0:7]} -125 106 0 0 0.2 0.2 {}
+B 5 -152.5 127.5 -147.5 132.5 {name=cross1[0:7] dir=in}
+L 4 -150 130 -130 130 {}
+T {cross1[0:7]} -125 126 0 0 0.2 0.2 {}
+B 5 -152.5 147.5 -147.5 152.5 {name=cross1b[0:7] dir=in}
+L 4 -150 150 -130 150 {}
+T {cross1b[0:7]} -125 146 0 0 0.2 0.2 {}
+B 5 -152.5 167.5 -147.5 172.5 {name=park1[0:7] dir=in}
+L 4 -150 170 -130 170 {}
+T {park1[0:7]} -125 166 0 0 0.2 0.2 {}
+B 5 -152.5 187.5 -147.5 192.5 {name=park1b[0:7] dir=in}
+L 4 -150 190 -130 190 {}
+T {park1b[0:7]} -125 186 0 0 0.2 0.2 {}
+B 5 147.5 -112.5 152.5 -107.5 {name=vdd dir=inout}
+L 7 130 -110 150 -110 {}
+T {vdd} 125 -114 0 1 0.2 0.2 {}
+B 5 147.5 -92.5 152.5 -87.5 {name=vss dir=inout}
+L 7 130 -90 150 -90 {}
+T {vss} 125 -94 0 1 0.2 0.2 {}

@@ -10,6 +10,9 @@ T {nor core: each phase
 waits for the other late phase} 40 500 0 0 0.15 0.15 {}
 T {early driver: 0.1 pF
 of switch gates} 560 500 0 0 0.15 0.15 {}
+T {complement of phi2e for the
+transfer pfets: 0.15 pF, same
+driver, one gate delay late} 760 500 0 0 0.15 0.15 {}
 T {late phases, 1 ns after the early ones} 120 680 0 0 0.2 0.2 {}
 T {late delay: 0.42 um driver into
 35 kohm and 50 fF, l 0.5 receiver} 240 960 0 0 0.15 0.15 {}
@@ -26,7 +29,7 @@ T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 
 T {output gates: one gate load on strobe
 and seqclk, 2/4 um for the two reset gates} 840 2230 0 0 0.15 0.15 {}
 T {wire-load estimates: late phases 40 fF across the eight drivers, chop lines 30 fF to the OTA,
-early phases 20 fF to the summing switches, others 10 fF} 120 2740 0 0 0.2 0.2 {}
+early phases and phi2eb 20 fF to the summing switches, others 10 fF} 120 2740 0 0 0.2 0.2 {}
 T {chop toggle: master follows state_b while phi1 is high, the slave takes it when phi1 falls,
 so chop changes once a cycle in the gap before phase 2. rst_n low holds chop low and
 forces master_b high, so the first toggle after release comes at the next fall of phi1} 1380 640 0 0 0.2 0.2 {}
@@ -67,6 +70,10 @@ N 520 400 560 400 {}
 N 560 350 560 450 {}
 N 600 380 600 420 {}
 N 600 400 680 400 {}
+N 760 350 760 450 {}
+N 740 400 760 400 {}
+N 800 380 800 420 {}
+N 800 400 880 400 {}
 N 180 750 180 850 {}
 N 220 780 220 820 {}
 N 140 800 180 800 {}
@@ -245,8 +252,9 @@ C {devices/opin.sym} -240 360 0 0 {name=p12 lab=rst}
 C {devices/opin.sym} -240 390 0 0 {name=p13 lab=rstb}
 C {devices/opin.sym} -240 420 0 0 {name=p17 lab=chop}
 C {devices/opin.sym} -240 450 0 0 {name=p18 lab=chopb}
-C {devices/iopin.sym} -300 480 0 1 {name=p14 lab=vdd}
-C {devices/iopin.sym} -300 510 0 1 {name=p15 lab=vss}
+C {devices/opin.sym} -240 480 0 0 {name=p19 lab=phi2eb}
+C {devices/iopin.sym} -300 510 0 1 {name=p14 lab=vdd}
+C {devices/iopin.sym} -300 540 0 1 {name=p15 lab=vss}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l1 lab=clk}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -50 0 0 {name=M1p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=M1n L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -309,6 +317,14 @@ C {devices/lab_pin.sym} 600 350 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 600 450 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 680 400 0 1 {name=l46 lab=phi1e,phi2e}
+C {sky130_fd_pr/pfet_01v8.sym} 780 350 0 0 {name=M9p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 450 0 0 {name=M9n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 320 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 800 350 0 1 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 800 450 0 1 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 740 400 0 0 {name=l314 lab=phi2e}
+C {devices/lab_pin.sym} 880 400 0 1 {name=l315 lab=phi2eb}
 C {devices/lab_pin.sym} 140 800 0 0 {name=l47 lab=one,two}
 C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=M11ap[1:0] L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 850 0 0 {name=M11an[1:0] L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -665,3 +681,6 @@ C {devices/lab_pin.sym} 1120 2860 0 0 {name=l298 lab=vss}
 C {devices/capa.sym} 1220 2830 0 0 {name=Cwire_chopb m=1 value=30f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1220 2800 0 0 {name=l299 lab=chopb}
 C {devices/lab_pin.sym} 1220 2860 0 0 {name=l300 lab=vss}
+C {devices/capa.sym} 1320 2830 0 0 {name=Cwire_phi2eb m=1 value=20f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 1320 2800 0 0 {name=l316 lab=phi2eb}
+C {devices/lab_pin.sym} 1320 2860 0 0 {name=l317 lab=vss}

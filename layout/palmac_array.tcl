@@ -5,6 +5,7 @@ load palmac_array -silent
 
 # switch sizes (um), kept equal to the schematic's
 set transfer_width 20
+set transfer_p_width 20
 set sample_width 20
 set reset_n_width 12
 set reset_p_width 4
@@ -319,6 +320,7 @@ for {set m 0} {$m < 16} {incr m} {
 # summing, transfer and reset switches at the two ends of the gate row
 set sample_def [device nfet_01v8_lvt w $sample_width l 0.15 nf 1 guard 1 topc 0 botc 1]
 set transfer_def [device nfet_01v8_lvt w $transfer_width l 0.15 nf 1 guard 1 topc 0 botc 1]
+set transfer_p_def [device pfet_01v8_lvt w $transfer_p_width l 0.35 nf 1 guard 1 topc 0 botc 1]
 set reset_n_def [device nfet_01v8_lvt w $reset_n_width l 0.15 nf 1 guard 1 topc 0 botc 1]
 set reset_p_def [device pfet_01v8 w $reset_p_width l 0.15 nf 1 guard 1 topc 0 botc 1]
 
@@ -327,6 +329,8 @@ dict for {net y} $phase_rail {
     rect metal2 -19.0 [expr {$y - 0.15}] 179.0 [expr {$y + 0.15}]
     pin $net metal2 80 [expr {$y - 0.15}] 81 [expr {$y + 0.15}]
 }
+rect metal2 -22.2 -5.55 182.2 -5.25
+pin phi2eb metal2 80 -5.55 81 -5.25
 
 foreach side {p n} {
     if {$side eq "p"} { set fx {x {return $x}} } else { set fx {x {return [expr {160.0 - $x}]}} }
@@ -338,6 +342,8 @@ foreach side {p n} {
     place $transfer_def $transfer_x 13.0
     place $reset_n_def $reset_n_x 13.0
     place $reset_p_def $reset_p_x 13.5
+    set transfer_p_x [apply $fx -22.0]
+    place $transfer_p_def $transfer_p_x 13.0
 
     # terminals: vcm and the top plates on the sample switch, the virtual ground and the
     # output on the reset pair
@@ -353,6 +359,19 @@ foreach side {p n} {
     via1 [apply $fx -10.22] 12.0
     via1 [apply $fx -6.22] 12.0
     pin x_$side metal2 [apply $fx -12.0] 14.85 [apply $fx -11.0] 15.15
+
+    # transfer pfet beside the sample switch, its well tied to the vdd strip in metal2
+    rect metal2 [apply $fx -21.84] 20.85 [apply $fx -18.0] 21.15
+    via1 [apply $fx -21.68] 21.0
+    rect metal2 [apply $fx -22.48] 14.85 [apply $fx -14.3] 15.15
+    via1 [apply $fx -22.32] 15.0
+    rect metal1 [apply $fx -22.1] -5.71 [apply $fx -21.9] 2.9
+    via1 $transfer_p_x -5.4
+    rect locali [apply $fx -21.195] 11.0 [apply $fx -20.7] 11.6
+    rect viali [apply $fx -20.97] 11.215 [apply $fx -20.8] 11.385
+    via1 [apply $fx -20.88] 11.3
+    rect metal2 [apply $fx -21.04] 11.15 [apply $fx 0.76] 11.45
+    via1 [apply $fx 0.6] 11.3
     pin out$side metal2 [apply $fx -9.0] 11.85 [apply $fx -8.5] 12.15
 
     # gates down to the phase rails

@@ -18,7 +18,7 @@ xcmfb outp outn vcm vbcm cmfb phi1 phi1b phi2 phi2b vdd vss palmac_cmfb
 * capacitor array
 xarray vcm x_p x_n outp outn phi1e phi2e rst rstb
 + inp0 inp1 inp2 inp3 inp4 inp5 inp6 inp7
-+ inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7
++ inn0 inn1 inn2 inn3 inn4 inn5 inn6 inn7 phi2eb
 + thru0_0 thru0_1 thru0_2 thru0_3 thru0_4 thru0_5 thru0_6 thru0_7
 + thru0b_0 thru0b_1 thru0b_2 thru0b_3 thru0b_4 thru0b_5 thru0b_6 thru0b_7
 + cross0_0 cross0_1 cross0_2 cross0_3 cross0_4 cross0_5 cross0_6 cross0_7
@@ -52,7 +52,7 @@ xdriver7 vdd phi1 thru0_7 phi1b thru0b_7 phi2 cross0_7 cross0b_7 phi2b w0_7 park
 + w1_7 park0b_7 thru1_7 sgn7 thru1b_7 cross1_7 cross1b_7 park1_7 park1b_7 vss palmac_wdrv
 
 * phases and comparator
-xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb vdd vss
+xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb phi2eb vdd vss
 + palmac_clkgen
 xcomp outp outn thp thn strobe dec decb vdd vss palmac_comp
 
