@@ -238,7 +238,9 @@ pin vss metal1 80 -0.2 81 0.6
 pin vdd metal1 80 10.9 81 11.7
 
 # gate cells: per input and weight bit, the p-side and n-side gates of each role sit in
-# adjacent columns, so each gate line joins its two devices with a short jumper
+# adjacent columns, so each gate line joins its two devices with a short jumper. The n-side
+# device mirrors the p-side one, drains facing, so that each jumper couples to its p and n
+# bottom plates alike.
 set rail_y {vcm 4.0 inp 4.6 inn 5.2 bot_n 5.8 bot_p 6.4}
 set roles {thru cross park}
 foreach k {0 1} {
@@ -280,8 +282,9 @@ for {set m 0} {$m < 16} {incr m} {
             cross { set source [expr {$side ? "inp" : "inn"}] }
             park { set source vcm }
         }
-        via1 [expr {$x - 0.27}] [dict get $rail_y $source]
-        via1 [expr {$x + 0.27}] [dict get $rail_y [expr {$side ? "bot_n" : "bot_p"}]]
+        set drain [expr {$side ? -0.27 : 0.27}]
+        via1 [expr {$x - $drain}] [dict get $rail_y $source]
+        via1 [expr {$x + $drain}] [dict get $rail_y [expr {$side ? "bot_n" : "bot_p"}]]
         if {$side} {
             set xa [expr {$x - 1.6}]
             rect metal1 [expr {$xa - 0.145}] 1.21 [expr {$x + 0.145}] 1.44
@@ -301,7 +304,7 @@ for {set m 0} {$m < 16} {incr m} {
             set clear 1
             foreach other $used { if {abs($x - $other) < 0.8} { set clear 0 } }
             for {set j $side} {$j < 6} {incr j 2} {
-                if {abs($x - ($x0 + 0.8 + 1.6 * $j + 0.27)) < 0.4} { set clear 0 }
+                if {abs($x - ($x0 + 0.8 + 1.6 * $j + ($side ? -0.27 : 0.27))) < 0.4} { set clear 0 }
             }
             if {$clear} { set found $x ; break }
         }
