@@ -51,7 +51,21 @@ The capacitor ratios of the drawn array read low.
   Coupling from the outputs to the summing nodes adds to Cf, and each two-unit capacitor has
   less fringe than a feedback unit. Partial contacts on the reset pair changed nothing, the
   3/1 um reset pair (above) was given up, and moving the output drop 1.8 um from the x_p
-  metal4 went with it. ratio_error reads 0.143 to 0.240 % against 0.10 %.
+  metal4 went with it. ratio_error reads 0.44 to 0.52 % over 30 samples at tt against 0.10 %.
+
+The transfer nfet lost its drive at ss_cold.
+  With the inputs at vcm - 50 mV the summing nodes rise toward 0.85 to 0.9 V, where the
+  20 um nfet_01v8_lvt reads 2.7 to 12.7 kohm at 1.6 V and -40 C, and the full-scale step took
+  103 ns to settle. A 20/0.35 um pfet_01v8_lvt on phi2eb beside each transfer nfet holds the
+  pair at 1.1 kohm or less from 0.8 to 0.9 V (settle 77.7 ns, dot at ss_cold 8.71 to 4.13 %).
+  A 40 um pfet made the settled output creep and moved the vcm + 50 mV settled value by
+  0.92 %, so 20 um was kept.
+
+The gate jumpers coupled to the p and n bottom plates unequally.
+  The n-side device of each gate cell was a copy of the p-side one, not its mirror, so each
+  gate line saw up to 88 aF more of one side's bottom plates. Mirrored devices bring it to
+  10 to 55 aF. Gate lines run side by side down to pins at the bottom edge crossed the rails
+  and raised it to 437 aF, and were taken out.
 
 Magic reused device cells left in its folder.
   A second run drew old devices and gave thousands of false DRC errors. make draw starts from
