@@ -29,9 +29,15 @@ crstb rstb 0 40f
 cseq seqclk 0 20f
 cstrobe strobe 0 20f
 
-* OTA chopper gates on each chop line
-cchop chop 0 0.1p
-cchopb chopb 0 0.1p
+* the OTA on the chop lines, with its own supply, in unity feedback and an
+* ideal common-mode setter; its chop drivers make the switch gate lines
+xload_bias load_vbn load_vbcn load_vbp load_vbcp load_vbcm vload 0 palmac_bias
+xload load_p load_n load_p load_n load_cmfb chop chopb load_vbn load_vbcn load_vbp load_vbcp vload 0
++ palmac_ota
+rload_p load_p load_cm 10g
+rload_n load_n load_cm 10g
+eload load_cmfb load_vbcm load_cm load_vcm 1
+vload_cm load_vcm 0 {vcm}
 
 * the comparator on strobe, with its own supply
 vcp cp 0 {vcm + 0.1}
@@ -40,7 +46,7 @@ xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
 
 .control
 save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
-+ v(chop) v(chopb)
++ v(chop) v(chopb) v(xload.straight) v(xload.cross)
 tran 20p 400n
 let half = v(vdd)[0] / 2
 
@@ -153,6 +159,34 @@ echo "chop_after_ns = $&chop_after_ns"
 echo "chop_before_ns = $&chop_before_ns"
 echo "chop_margin_ns = $&chop_margin_ns"
 echo "chop_skew_ns = $&chop_skew_ns"
+
+* the same edges at the switch gates, after the OTA's chop drivers
+meas tran straight_leave_a when v(xload.straight) = low rise = 1 from = 100n to = 200n
+meas tran straight_reach_a when v(xload.straight) = high rise = 1 from = 100n to = 200n
+meas tran cross_leave_a when v(xload.cross) = high fall = 1 from = 100n to = 200n
+meas tran cross_reach_a when v(xload.cross) = low fall = 1 from = 100n to = 200n
+meas tran straight_leave_b when v(xload.straight) = high fall = 1 from = 200n to = 300n
+meas tran straight_reach_b when v(xload.straight) = low fall = 1 from = 200n to = 300n
+meas tran cross_leave_b when v(xload.cross) = low rise = 1 from = 200n to = 300n
+meas tran cross_reach_b when v(xload.cross) = high rise = 1 from = 200n to = 300n
+if length(straight_leave_a) = 0 or length(straight_reach_a) = 0 or length(cross_leave_a) = 0 or length(cross_reach_a) = 0
+  let ok = 0
+end
+if length(straight_leave_b) = 0 or length(straight_reach_b) = 0 or length(cross_leave_b) = 0 or length(cross_reach_b) = 0
+  let ok = 0
+end
+if ok = 0
+  echo "chop switch gate measurement failed"
+  quit 1
+end
+let gate_leave_a = min(straight_leave_a, cross_leave_a)
+let gate_reach_a = max(straight_reach_a, cross_reach_a)
+let gate_leave_b = min(straight_leave_b, cross_leave_b)
+let gate_reach_b = max(straight_reach_b, cross_reach_b)
+let gate_after_ns = min(gate_leave_a - p1_fall, gate_leave_b - p1_fall_b) * 1e9
+let gate_before_ns = min(p2e_rise - gate_reach_a, p2e_rise_b - gate_reach_b) * 1e9
+let chop_gate_margin_ns = min(gate_after_ns, gate_before_ns)
+echo "chop_gate_margin_ns = $&chop_gate_margin_ns"
 
 * chop low through reset and until the first gap after release, one edge a gap
 meas tran chop_early max v(chop) from = 1n to = 170n

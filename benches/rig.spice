@@ -20,7 +20,8 @@ vcrossb gcrossb 0 {vdd}
 vpark gpark 0 {s2*vdd}
 vparkb gparkb 0 {(1-s2)*vdd}
 xbias vbn vbcn vbp vbcp vbcm vdd 0 palmac_bias
-xota xg_p xg_n outp outn cmg vbn vbcn vbp vbcp vdd 0 palmac_ota
+* chopper held in the state that chop high selects
+xota xg_p xg_n outp outn cmg vdd 0 vbn vbcn vbp vbcp vdd 0 palmac_ota
 xcmfb outp outn vcm vbcm cmc g1 g1b g2 g2b vdd 0 palmac_cmfb
 xarray vcm x_p x_n outp outn g1e g2e grs grsb
 + inp inp inp inp inp inp inp inp

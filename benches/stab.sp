@@ -58,7 +58,7 @@ crcr ccr 0 1f
 * open-loop gain with the outputs held apart by a dc shift in the feedback
 .subckt gainrig outp outn vdd vcm shift=0
 xbias vbn vbcn vbp vbcp vbcm vdd 0 palmac_bias
-xota xp xn outp outn cmfb vbn vbcn vbp vbcp vdd 0 palmac_ota
+xota xp xn outp outn cmfb vdd 0 vbn vbcn vbp vbcp vdd 0 palmac_ota
 vsp outp fp {shift}
 vsn fn outn {shift}
 lfp fp xp 1g

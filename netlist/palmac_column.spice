@@ -12,7 +12,7 @@
 
 * bias and integrator
 xbias vbn vbcn vbp vbcp vbcm vdd vss palmac_bias
-xota x_p x_n outp outn cmfb vbn vbcn vbp vbcp vdd vss palmac_ota
+xota x_p x_n outp outn cmfb chop chopb vbn vbcn vbp vbcp vdd vss palmac_ota
 xcmfb outp outn vcm vbcm cmfb phi1 phi1b phi2 phi2b vdd vss palmac_cmfb
 
 * capacitor array
