@@ -74,16 +74,51 @@ clp outp 0 1p
 cln outn 0 1p
 .ends
 xg0 g0p g0n vdd vcm gainrig shift=0
+xg2 g2p g2n vdd vcm gainrig shift=0.2
 xg4 g4p g4n vdd vcm gainrig shift=0.4
 xg5 g5p g5n vdd vcm gainrig shift=0.52
 
 .control
 set num_threads=1
 save none
-save g0p g0n g4p g4n xg0.xp xip xin gip gin xhp xhn ghp ghn xrp xrn grp grn cci cgi cch cgh ccr cgr xg0.xn xg4.xp xg4.xn xg5.xp xg5.xn g5p g5n
+save g0p g0n g2p g2n g4p g4n xg0.xp xip xin gip gin xhp xhn ghp ghn xrp xrn grp grn cci cgi cch cgh ccr cgr xg0.xn xg2.xp xg2.xn xg4.xp xg4.xn xg5.xp xg5.xn g5p g5n
 * the break hides the ota gate from the network, so a capacitor of the
 * operating-point gate capacitance stands in for it on the network side
 op
+
+* Vds - Vdsat of every stack device with the outputs at the swing ends,
+* 0.8 +/- 0.52 V a side: side p at the top end, side n at the bottom end
+let headroom_top_high_mv = (abs(@m.xg5.xota.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg5.xota.xm4.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "headroom_top_high_mv = $&headroom_top_high_mv"
+let headroom_top_low_mv = (abs(@m.xg5.xota.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg5.xota.xm5.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "headroom_top_low_mv = $&headroom_top_low_mv"
+let headroom_pcascode_high_mv = (abs(@m.xg5.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg5.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "headroom_pcascode_high_mv = $&headroom_pcascode_high_mv"
+let headroom_pcascode_low_mv = (abs(@m.xg5.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg5.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+echo "headroom_pcascode_low_mv = $&headroom_pcascode_low_mv"
+let headroom_ncascode_high_mv = (abs(@m.xg5.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_ncascode_high_mv = $&headroom_ncascode_high_mv"
+let headroom_ncascode_low_mv = (abs(@m.xg5.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_ncascode_low_mv = $&headroom_ncascode_low_mv"
+let headroom_sink_high_mv = (abs(@m.xg5.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_sink_high_mv = $&headroom_sink_high_mv"
+let headroom_sink_low_mv = (abs(@m.xg5.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_sink_low_mv = $&headroom_sink_low_mv"
+let headroom_steered_high_mv = (abs(@m.xg5.xota.xm12.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_steered_high_mv = $&headroom_steered_high_mv"
+let headroom_steered_low_mv = (abs(@m.xg5.xota.xm13.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm13.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_steered_low_mv = $&headroom_steered_low_mv"
+let headroom_input_high_mv = (abs(@m.xg5.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg5.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom_input_high_mv = $&headroom_input_high_mv"
+let headroom_input_low_mv = (abs(@m.xg5.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xg5.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+echo "headroom_input_low_mv = $&headroom_input_low_mv"
+let headroom_tail_mv = (abs(@m.xg5.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg5.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+echo "headroom_tail_mv = $&headroom_tail_mv"
+* the chopper switches conduct in triode, so their drop is printed instead
+let drop_switch_high_mv = abs(@m.xg5.xota.xmosp.msky130_fd_pr__pfet_01v8[vds]) * 1000
+echo "drop_switch_high_mv = $&drop_switch_high_mv"
+let drop_switch_low_mv = abs(@m.xg5.xota.xmosn.msky130_fd_pr__pfet_01v8[vds]) * 1000
+echo "drop_switch_low_mv = $&drop_switch_low_mv"
 let cgdm = @m.xdi.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let cgdh = @m.xdh.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let cgdr = @m.xdr.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[cgg]
@@ -135,9 +170,21 @@ meas ac pmcr find cr_ph when cr_db=0 from=1e4
 let a0 = db((v(g0p)-v(g0n))/(v(xg0.xp)-v(xg0.xn)))
 let a4 = db((v(g4p)-v(g4n))/(v(xg4.xp)-v(xg4.xn)))
 let a5 = db((v(g5p)-v(g5n))/(v(xg5.xp)-v(xg5.xn)))
+let a2 = db((v(g2p)-v(g2n))/(v(xg2.xp)-v(xg2.xn)))
 let dc0 = a0[0]
+let dc2 = a2[0]
 let dc4 = a4[0]
 let dc5 = a5[0]
+
+* worst gain over 0.8 +/- 0.4 V a side; the rigs are symmetric, so the
+* negative half repeats the positive one
+let swing_worst = dc0
+if dc2 lt swing_worst
+  let swing_worst = dc2
+end
+if dc4 lt swing_worst
+  let swing_worst = dc4
+end
 
 if pmi gt 180
   let pmi = pmi - 360
@@ -183,7 +230,7 @@ echo "f_dm_mhz = $&fi_mhz"
 echo "f_hold_mhz = $&fh_mhz"
 echo "f_reset_mhz = $&fr_mhz"
 echo "dc_gain_db = $&dc0"
-echo "dc_gain_swing_db = $&dc4"
+echo "dc_gain_swing_db = $&swing_worst"
 echo "dc_gain_edge_db = $&dc5"
 .endc
 .end
