@@ -13,18 +13,18 @@ T {cmfb reference} 1000 -460 0 0 0.3 0.3 {}
 T {MS1, MS4, MS5: weak pull-up, about 1 uA} -100 30 0 0 0.2 0.2 {}
 T {MS2: as MN1} -100 50 0 0 0.2 0.2 {}
 T {MS3: off once vbn is up} -100 70 0 0 0.2 0.2 {}
-T {MP1: pmos diode, 1/20 of a top source} 300 30 0 0 0.2 0.2 {}
+T {MP1: pmos diode, 1/40 of a top source} 300 30 0 0 0.2 0.2 {}
 T {MP2: as MP1} 300 50 0 0 0.2 0.2 {}
-T {MN1: nmos diode, 1/20 of the tail} 300 70 0 0 0.2 0.2 {}
+T {MN1: nmos diode, 1/40 of the tail} 300 70 0 0 0.2 0.2 {}
 T {MN2: 4x the diode} 300 90 0 0 0.2 0.2 {}
 T {R1: sets gm of MN1 near 1/R1} 300 110 0 0 0.2 0.2 {}
 T {MP4: as MP1} 640 30 0 0 0.2 0.2 {}
 T {MN4: density of the nmos cascodes} 640 50 0 0 0.2 0.2 {}
 T {R2: sink drain held near 0.2 V} 640 70 0 0 0.2 0.2 {}
 T {MN5: as MN1} 640 90 0 0 0.2 0.2 {}
-T {MP5: density of the pmos cascodes} 640 110 0 0 0.2 0.2 {}
+T {MP5: below the cascodes' density, so the top sources keep about 20 mV over Vdsat at the top of the swing} 640 110 0 0 0.2 0.2 {}
 T {R3: source drain held near 0.2 V} 640 130 0 0 0.2 0.2 {}
-T {MR1: replica top source} 960 30 0 0 0.2 0.2 {}
+T {MR1: replica top source, 1/20} 960 30 0 0 0.2 0.2 {}
 T {MR2: replica pmos cascode} 960 50 0 0 0.2 0.2 {}
 T {MR3: replica input device, keeps the tail drain low} 960 70 0 0 0.2 0.2 {}
 T {MR4: replica tail} 960 90 0 0 0.2 0.2 {}
@@ -186,7 +186,7 @@ C {sky130_fd_pr/res_high_po.sym} 720 -110 2 0 {name=R2 W=1 L=80 model=res_high_p
 C {devices/lab_pin.sym} 770 -110 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 880 -370 2 0 {name=R3 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 930 -370 2 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -280 0 0 {name=MP5 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -280 0 0 {name=MP5 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 910 -280 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -230 2 0 {name=l29 sig_type=std_logic lab=vbcp}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -150 0 0 {name=MN5 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -196,7 +196,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1020 -340 0 0 {name=MR1 L=1 W=12 nf=2 mult=1 ad="
 C {devices/lab_pin.sym} 970 -340 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1070 -340 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -290 3 0 {name=l34 sig_type=std_logic lab=rfold}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -250 0 0 {name=MR2 L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -250 0 0 {name=MR2 L=0.35 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -250 0 0 {name=l35 sig_type=std_logic lab=vbcp}
 C {devices/lab_pin.sym} 1070 -250 2 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -220 2 0 {name=l37 sig_type=std_logic lab=vbcm}
