@@ -20,7 +20,7 @@ T {as M12} 1220 60 0 0 0.2 0.2 {}
 T {wire-load estimates: outputs 20 fF to the array and comparator, folding nodes 8 fF, chop lines 10 fF, pair gates 5 fF,
 cmfb line 10 fF, tail 5 fF, sinks 4 fF} -180 120 0 0 0.2 0.2 {}
 T {MOSP, MOSN, MOXP, MOXN: output chopper at the cascode sources, which chops the pair and the top sources.
-48/0.15 takes about 9 mV of the stack's headroom at 100 uA} 280 -550 0 0 0.2 0.2 {}
+48/0.15 takes about 9 mV of the stack's headroom at 100 uA} 300 -680 0 0 0.2 0.2 {}
 T {chop drivers and input chopper, near vcm} -1140 -780 0 0 0.3 0.3 {}
 T {MDSP, MDSN, MDXP, MDXN: 36/18 um inverters, so a chop line sees about 55 fF
 and the switch gates get sharp edges inside the phase gap} -1140 -740 0 0 0.2 0.2 {}
@@ -118,16 +118,16 @@ N 980 -330 980 -290 {lab=cas_n}
 N 940 -330 980 -330 {lab=cas_n}
 N 1020 -400 1050 -400 {lab=cross}
 N 950 -400 980 -400 {lab=vdd}
-N 480 -480 580 -480 {lab=fold_p}
-N 580 -480 580 -430 {lab=fold_p}
-N 580 -370 580 -340 {lab=cas_n}
-N 510 -400 540 -400 {lab=straight}
-N 580 -400 600 -400 {lab=vdd}
-N 600 -400 620 -400 {lab=vdd}
-N 620 -480 720 -480 {lab=fold_n}
-N 620 -480 620 -430 {lab=fold_n}
-N 620 -370 620 -340 {lab=cas_p}
-N 660 -400 690 -400 {lab=straight}
+N 480 -480 540 -480 {lab=fold_p}
+N 540 -480 540 -430 {lab=fold_p}
+N 540 -370 540 -340 {lab=cas_n}
+N 510 -400 540 -400 {lab=vdd}
+N 580 -400 600 -400 {lab=straight}
+N 600 -400 620 -400 {lab=straight}
+N 660 -480 720 -480 {lab=fold_n}
+N 660 -480 660 -430 {lab=fold_n}
+N 660 -370 660 -340 {lab=cas_p}
+N 660 -400 690 -400 {lab=vdd}
 N -1080 -680 -1080 -650 {lab=vdd}
 N -1080 -490 -1080 -460 {lab=vss}
 N -1080 -590 -1080 -570 {lab=straight}
@@ -277,13 +277,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 1 {name=MOSN L=0.15 W=48 nf=8 mult=1 
 C {devices/lab_pin.sym} 1050 -400 2 0 {name=l43 sig_type=std_logic lab=cross}
 C {devices/lab_pin.sym} 950 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -330 0 0 {name=l45 sig_type=std_logic lab=cas_n}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 0 {name=MOXP L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 510 -400 0 0 {name=l46 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 580 -340 3 0 {name=l47 sig_type=std_logic lab=cas_n}
-C {devices/lab_pin.sym} 600 -400 1 0 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -400 0 1 {name=MOXN L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 690 -400 2 0 {name=l49 sig_type=std_logic lab=straight}
-C {devices/lab_pin.sym} 620 -340 3 0 {name=l50 sig_type=std_logic lab=cas_p}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 1 {name=MOXP L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 510 -400 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 -340 3 0 {name=l47 sig_type=std_logic lab=cas_n}
+C {devices/lab_pin.sym} 600 -400 1 0 {name=l48 sig_type=std_logic lab=straight}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -400 0 0 {name=MOXN L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 690 -400 2 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 -340 3 0 {name=l50 sig_type=std_logic lab=cas_p}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -620 0 0 {name=MDSP L=0.15 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -1100 -520 0 0 {name=MDSN L=0.15 W=18 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1080 -680 1 0 {name=l51 sig_type=std_logic lab=vdd}
