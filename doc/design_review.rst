@@ -36,8 +36,9 @@ covers it.
    * - R3
      - The OTA offset is integrated every cycle, about 42 mV sigma after ten cycles.
      - High
-     - Open. Input and output choppers switched in the gap before phi2 are planned.
-     - Open: accumulate-and-fire over 30 mismatch samples at ss_cold as a recorded make target.
+     - Input and output choppers in the OTA, switched every cycle in the gap before phi2.
+     - mc prints each sample's output after a chop pair; make sweep records 32 zero-input
+       cycles over 30 samples at ss_cold (README).
    * - R4
      - At a large threshold one input pair of the StrongARM decides alone, so the offset is twice
        one pair's mismatch.
@@ -54,18 +55,21 @@ covers it.
    * - R6
      - The mismatch budget left about one chance in ten of failing mc_yield at each corner.
      - Medium
-     - Open. Input-referred offset of at most 1.2 mV sigma is the budget for the OTA.
-     - Open: an OTA offset run of 30 samples at ss_cold, recorded beside mc_yield.
+     - Input-referred offset of at most 1.2 mV sigma is the budget for the OTA.
+     - ota_offset bench, 30 samples at ss_cold (row ota_offset), beside mc_yield in the
+       README.
    * - R7
      - At 85 C the output stacks do not fit full scale at 1.6 V, so the gain at full scale falls.
      - High
-     - Open. Gain-boosted cascodes if the swing-end gain falls below 66 dB at ss_hot.
-     - Open: an open-loop gain sweep over the output swing at ss_hot and ff_hot.
+     - Open. The swing-end gain is 29.5 dB at ss_hot; gain-boosted cascodes did not keep
+       their phase margin (C3).
+     - stab bench at every corner: open-loop gain over the swing and Vds - Vdsat of every
+       stack device at both ends.
    * - R8
      - The benches as planned needed about twice the CI time.
      - Medium
-     - The 10 us ramp runs on palmac_bias alone, the column gets a 0.1 us ramp, column runs start
-       from initial conditions, and mc puts its three vectors in one run.
+     - The 10 us ramp runs on palmac_bias alone in a deck of its own, the column gets a 0.1 us
+       ramp, column runs start from initial conditions, and mc puts its vectors in one run.
      - README: CPU seconds a simulated microsecond and each bench's CPU time.
    * - R9
      - The sequencer could fire on a stale decision held by the SR latch.
@@ -132,16 +136,18 @@ covers it.
    * - C5
      - Charge that does not pass through the OTA, and the OTA offset, add up every cycle.
      - High
-     - The chop phase is built in the clock generator; the OTA's chopper switches are open.
-       The drawn array keeps gate lines away from the top plates.
-     - clkgen rows chop_in_gap and chop_held; mc prints each sample's output after a chop pair;
-       make sweep records the drift.
+     - The clock generator toggles chop in the gap before phi2 and the OTA chops its input
+       pair and top sources. The drawn array keeps gate lines 18 um from the summing nodes and
+       mirrors each gate cell's devices. The pairs are not routed side by side (pending).
+     - clkgen rows chop_in_gap, chop_gate_in_gap and chop_held; mc prints each sample's output
+       after a chop pair; make sweep records the drift.
    * - C6
      - The summing nodes' common mode follows the input common mode and starves the phi2e
        switches at ss_cold.
      - Medium
-     - Open. A 60 um transfer switch took settling at vcm - 50 mV from 94.5 to 75.9 ns but
-       moved the settled value at vcm + 50 mV from 0.46 to 0.78 %, and is not taken.
+     - A 20/0.35 um pfet_01v8_lvt on phi2eb beside each transfer nfet holds the switch at
+       1.1 kohm or less up to 0.9 V. settle at ss_cold is 57.6 ns with the faster OTA and
+       still misses (pending).
      - dot (every corner) and settle (ss_cold) run full weights at vcm - 50 and + 50 mV.
    * - C7
      - The leaf schematics were typed out by generators and could not be read as circuits.

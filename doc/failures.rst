@@ -38,6 +38,38 @@ The boosted OTA's offset was 5.37 mV sigma.
   becomes a current error that the chopper of the input pair does not reach. Booster pairs of
   sixteen times the area gave 3.13 mV in a trial whose phase margin was not checked.
 
+The input chopper switches barely conducted near vcm at ss_cold.
+  A 10/0.15 um nfet_01v8_lvt read 3.4 kohm at 0.83 V and 7.7 kohm at 0.86 V at 1.6 V and
+  -40 C, and a 10/0.35 um pfet_01v8_lvt with its well at vdd 6.8 kohm. Each switch is now a
+  transmission gate of 72 um a side, about 0.2 kohm, with the pfet well tied to its x side, and
+  local inverters drive the gates so the chop lines stay light. The first 24 um gates cost
+  13 deg of unity phase margin.
+
+The output chopper took headroom from the top sources.
+  Placed at the cascode sources, its drop cut the top sources' 33 mV margin and about 2 dB of
+  gain. The switches are 48/0.15 um pfets (about 10 mV) and the folding node was moved down
+  through MP5 of the bias cell.
+
+The chopper cost gain at tt.
+  dot at tt went from 1.09 to 1.25 %, all of it the chopper's gain loss (1.27 % with the
+  chopper alone). A pmos cascode at L 0.5 um gave the gain back (65.0 dB) but unity phase
+  margin fell to 40.2 deg, so it was not taken.
+
+A density-matched MP5 put the top sources in triode at twice the OTA current.
+  The top end read -14 mV of Vds - Vdsat and 52.6 dB at the centre. MP5 is 2/0.35 um.
+
+A replica cascode left at its old size stopped the stability deck.
+  Source stepping failed and ngspice fell into a transient operating point. MR2 follows the
+  OTA's cascode.
+
+Settling stays above 40 ns at ss_cold.
+  Twice the OTA current took settle from 105.4 to 76.4 ns, and with the complementary transfer
+  gate (below) to 57.6 ns. Three times the current reached 64.5 ns without the transfer gate
+  but unity phase margin fell to 40.1 deg in reset, where the reset pair closes the loop, and
+  ten-times input chopper switches gave only 41.1 deg. The remaining tail has a time constant
+  of about 10 ns at any step size: a doublet of the transfer switch's resistance and the
+  top-plate capacitance, with the summing nodes 34 mV above vcm.
+
 Capacitor array
 ---------------
 
