@@ -31,6 +31,7 @@ xcolumn vdd vss vcm clk
 
 * a step limit as in the column decks keeps ngspice from backing up across
 * a sequencer event, which d_cosim refuses
+.options klu
 .tran 1n 5.53u 0 0.5n
 
 .control
