@@ -70,6 +70,14 @@ Settling stays above 40 ns at ss_cold.
   of about 10 ns at any step size: a doublet of the transfer switch's resistance and the
   top-plate capacitance, with the summing nodes 34 mV above vcm.
 
+The chopper removed little of the drift at full weight.
+  32 zero-input cycles at full weight drifted up to 281 mV over 30 samples at ss_cold, against
+  302 mV before. The OTA chops its pair and top sources, but the sinks and nmos cascodes are
+  not chopped and leave 0.44 mV sigma, which each full-weight transfer multiplies by about 4.4.
+  The rest is not traced, and the record stays missed. The nominal drift of the fixed-weight
+  record rose from 1.2 to 22.0 mV over 60 cycles and keeps its sign when the weights change
+  sign; it is not traced either.
+
 Capacitor array
 ---------------
 

@@ -12,6 +12,13 @@ switches open later, so the charge that the switches inject is constant and comm
 rather than dependent on the signal (bottom-plate sampling, as in *Dynamic Analog Circuits*,
 section 25.2.1, A Fully-Differential Sample-and-Hold).
 
+The integrator is chopped. The OTA's input pair and top sources change sides every cycle, in the
+gap after phase 1 ends and before the summing nodes join the top plates, so the offset that
+each transfer carries alternates in sign and cancels over a pair of cycles. chop is held low
+while rst_n is low, so every run starts from the same state. Each transfer switch is a
+complementary pair, because the summing nodes follow the inputs' common mode and an nfet alone
+loses its drive at 1.6 V and -40 C.
+
 ```
  inp[7:0] inn[7:0]  vcm                             thp thn
      |        |      |                               |   |
@@ -21,7 +28,7 @@ section 25.2.1, A Fully-Differential Sample-and-Hold).
  | units, bottom-plate gates,      |------>|       |-outn-->| StrongARM   |   |
  | summing and reset switches      |<-outp-|       |        +------^------+   |
  +---^---------------^-------------+<-outn-+--^-^--+               | strobe   |
-     | gate pairs    | phi1e phi2e rst        | | cmfb             |          |
+     | gate pairs    | phi1e phi2e(b) rst     | | cmfb             |          |
  +---+-------+  +----+-------------+  +-------+-+--+--------+      |          |
  | wdrv x8   |<-| palmac_clkgen    |  | palmac_bias | cmfb  |      |          |
  | w0 w1 sgn |  | phases, strobe,  |  | constant-gm | (SC)  |      |          |
@@ -43,45 +50,79 @@ Results
 -------
 
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
-its C-only extraction. The other blocks are schematics with estimated wire loads. The figures
-below come from `.ci/run` on a clean clone of this version. Two such runs hung in the stab bench
-(doc/failures.rst) and were stopped, and their other benches ran whole with the same circuits.
-The stab figures come from `signoff sim signoff/palmac.toml stab --corner CORNER` with the
-mended deck at each corner, and the CI run that followed repeats every row.
+its C-only extraction. The other blocks are schematics with estimated wire loads. signoff's
+verdict lines say "on the schematic" for every row, since the other blocks are schematics. The
+figures below come from `.ci/run` on a clean clone of this version (before the start-up deck
+moved to KLU, which changes its time and not its figures).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.09 | 8.71 | 3.74 | 1.30 | missed at ss, pending |
-| Gain error of the straight-line fit (dot), % | | -0.99 | -4.26 | -2.97 | -1.14 | printed |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.007 | 0.121 | 0.040 | 0.011 | met |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 103.0 | | | missed, pending |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0 | 0 | | missed, pending |
-| Comparator offset sigma at 0.8 V (comp, 30 samples) | at most 4 mV | met | met | met | met | met |
+| Single-cycle dot-product error (dot) | at most 2 % | 1.26 | 2.44 | 2.59 | 1.82 | missed at ss, pending |
+| Gain error of the straight-line fit (dot), % | | -1.13 | -1.49 | -2.17 | -1.52 | printed |
+| Largest residual of the fit (dot), % | | 0.05 | 1.00 | 0.41 | 0.22 | printed |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.046 | 0.067 | 0.051 | 0.068 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 57.6 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.50 | 0.13 | | missed, pending |
+| Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.95 | 2.00 | 2.36 | 1.99 | met |
+| OTA input offset sigma, chopper held (ota_offset, 30 samples), mV | at most 1.2 | | 1.08 | | | met |
 | Decisions 10 mV from a threshold, wrong (thresh) | 0 | 6 | 6 | 6 | 6 | missed, pending |
-| Supply current (supply) | at most 1.1 mA at tt | 0.349 | | | | met |
+| Supply current (supply), mA | at most 1.1 at tt | 0.627 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up (startup), us | at most 5 us | 1.42 | 1.92 | 1.62 | 1.12 | met |
-| Phase margin integrating (stab), deg | at least 60 | 94.7 | 114.7 | 105.8 | 93.7 | met |
-| Phase margin, worse of hold and reset (stab), deg | at least 45 | 70.7 | 77.4 | 74.6 | 69.4 | met |
-| Common-mode phase margin, worst mode (stab), deg | at least 45 | 92.5 | 92.6 | 93.3 | 92.4 | met |
-| Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.32 | 0.53 | 0.46 | 0.22 | met |
+| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.52 | met |
+| Start-up of the bias cell on a 10 us ramp (bias_startup), us | at most 5 | 0 | 0 | 0 | 0 | met |
+| Phase margin integrating (stab), deg | at least 60 | 97.1 | 115.0 | 110.0 | 95.7 | met |
+| Phase margin, worse of hold and reset (stab), deg | at least 45 | 49.7 | 53.7 | 52.0 | 49.5 | met |
+| Common-mode phase margin, worst mode (stab), deg | at least 45 | 96.5 | 95.3 | 96.5 | 96.9 | met |
+| OTA gain at the output centre (stab), dB | | 61.2 | 58.6 | 59.8 | 61.2 | printed |
+| OTA gain, worst over +/-0.4 V a side (stab), dB | | 58.6 | 56.3 | 48.9 | 56.6 | printed |
+| OTA gain at +/-0.52 V a side (stab), dB | | 49.7 | 47.8 | 29.5 | 41.5 | printed |
+| Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.31 | 0.52 | 0.45 | 0.22 | met |
+| Chopper switch gates inside the gap (clkgen), ns | at least 0 | 0.43 | 0.70 | 0.62 | 0.31 | met |
 | Phase gaps (clkgen), ns | at least 1 | 1.85 | 2.83 | 2.72 | 1.40 | met |
-| Output noise, stretch (noise), mV | at most 0.3 | 0.47 | 0.41 | 0.52 | 0.53 | missed, stretch |
-| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt) | at most 0.10 % | 0.143 to 0.240 | | | | missed, pending |
+| Output noise, stretch (noise), mV | at most 0.3 | 0.50 | 0.43 | 0.54 | 0.58 | missed, stretch |
+| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | 0.44 to 0.52 | | | | missed, pending |
 
-The array passes signoff's DRC and LVS (262 devices, 26,900 um2), and its planted fault, one
+The array passes signoff's DRC and LVS (264 devices, 28,184 um2), and its planted fault, one
 unit of input 3 wired to the plate of input 4, is caught by LVS.
 
-Reading the held output just before the strobe moved dot at tt from 1.41 % (read 15 ns after clk
-rises, inside the comparator's kickback) to 0.50 % on the schematic array. The extracted array
-adds about 0.6 % of gain error at tt, through the coupling of the outputs and the reset pair to
-the summing nodes that the ratio row shows. At ss the first-cut OTA compresses full scale (64.6
-dB at the output centre), and settling is 103 ns once it is judged against a long phase 2. The
-mc bench misses 17 (ss_cold) and 8 (ss_hot) threshold decisions over its 30 samples, and the
-output after one chop pair of zero input spreads from -39 to 13 mV at ss_cold, because the OTA
-is not chopped yet. The rows not met yet, and every part that is not built, are listed with
-their reasons in `signoff/pending`, which CI prints.
+Two changes took the ss corners most of the way. Each transfer switch gained a pfet on phi2eb,
+because the summing nodes rise with an input common mode below vcm and the nfet alone reached
+12.7 kohm at ss_cold, and the OTA runs at twice its first current. Together they took dot at
+ss_cold from 8.71 to 2.44 % and settle from 103.0 to 57.6 ns. What remains at ss is the
+OTA's gain at the swing ends, where its cascodes leave saturation at ss_hot (-92 mV of Vds -
+Vdsat on the pmos cascode at the top end), and a settling tail of about 10 ns set by the
+transfer switch and the top-plate capacitance. The chopper costs about 0.15 % of gain at tt
+(dot 1.09 to 1.26 %).
+
+The mc bench misses 8 (ss_cold) and 11 (ss_hot) threshold decisions over its 30 samples. The
+output after one chop pair of zero input spreads from -14.4 to 14.9 mV at ss_cold and from
+-11.6 to 8.5 mV at ss_hot, against -39 to 13 mV at ss_cold before the chopper. The rows not met
+yet, and every part that is not built, are listed with their reasons in `signoff/pending`,
+which CI prints.
+
+Long records
+------------
+
+`make sweep` runs two records at ss_cold on the extracted array, kept out of CI for their
+length. Both hold weights at full scale with zero input and window 0, so nothing resets the
+integrator and whatever charge the column adds each cycle accumulates.
+
+| Record | Limit | Before the chopper | With the chopper |
+|---|---|---|---|
+| 32 cycles, weights +3, 30 samples: drift, worst | at most 25 mV | 302 mV (sigma 130 mV signed) | 281 mV (sigma 108 mV signed), 2 of 30 within |
+| 60 cycles, weights +3 then -3, nominal: drift | at most 50 mV | 1.2 mV | 22.0 mV, met |
+
+Both columns were run on this array. The first was run before the chopper landed, on the
+OTA and transfer switch of that time. The chopper removes little of the drift. With full
+weight on every input each transfer carries about 4.4 times the OTA's input-referred offset,
+and the part of that offset that the chopper leaves (0.44 mV sigma in the ota_offset bench,
+from the sinks and nmos cascodes, which are not chopped) gives about 60 mV over 32 cycles. The
+rest has not been traced. The nominal 60-cycle drift rose from 1.2 to 22.0 mV with the chopped
+OTA and the transfer gate. It keeps its sign when the weights turn from +3 to -3 (1.0 mV after
+10 cycles, 7.1 mV after 34, 22.0 mV after 64), so it does not come from the gate lines, and its
+source has not been traced. The zero record misses its limit and is listed in
+`signoff/pending`.
 
 Pins
 ----
@@ -161,28 +202,33 @@ is ss_cold unless TEMP=85.
 Simulation time
 ---------------
 
-The column simulates at about 100 CPU seconds a microsecond at tt (3.8 us of circuit in 385 s in
-the column bench) and up to 120 at ss_cold. The run of all benches above took 176 CPU minutes,
-25 minutes on 8 cores. The CPU time of each bench, all its corners and samples together, was:
+The column simulates at about 90 CPU seconds a microsecond at ss_cold (1.7 us of circuit in
+about 150 s in the mc bench). In the clean-clone run of the results above, the time of each
+bench, all its corners and samples together, was:
 
-| Bench | Runs | CPU s | Longest run, s |
+| Bench | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|
-| mc | 60 | 5021 | 112 |
-| startup | 4 | 1288 | 351 |
-| inl | 4 | 1166 | 308 |
-| comp | 120 | 824 | 10 |
-| fire | 4 | 812 | 218 |
-| dot | 4 | 788 | 205 |
-| column | 1 | 385 | 385 |
-| supply | 1 | 134 | 134 |
-| stab | 4 | 107 | 32 |
-| clkgen | 4 | 68 | 19 |
+| mc | 60 | 6958 | 150 |
+| startup | 4 | 2566 | 694 |
+| inl | 4 | 842 | 213 |
+| dot | 4 | 839 | 215 |
+| comp | 120 | 834 | 10 |
+| fire | 4 | 615 | 181 |
+| column | 1 | 328 | 328 |
+| supply | 1 | 126 | 126 |
+| clkgen | 4 | 103 | 26 |
+| thresh | 4 | 84 | 23 |
+| stab | 4 | 78 | 23 |
 | settle | 1 | 65 | 65 |
-| noise | 4 | 21 | 12 |
+| noise | 4 | 24 | 14 |
+| ota_offset | 30 | 18 | 1 |
+| bias_startup | 4 | 2 | 1 |
 
 Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder, with
-eight runs sharing the eight cores. `.ci/run` on a clean clone took 27 minutes on 8 cores, of
-which signoff's spec check took 1297 s.
+eight runs sharing the eight cores. signoff starts the benches in the order of their rows, so
+the start-up runs, whose row comes last among the locked ones, started 1240 s into the run and
+set its end: `.ci/run` took 1941 s on 8 cores. The start-up deck now runs on KLU, which took its
+ss_cold run from 641 to 318 s with the same figure.
 
 Files
 -----
