@@ -52,8 +52,9 @@ Results
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
 its C-only extraction. The other blocks are schematics with estimated wire loads. signoff's
 verdict lines say "on the schematic" for every row, since the other blocks are schematics. The
-figures below come from `.ci/run` on a clean clone of this version (before the start-up deck
-moved to KLU, which changes its time and not its figures).
+figures below come from `.ci/run` on a clean clone of this version. The two runs described
+under simulation time gave the same figures except start-up at ff_hot (1.52 us without KLU,
+1.62 us with it), and the table gives the second.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -69,7 +70,7 @@ moved to KLU, which changes its time and not its figures).
 | Supply current (supply), mA | at most 1.1 at tt | 0.627 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.52 | met |
+| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.62 | met |
 | Start-up of the bias cell on a 10 us ramp (bias_startup), us | at most 5 | 0 | 0 | 0 | 0 | met |
 | Phase margin integrating (stab), deg | at least 60 | 97.1 | 115.0 | 110.0 | 95.7 | met |
 | Phase margin, worse of hold and reset (stab), deg | at least 45 | 49.7 | 53.7 | 52.0 | 49.5 | met |
@@ -122,7 +123,9 @@ rest has not been traced. The nominal 60-cycle drift rose from 1.2 to 22.0 mV wi
 OTA and the transfer gate. It keeps its sign when the weights turn from +3 to -3 (1.0 mV after
 10 cycles, 7.1 mV after 34, 22.0 mV after 64), so it does not come from the gate lines, and its
 source has not been traced. The zero record misses its limit and is listed in
-`signoff/pending`.
+`signoff/pending`. make sweep ends with status 1 when a record is missed.
+For the zero record it reads signoff's verdict line, because `signoff sim` exits 0 when a row
+with samples is missed (listed in `signoff/pending` as a tool item).
 
 Pins
 ----
@@ -203,32 +206,35 @@ Simulation time
 ---------------
 
 The column simulates at about 90 CPU seconds a microsecond at ss_cold (1.7 us of circuit in
-about 150 s in the mc bench). In the clean-clone run of the results above, the time of each
-bench, all its corners and samples together, was:
+about 150 s in the mc bench, run alone). Two clean-clone runs of `.ci/run` were made on this
+design. The first took 1941 s on 8 cores. The second, with the start-up deck on KLU, took 2423 s
+(40 minutes), over the 30 minutes that CI aims at, because the same runs took longer on the host
+(the mc bench 9611 s against 6958 s). The time of each bench in the second run, all its corners
+and samples together, was:
 
 | Bench | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|
-| mc | 60 | 6958 | 150 |
-| startup | 4 | 2566 | 694 |
-| inl | 4 | 842 | 213 |
-| dot | 4 | 839 | 215 |
-| comp | 120 | 834 | 10 |
-| fire | 4 | 615 | 181 |
-| column | 1 | 328 | 328 |
-| supply | 1 | 126 | 126 |
-| clkgen | 4 | 103 | 26 |
-| thresh | 4 | 84 | 23 |
-| stab | 4 | 78 | 23 |
-| settle | 1 | 65 | 65 |
-| noise | 4 | 24 | 14 |
-| ota_offset | 30 | 18 | 1 |
-| bias_startup | 4 | 2 | 1 |
+| mc | 60 | 9611 | 196 |
+| startup | 4 | 2488 | 685 |
+| dot | 4 | 1024 | 286 |
+| inl | 4 | 1012 | 258 |
+| fire | 4 | 759 | 208 |
+| comp | 120 | 714 | 9 |
+| column | 1 | 406 | 406 |
+| clkgen | 4 | 130 | 41 |
+| thresh | 4 | 122 | 35 |
+| supply | 1 | 95 | 95 |
+| settle | 1 | 91 | 91 |
+| stab | 4 | 88 | 27 |
+| noise | 4 | 39 | 24 |
+| ota_offset | 30 | 24 | 2 |
+| bias_startup | 4 | 1 | 1 |
 
 Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder, with
 eight runs sharing the eight cores. signoff starts the benches in the order of their rows, so
-the start-up runs, whose row comes last among the locked ones, started 1240 s into the run and
-set its end: `.ci/run` took 1941 s on 8 cores. The start-up deck now runs on KLU, which took its
-ss_cold run from 641 to 318 s with the same figure.
+the start-up runs, whose row comes last among the locked ones, started 1607 s into the run and
+set its end. Run alone, KLU took the start-up deck at ss_cold from 641 to 318 s with the same
+figure, but under the full load of CI it still took 541 to 685 s a corner.
 
 Files
 -----
