@@ -206,7 +206,7 @@ Simulation time
 ---------------
 
 The column simulates at about 90 CPU seconds a microsecond at ss_cold (1.7 us of circuit in
-about 150 s in the mc bench, run alone). Two clean-clone runs of `.ci/run` were made on this
+about 150 s in the mc bench, with eight runs sharing the cores). Two clean-clone runs of `.ci/run` were made on this
 design. The first took 1941 s on 8 cores. The second, with the start-up deck on KLU, took 2423 s
 (40 minutes), over the 30 minutes that CI aims at, because the same runs took longer on the host
 (the mc bench 9611 s against 6958 s). The time of each bench in the second run, all its corners
