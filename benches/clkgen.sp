@@ -106,6 +106,7 @@ let on2 = min(min(min(p2e_rise, p2eb_fall), p2_rise), p2b_fall)
 let gap12_ns = (on2 - off1) * 1e9
 let late1_ns = (p1_fall - p1e_fall) * 1e9
 let late2_ns = (p2_fall - p2e_fall) * 1e9
+let early_lead_ns = min(late1_ns, late2_ns)
 let skew1_ns = (p1_rise - p1b_fall) * 1e9
 let strobe_ns = (strobe_rise - p1_rise) * 1e9
 let strobe_end_ns = (p1_fall - strobe_fall) * 1e9
@@ -120,6 +121,7 @@ echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "late1_ns = $&late1_ns"
 echo "late2_ns = $&late2_ns"
+echo "early_lead_ns = $&early_lead_ns"
 echo "skew1_ns = $&skew1_ns"
 echo "strobe_ns = $&strobe_ns"
 echo "strobe_end_ns = $&strobe_end_ns"
