@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists symbols decks rtl column mc test draw layout plot model sweep clean
+.PHONY: all netlists symbols decks rtl column mc test draw layout plot plots model sweep clean
 .DELETE_ON_ERROR:
 
 all: netlists decks rtl draw
@@ -103,6 +103,14 @@ layout: build/netlist/palmac_array.spice draw
 # klayout's python module, which signoff's machines name in PYTHON_EXE
 plot: draw
 	$(PYTHON_EXE) tools/plot_array.py build/layout/palmac_array.gds doc/palmac_array.png
+
+# the datasheet's plots, from the run folders of a whole signoff run unless RUNS
+# names others; each plot takes its bench from the first folder that has it
+RUNS ?= build/signoff/palmac
+MC_CORNERS ?= ss_cold ss_hot
+
+plots:
+	tclsh tools/plots.tcl -mc "$(MC_CORNERS)" doc $(RUNS)
 
 model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -1,0 +1,3 @@
+* The cells of bench mc
+* palmac_array, extracted by Magic
+* palmac_ota
