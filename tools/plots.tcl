@@ -24,7 +24,7 @@ namespace eval plots {
     }
 }
 
-proc plots::slurp {path} {
+proc plots::contents {path} {
     if {![file readable $path]} {
         error "plots: cannot read $path"
     }
@@ -34,13 +34,17 @@ proc plots::slurp {path} {
     return $text
 }
 
-# folder of one bench at one corner, from the first run that has it
-proc plots::find {runs bench folder} {
+proc plots::require_runs {runs} {
     foreach run $runs {
         if {![file isdirectory $run]} {
             error "plots: no run folder $run"
         }
     }
+}
+
+# folder of one bench at one corner, from the first run that has it
+proc plots::find {runs bench folder} {
+    require_runs $runs
     foreach run $runs {
         set path [file join $run spec $bench $folder]
         if {[file isdirectory $path]} {
@@ -52,7 +56,7 @@ proc plots::find {runs bench folder} {
 
 # a figure printed as NAME = VALUE in a log
 proc plots::figure {path name} {
-    set text [slurp $path]
+    set text [contents $path]
     if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![pattern::number $value]} {
         error "plots: $path has no $name figure"
     }
@@ -62,7 +66,7 @@ proc plots::figure {path name} {
 # corner of a run folder, with the supply and temperature from the title
 # line that signoff writes into its deck
 proc plots::conditions {folder} {
-    set text [slurp [file join $folder run.sp]]
+    set text [contents [file join $folder run.sp]]
     if {![regexp -line {^\* run at \S+, (\S+) V, (\S+) C} $text -> supply temperature]} {
         error "plots: [file join $folder run.sp] has no corner line"
     }
@@ -72,7 +76,7 @@ proc plots::conditions {folder} {
 
 # how the run took its cells, from the lines that signoff writes into them
 proc plots::origin {folder} {
-    set text [slurp [file join $folder cells.spice]]
+    set text [contents [file join $folder cells.spice]]
     set lines [regexp -all -inline -line {^\* palmac_\w+(?:, extracted by Magic)?$} $text]
     if {![llength $lines]} {
         error "plots: [file join $folder cells.spice] does not say how its cells were taken"
@@ -134,11 +138,7 @@ proc plots::sweep {folder pattern_path} {
 
 # sample folders of one corner, from the first run that has them
 proc plots::sample_runs {runs bench corner} {
-    foreach run $runs {
-        if {![file isdirectory $run]} {
-            error "plots: no run folder $run"
-        }
-    }
+    require_runs $runs
     foreach run $runs {
         set folders [glob -nocomplain -type d -directory [file join $run spec $bench] ${corner}_sample_*]
         if {[llength $folders]} {
@@ -182,7 +182,7 @@ proc plots::spread {errors limit} {
 
 # decisions of a thresh run: 1 fired, 0 held low, "" neither, one a case
 proc plots::decisions {log supply count} {
-    set text [slurp $log]
+    set text [contents $log]
     set result {}
     for {set k 1} {$k <= $count} {incr k} {
         if {![regexp -line "^d$k\\s+=\\s+(\\S+)" $text -> value] || ![pattern::number $value]} {
@@ -218,7 +218,7 @@ proc plots::judge {cases decisions} {
 
 # the deck's supply, from its parameter line
 proc plots::supply {folder} {
-    set text [slurp [file join $folder run.sp]]
+    set text [contents [file join $folder run.sp]]
     if {![regexp -line {^\.param vdd=(\S+)$} $text -> value] || ![pattern::number $value]} {
         error "plots: [file join $folder run.sp] has no supply parameter"
     }
@@ -352,12 +352,13 @@ proc plots::mc {runs out corners} {
         lassign [spread $errors $mc_limit] rows within
         lappend blocks [block $corner $rows]
         set first [lindex $folders 0]
-        lappend origins [conditions $first] [origin $first]
-        lappend curves "\$$corner using 1:2 with steps lw 1.5 title '[conditions $first]: $within of [llength $errors] within $mc_limit %', \$$corner using 1:2 with points pt 7 ps 0.7 notitle"
+        lappend origins [origin $first]
+        set style "lt [llength $origins]"
+        lappend curves "\$$corner using 1:2 with steps $style lw 1.5 title '[conditions $first]: $within of [llength $errors] within $mc_limit %', \$$corner using 1:2 with points $style pt 7 ps 0.7 notitle"
     }
     set path [file join $out palmac_mc.png]
     set lines [list [terminal $path] {*}$blocks]
-    lappend lines "set title 'mismatch samples of the mc bench, [lindex $origins 1]: worst dot-product error of each sample'"
+    lappend lines "set title 'mismatch samples of the mc bench, [join [lsort -unique $origins] { and }]: worst dot-product error of each sample'"
     lappend lines "set grid" "set key bottom right" "set xlabel 'error (% of 1 V)'" "set ylabel 'share of samples at or below'"
     lappend lines "set yrange \[0:1.05\]"
     lappend lines "set arrow from $mc_limit, graph 0 to $mc_limit, graph 1 nohead dt 2"

@@ -1,0 +1,750 @@
+palmac column
+=============
+
+palmac is a charge-domain neuron column for SKY130. Every 100 ns cycle it samples eight signed
+differential inputs onto MIM capacitors weighted by two-bit codes, moves that charge onto the
+feedback capacitors of a fully differential integrator, and compares the running sum with a
+differential threshold. A decision above the threshold asserts fire and clears the integrator.
+The column runs at 10 MHz from 1.6 to 1.95 V and from -40 to 85 C.
+
+Function
+--------
+
+The output of one cycle adds to the running sum
+
+.. math::
+
+   V_{out} = \frac{C_u}{C_f} \sum_{i=0}^{7} w_i v_i, \qquad
+   \frac{C_u}{C_f} = \frac{1}{7}, \qquad w_i \in \{-3, \dots, 3\}, \qquad v_i = \mathrm{inp}_i - \mathrm{inn}_i
+
+where the weight magnitude is w0 + 2 w1 of the input and sgn sets its sign. Full weight on all
+eight inputs at 0.3 V gives 1.029 V, and every error below is given in percent of 1 V
+differential.
+
+Inputs are sampled while clk is high (phase 1) with bottom-plate sampling, so the charge that the
+switches inject is common mode and does not depend on the signal. While clk is low (phase 2) the
+charge moves onto the feedback capacitors. The integrator is chopped, and its offset changes sign
+from one cycle to the next. The comparator reads the output held from the previous cycle at its
+strobe, early in phase 1, and a firing clears the feedback capacitors later in the same phase 1,
+so the input sampled in a firing cycle is kept. After window cycles without a firing the
+integrator is cleared in the same way. rst_n acts at once and clears the integrator in every
+cycle while it is low.
+
+The sequencer (palmac_seq) is SystemVerilog. In every simulation it runs in Icarus Verilog
+through d_cosim, and fire and count reach the pins through bridges with 0.2 ns edges. No gate
+netlist of the sequencer exists yet.
+
+Pins
+----
+
+The pins are listed in the order of the palmac_column subcircuit, to which instances connect by
+position.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 12 54
+
+   * - Position
+     - Pin
+     - Direction
+     - Function
+   * - 1, 2
+     - vdd, vss
+     - supply
+     - 1.6 to 1.95 V
+   * - 3
+     - vcm
+     - input
+     - 0.8 V reference of the inputs, the bottom plates and the outputs
+   * - 4
+     - clk
+     - input
+     - 10 MHz, 50 % duty, high is the sampling half
+   * - 5 to 12
+     - inp0 to inp7
+     - input
+     - positive side of each differential input
+   * - 13 to 20
+     - inn0 to inn7
+     - input
+     - negative side of each differential input
+   * - 21 to 28
+     - w0_0 to w0_7
+     - input
+     - weight bit of one unit, per input
+   * - 29 to 36
+     - w1_0 to w1_7
+     - input
+     - weight bit of two units, per input
+   * - 37 to 44
+     - sgn0 to sgn7
+     - input
+     - weight sign per input, high for a negative weight
+   * - 45, 46
+     - thp, thn
+     - input
+     - differential threshold about vcm
+   * - 47, 48
+     - outp, outn
+     - output
+     - integrator output, the running sum
+   * - 49
+     - rst_n
+     - input
+     - active-low reset of the sequencer and the integrator
+   * - 50 to 55
+     - window0 to window5
+     - input
+     - cycles without a firing before the integrator is cleared, 0 turns the timeout off
+   * - 56
+     - fire
+     - output
+     - high for one cycle after a decision above the threshold
+   * - 57 to 62
+     - count0 to count5
+     - output
+     - cycles integrated since the integrator was last cleared, held at 63
+
+Operating conditions
+--------------------
+
+Weights and inputs are sampled in phase 1, which ends a few nanoseconds after clk falls. They may
+change from 5 ns after clk falls until clk rises, and must be stable from clk rising until 5 ns
+after clk falls. The output common mode must have settled to vcm before the first decision. From
+power-up it settles within the start-up time given under electrical characteristics, and rst_n
+should be held low until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 10 10 10 14
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+     - Pins
+   * - Supply
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+     - vdd
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+     -
+   * - Reference
+     -
+     - 0.8
+     -
+     - V
+     - vcm
+   * - Clock frequency, 50 % duty
+     -
+     - 10
+     -
+     - MHz
+     - clk
+   * - Differential input, each input
+     - -0.3
+     -
+     - 0.3
+     - V
+     - inp, inn
+   * - Input common mode from vcm
+     - -50
+     -
+     - 50
+     - mV
+     - inp, inn
+   * - Weight and input change, after clk falls
+     - 5
+     -
+     -
+     - ns
+     - w0, w1, sgn, inp, inn
+   * - Weight and input change, before clk rises
+     - 0
+     -
+     -
+     - ns
+     - w0, w1, sgn, inp, inn
+   * - Threshold, differential about vcm
+     - 0.1
+     -
+     - 0.8
+     - V
+     - thp, thn
+   * - Running sum between clears
+     - -1.03
+     -
+     -
+     - V
+     - outp, outn
+
+Below a running sum of -1.03 V the outputs clip, charge stays behind on the sampling capacitors,
+and a later cycle can fire wrongly. The timeout (window) recovers the column from such a state.
+
+Test conditions
+---------------
+
+Every figure is taken at the corners below. The testbenches drive the inputs, weights, thresholds
+and rst_n through 1 kohm, clk through 100 ohm with 0.2 ns edges, vcm through 50 ohm with 20 pF to
+ground, and the supply through 0.2 ohm. fire and count carry 20 fF each, and outp and outn carry
+only the comparator inside the column. Mismatch runs use fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 18 38
+
+   * - Corner
+     - Process
+     - Supply, V
+     - Temperature, C
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.6
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.6
+     - 85
+     - high
+   * - ff_hot
+     - ff
+     - 1.95
+     - 85
+     - low
+
+Electrical characteristics
+--------------------------
+
+The figures come from the clean-clone run of the CI script that the palmac overview records under
+Results (its second run, with the start-up deck on KLU). The capacitor array is drawn, and every
+bench of the whole column simulates its capacitance-only extraction, with the other blocks as
+schematics with estimated wire loads. These rows are marked "extracted array" below. The block
+benches simulate schematics alone. Rows with a limit of the specification are binding unless
+marked as a stretch, and the other limits are the project's own. A blank cell is a corner at
+which the row is not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 8 8 8 14 14
+
+   * - Parameter (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Taken from
+     - Status
+   * - Single-cycle dot-product error (dot), %
+     - at most 2
+     - 1.26
+     - 2.44
+     - 2.59
+     - 1.82
+     - extracted array
+     - unmet at ss_cold and ss_hot
+   * - Single-cycle error at ss, stretch (dot), %
+     - at most 1
+     -
+     - 2.44
+     - 2.59
+     -
+     - extracted array
+     - unmet
+   * - Gain error of the straight-line fit (dot), %
+     -
+     - -1.13
+     - -1.49
+     - -2.17
+     - -1.52
+     - extracted array
+     - printed
+   * - Largest residual of the fit (dot), %
+     -
+     - 0.05
+     - 1.00
+     - 0.41
+     - 0.22
+     - extracted array
+     - printed
+   * - INL, single-input sweep (inl), %
+     - at most 0.5
+     - 0.046
+     - 0.067
+     - 0.051
+     - 0.068
+     - extracted array
+     - met
+   * - Settling to 0.1 % of the final value (settle), ns
+     - at most 40
+     -
+     - 57.6
+     -
+     -
+     - extracted array
+     - unmet
+   * - Wrong firings, 32-cycle pattern (column)
+     - 0
+     - 0
+     -
+     -
+     -
+     - extracted array
+     - met
+   * - Wrong firings, short pattern (fire)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted array
+     - met
+   * - Wrong decisions 10 mV from a threshold of 0.1, 0.4 or 0.8 V (thresh), of 12
+     - 0
+     - 6
+     - 6
+     - 6
+     - 6
+     - schematic
+     - unmet
+   * - Supply current while running (supply), mA
+     - at most 1.1
+     - 0.627
+     -
+     -
+     -
+     - extracted array
+     - met
+   * - Start-up of the column on a 0.1 us ramp (startup), us
+     - at most 5
+     - 1.92
+     - 3.12
+     - 2.42
+     - 1.62
+     - extracted array
+     - met
+   * - Start-up of the bias cell on a 10 us ramp (bias_startup), us
+     - at most 5
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - Phase margin integrating (stab), deg
+     - at least 60
+     - 97.1
+     - 115.0
+     - 110.0
+     - 95.7
+     - schematic
+     - met
+   * - Phase margin, worse of hold and reset (stab), deg
+     - at least 45
+     - 49.7
+     - 53.7
+     - 52.0
+     - 49.5
+     - schematic
+     - met
+   * - Common-mode phase margin, worst mode (stab), deg
+     - at least 45
+     - 96.5
+     - 95.3
+     - 96.5
+     - 96.9
+     - schematic
+     - met
+   * - OTA gain at the output centre (stab), dB
+     -
+     - 61.2
+     - 58.6
+     - 59.8
+     - 61.2
+     - schematic
+     - printed
+   * - OTA gain, worst over +/-0.4 V a side (stab), dB
+     -
+     - 58.6
+     - 56.3
+     - 48.9
+     - 56.6
+     - schematic
+     - printed
+   * - OTA gain at +/-0.52 V a side (stab), dB
+     -
+     - 49.7
+     - 47.8
+     - 29.5
+     - 41.5
+     - schematic
+     - printed
+   * - Phase gaps, worse of the two (clkgen), ns
+     - at least 1
+     - 1.85
+     - 2.83
+     - 2.72
+     - 1.40
+     - schematic
+     - met
+   * - Chop edge inside the phase gap (clkgen), ns
+     - at least 0
+     - 0.31
+     - 0.52
+     - 0.45
+     - 0.22
+     - schematic
+     - met
+   * - Chopper switch gates inside the phase gap (clkgen), ns
+     - at least 0
+     - 0.43
+     - 0.70
+     - 0.62
+     - 0.31
+     - schematic
+     - met
+   * - End of phase 1 after clk falls (clkgen), ns
+     - at most 5
+     - not recorded
+     - 3.1
+     - not recorded
+     - not recorded
+     - schematic
+     - met at ss_cold, not recorded elsewhere
+   * - Chop held through rst_n and between gaps (clkgen), V
+     - at most 0.1
+     - not recorded
+     - not recorded
+     - not recorded
+     - not recorded
+     - schematic
+     - not recorded
+   * - Output noise, sampled estimate from .noise, stretch (noise), mV rms
+     - at most 0.3
+     - 0.50
+     - 0.43
+     - 0.54
+     - 0.58
+     - schematic
+     - unmet
+   * - Model against transistors, 32-cycle pattern (model), %
+     - at most 1
+     - not built
+     - not built
+     - not built
+     - not built
+     - model
+     - unmet, not built
+   * - Sequencer bench failures, reset test included (seq)
+     - 0
+     - not built
+     -
+     -
+     -
+     - model
+     - unmet, not built
+   * - Sequencer setup and hold slack, slow and fast (flow), ns
+     - at least 0
+     - not built
+     -
+     -
+     -
+     - routed netlist
+     - unmet, not built
+   * - Sequencer routing violations (flow)
+     - 0
+     - not built
+     -
+     -
+     -
+     - routed netlist
+     - unmet, not built
+
+The single-cycle error and the mismatch yield miss at ss because full scale still compresses at
+1.6 V, where the OTA's gain falls at the swing ends. Its cascodes leave saturation there at ss_hot,
+and a gain-boosted OTA that reached the budget's gain lost its phase margin in hold and reset.
+Settling at ss_cold keeps a tail set by the transfer switch and the top-plate capacitance. The
+threshold decisions miss because the four-input StrongARM follows the output common mode, which
+sits below vcm at the strobe. The noise estimate needs about twice the capacitance. The OTA gain
+rows are printed against the budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which
+no landed OTA meets, and are not limits.
+
+Mismatch
+--------
+
+Each mismatch row is taken over 30 samples with fixed seeds. Min and max are the extremes over the
+samples. A typical value is given only where a nominal run of the same vectors exists, and none
+does in the recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 8 8 8 8 10 16
+
+   * - Parameter (bench)
+     - Corner
+     - Min
+     - Typical
+     - Max
+     - Sigma
+     - Limit
+     - Status
+   * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
+     - ss_cold
+     - 1.41
+     - not run
+     - 4.82
+     -
+     - 2
+     - 15 of 30 within, unmet
+   * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
+     - ss_hot
+     - 1.92
+     - not run
+     - 3.57
+     -
+     - 2
+     - 4 of 30 within, unmet
+   * - Share of samples within 2 % (mc, extracted array)
+     - ss_cold
+     -
+     -
+     -
+     -
+     - at least 0.93
+     - 0.50, unmet
+   * - Share of samples within 2 % (mc, extracted array)
+     - ss_hot
+     -
+     -
+     -
+     -
+     - at least 0.93
+     - 0.13, unmet
+   * - Output after one chop pair of zero input (mc, extracted array), mV
+     - ss_cold
+     - -14.4
+     - not run
+     - 14.9
+     -
+     -
+     - printed
+   * - Output after one chop pair of zero input (mc, extracted array), mV
+     - ss_hot
+     - -11.6
+     - not run
+     - 8.5
+     -
+     -
+     - printed
+   * - Wrong threshold decisions, all samples together (mc, extracted array)
+     - ss_cold
+     -
+     -
+     -
+     -
+     -
+     - 8, printed
+   * - Wrong threshold decisions, all samples together (mc, extracted array)
+     - ss_hot
+     -
+     -
+     -
+     -
+     -
+     - 11, printed
+   * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
+     - tt
+     -
+     -
+     -
+     - 1.95
+     - sigma at most 4
+     - met
+   * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
+     - ss_cold
+     -
+     -
+     -
+     - 2.00
+     - sigma at most 4
+     - met
+   * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
+     - ss_hot
+     -
+     -
+     -
+     - 2.36
+     - sigma at most 4
+     - met
+   * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
+     - ff_hot
+     -
+     -
+     -
+     - 1.99
+     - sigma at most 4
+     - met
+   * - OTA input offset, chopper held in one state (ota_offset, schematic), mV
+     - ss_cold
+     -
+     -
+     -
+     - 1.08
+     - sigma at most 1.2
+     - met
+   * - OTA input offset left by the chopper (ota_offset, schematic), mV
+     - ss_cold
+     -
+     -
+     -
+     - 0.44
+     -
+     - printed
+   * - Capacitor ratio to Cf at full weight (ratio, extracted array alone), %
+     - tt
+     - 0.44
+     - not run
+     - 0.52
+     -
+     - at most 0.10
+     - unmet
+
+Every capacitor ratio reads low, because the reset pair couples the output to the summing node and
+the two-unit capacitors carry less fringe.
+
+Long records
+------------
+
+Two records run outside CI at ss_cold on the extracted array, with full weight on every input,
+zero input and window 0, so nothing clears the integrator and any charge that the column adds
+each cycle accumulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Record
+     - Limit, mV
+     - Figure, mV
+     - Status
+   * - Drift over 32 cycles, worst of 30 samples (2 of 30 within)
+     - at most 25
+     - 281
+     - unmet
+   * - Drift over 32 cycles, sigma of the signed drift over 30 samples
+     -
+     - 108
+     - printed
+   * - Drift over 60 cycles, weights +3 then -3, nominal
+     - at most 50
+     - 22.0
+     - met
+
+The part of the OTA's offset that the chopper does not reach (its sinks and nmos cascodes) accounts
+for a share of the 32-cycle drift, and the rest has not been traced.
+
+Real-number model
+-----------------
+
+The real-number SystemVerilog model carries the parameters below, each fitted from block runs at
+the same corner. The model and its fit are not built yet, so no parameter has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 13 13 13 13
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain error
+     - %
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Injected offset
+     - mV
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Settling time constant
+     - ns
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Leak of the held output, per cycle
+     - %
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - OTA offset, input-referred
+     - mV
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - Comparator offset
+     - mV
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (tools/plots.tcl with gnuplot) from the run folders of
+signoff. By default it reads the folder of a whole run, and ``RUNS`` can name single-bench runs
+instead. Each plot states its corner and whether the array was extracted, as read from the run.
+
+.. figure:: palmac_inl.png
+
+   Held output against the ideal sum over the single-input sweep of the inl bench at tt, with the
+   deviation from the end-point line below. Drawn from a single-bench run of ``signoff sim`` on
+   this version, extracted array with schematic blocks, whose INL equals that of the recorded CI
+   run. The points alternate from one cycle to the next, at the rate at which the chopper changes
+   state.
+
+.. figure:: palmac_settle.png
+
+   Full-scale steps of both signs in the settle bench at ss_cold, from phi2 rising, with the
+   distance from the settled value and the 0.1 % band below. Drawn from a single-bench run of
+   ``signoff sim`` on this version, extracted array with schematic blocks, whose settling time
+   equals that of the recorded CI run.
+
+.. figure:: palmac_mc.png
+
+   Spread of the worst dot-product error over the mismatch samples of the mc bench, extracted
+   array with schematic blocks. Drawn from single-bench runs of ``signoff sim`` on this version
+   with 3 samples at ss_cold and 3 at ss_hot, not from the 30-sample runs of the table above.
+
+.. figure:: palmac_thresh.png
+
+   Decisions of the comparator and clock generator in the thresh bench at tt, with the held output
+   10 mV above and below each threshold and the output common mode 50 mV below or 20 mV above vcm.
+   Drawn from a single-bench run of ``signoff sim`` on this version, schematics, whose count of
+   wrong decisions equals that of the recorded CI run.
+
+.. figure:: palmac_array.png
+
+   The drawn capacitor array (palmac_array), from its Magic layout.
