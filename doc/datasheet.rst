@@ -713,38 +713,44 @@ the same corner. The model and its fit are not built yet, so no parameter has be
 Plots
 -----
 
-The plots are drawn by ``make plots`` (tools/plots.tcl with gnuplot) from the run folders of
-signoff. By default it reads the folder of a whole run, and ``RUNS`` can name single-bench runs
-instead. Each plot states its corner and whether the array was extracted, as read from the run.
+The plots are drawn by ``make plots`` (tools/plots.tcl, with gnuplot) from signoff's run folders.
+By default it reads the folder of a whole run (build/signoff/palmac), and ``RUNS`` can name the
+folders of single-bench runs in its place, for example
+``make plots RUNS="build/signoff/inl-tt build/signoff/settle-ss_cold"`` with the other benches'
+folders added. Each plot states its corner and whether the array was extracted, as read from its
+run.
 
 .. figure:: palmac_inl.png
 
    Held output against the ideal sum over the single-input sweep of the inl bench at tt, with the
-   deviation from the end-point line below. Drawn from a single-bench run of ``signoff sim`` on
-   this version, extracted array with schematic blocks, whose INL equals that of the recorded CI
-   run. The points alternate from one cycle to the next, at the rate at which the chopper changes
-   state.
+   deviation from the end-point line below. Drawn from the run of
+   ``signoff sim signoff/palmac.toml inl --corner tt`` on this version, extracted array with
+   schematic blocks, whose INL equals that of the recorded CI run. The points alternate from one
+   cycle to the next, at the rate at which the chopper changes state.
 
 .. figure:: palmac_settle.png
 
    Full-scale steps of both signs in the settle bench at ss_cold, from phi2 rising, with the
-   distance from the settled value and the 0.1 % band below. Drawn from a single-bench run of
-   ``signoff sim`` on this version, extracted array with schematic blocks, whose settling time
-   equals that of the recorded CI run.
+   distance from the settled value and the 0.1 % band below. Drawn from the run of
+   ``signoff sim signoff/palmac.toml settle --corner ss_cold`` on this version, extracted array
+   with schematic blocks, whose settling time equals that of the recorded CI run. The small
+   disturbance about 400 ns after phi2 rises comes as the next cycle's inputs change, 45 ns
+   before clk rises, while the stretched phase 2 still holds, and it stays inside the band.
 
 .. figure:: palmac_mc.png
 
    Spread of the worst dot-product error over the mismatch samples of the mc bench, extracted
-   array with schematic blocks. Drawn from single-bench runs of ``signoff sim`` on this version
-   with 3 samples at ss_cold and 3 at ss_hot, not from the 30-sample runs of the table above.
+   array with schematic blocks. Drawn from the runs of
+   ``signoff sim signoff/palmac.toml mc --corner ss_cold --samples 3`` and the same at ss_hot on
+   this version, which hold 3 samples a corner, not the 30 samples of the mismatch table.
 
 .. figure:: palmac_thresh.png
 
    Decisions of the comparator and clock generator in the thresh bench at tt, with the held output
    10 mV above and below each threshold and the output common mode 50 mV below or 20 mV above vcm.
-   Drawn from a single-bench run of ``signoff sim`` on this version, schematics, whose count of
-   wrong decisions equals that of the recorded CI run.
+   Drawn from the run of ``signoff sim signoff/palmac.toml thresh --corner tt`` on this version,
+   schematics, whose count of wrong decisions equals that of the recorded CI run.
 
 .. figure:: palmac_array.png
 
-   The drawn capacitor array (palmac_array), from its Magic layout.
+   The drawn capacitor array (palmac_array), plotted by ``make plot`` from its Magic layout.

@@ -359,8 +359,8 @@ proc plots::mc {runs out corners} {
     set path [file join $out palmac_mc.png]
     set lines [list [terminal $path] {*}$blocks]
     lappend lines "set title 'mismatch samples of the mc bench, [join [lsort -unique $origins] { and }]: worst dot-product error of each sample'"
-    lappend lines "set grid" "set key bottom right" "set xlabel 'error (% of 1 V)'" "set ylabel 'share of samples at or below'"
-    lappend lines "set yrange \[0:1.05\]"
+    lappend lines "set grid" "set key left center Left reverse" "set xlabel 'error (% of 1 V)'" "set ylabel 'share of samples at or below'"
+    lappend lines "set xrange \[0:*\]" "set yrange \[0:1.05\]"
     lappend lines "set arrow from $mc_limit, graph 0 to $mc_limit, graph 1 nohead dt 2"
     lappend lines "set label 'limit $mc_limit %' at $mc_limit, graph 0.95 offset 0.5,0"
     lappend lines "plot [join $curves {, }], $mc_yield with lines lc 'black' dt 3 title 'required share $mc_yield'"
