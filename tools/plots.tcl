@@ -249,20 +249,20 @@ proc plots::block {name rows} {
     join $lines \n
 }
 
-proc plots::draw {script} {
+# a warning from gnuplot fails the plot as an error does, and the half-drawn
+# file is removed so that no stale or empty plot stays in its place
+proc plots::draw {script path} {
     if {[catch {exec gnuplot << $script} message]} {
+        file delete $path
         error "plots: gnuplot: $message"
+    }
+    if {![file exists $path] || [file size $path] == 0} {
+        error "plots: gnuplot wrote no $path"
     }
 }
 
 proc plots::terminal {path {height 480}} {
     return "set terminal pngcairo size 720,$height font ',9' noenhanced\nset output '$path'"
-}
-
-proc plots::check {path} {
-    if {![file exists $path] || [file size $path] == 0} {
-        error "plots: gnuplot wrote no $path"
-    }
 }
 
 proc plots::inl {runs out} {
@@ -283,8 +283,7 @@ proc plots::inl {runs out} {
     lappend lines "set title 'INL against the end-point line, worst [format %.3f $worst] % (limit $inl_limit %)'" "set ylabel 'INL (% of 1 V)'"
     lappend lines "plot \$sweep using 1:3 with linespoints pt 7 ps 0.8 notitle"
     lappend lines "unset multiplot"
-    draw [join $lines \n]
-    check $path
+    draw [join $lines \n] $path
     return $path
 }
 
@@ -335,8 +334,7 @@ proc plots::settle {runs out} {
     lappend lines "set label 'limit $settle_limit ns' at $settle_limit, graph 0.92 offset 0.5,0"
     lappend lines "plot [join $errors {, }], $settle_band with lines lc 'black' dt 3 title '+/-$settle_band % band', -$settle_band with lines lc 'black' dt 3 notitle"
     lappend lines "unset multiplot"
-    draw [join $lines \n]
-    check $path
+    draw [join $lines \n] $path
     return $path
 }
 
@@ -364,8 +362,7 @@ proc plots::mc {runs out corners} {
     lappend lines "set arrow from $mc_limit, graph 0 to $mc_limit, graph 1 nohead dt 2"
     lappend lines "set label 'limit $mc_limit %' at $mc_limit, graph 0.95 offset 0.5,0"
     lappend lines "plot [join $curves {, }], $mc_yield with lines lc 'black' dt 3 title 'required share $mc_yield'"
-    draw [join $lines \n]
-    check $path
+    draw [join $lines \n] $path
     return $path
 }
 
@@ -403,8 +400,7 @@ proc plots::thresh {runs out} {
     lappend lines "  \$cases using 1:((\$3 == 1 && \$4 == 0) ? \$2 : NaN) with points pt 9 ps 2 lc 'red' title 'fired, wrong', \\"
     lappend lines "  \$cases using 1:((\$3 == 0 && \$4 == 0) ? \$2 : NaN) with points pt 11 ps 2 lc 'red' title 'held low, wrong', \\"
     lappend lines "  \$cases using 1:((\$3 == -1) ? \$2 : NaN) with points pt 6 ps 2 lc 'red' title 'undecided'"
-    draw [join $lines \n]
-    check $path
+    draw [join $lines \n] $path
     return $path
 }
 
