@@ -191,8 +191,8 @@ and a later cycle can fire wrongly. The timeout (window) recovers the column fro
 Test conditions
 ---------------
 
-Every figure is taken at the corners below. The testbenches drive the inputs, weights, thresholds
-and rst_n through 1 kohm, clk through 100 ohm with 0.2 ns edges, vcm through 50 ohm with 20 pF to
+Every figure is taken at the corners below. The column's testbenches drive the inputs, weights,
+thresholds and rst_n through 1 kohm, clk through 100 ohm with 0.2 ns edges, vcm through 50 ohm with 20 pF to
 ground, and the supply through 0.2 ohm. fire and count carry 20 fF each, and outp and outn carry
 only the comparator inside the column. Mismatch runs use fixed seeds.
 
@@ -232,10 +232,11 @@ Electrical characteristics
 The figures come from the clean-clone run of the CI script that the palmac overview records under
 Results (its second run, with the start-up deck on KLU). The capacitor array is drawn, and every
 bench of the whole column simulates its capacitance-only extraction, with the other blocks as
-schematics with estimated wire loads. These rows are marked "extracted array" below. The block
-benches simulate schematics alone. Rows with a limit of the specification are binding unless
-marked as a stretch, and the other limits are the project's own. A blank cell is a corner at
-which the row is not run.
+schematics with estimated wire loads. These rows are marked "extracted array" below, and signoff's
+verdict line says "on the schematic" for them because the other blocks are schematics. The block
+benches simulate schematics alone. Limits marked "project" are the project's own, and the others
+are the specification's, binding unless marked as a stretch. A blank cell is a corner at which
+the row is not run.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +315,7 @@ which the row is not run.
      - extracted array
      - met
    * - Wrong decisions 10 mV from a threshold of 0.1, 0.4 or 0.8 V (thresh), of 12
-     - 0
+     - 0 (project)
      - 6
      - 6
      - 6
@@ -338,7 +339,7 @@ which the row is not run.
      - extracted array
      - met
    * - Start-up of the bias cell on a 10 us ramp (bias_startup), us
-     - at most 5
+     - at most 5 (project)
      - 0
      - 0
      - 0
@@ -394,7 +395,7 @@ which the row is not run.
      - schematic
      - printed
    * - Phase gaps, worse of the two (clkgen), ns
-     - at least 1
+     - at least 1 (project)
      - 1.85
      - 2.83
      - 2.72
@@ -402,7 +403,7 @@ which the row is not run.
      - schematic
      - met
    * - Chop edge inside the phase gap (clkgen), ns
-     - at least 0
+     - at least 0 (project)
      - 0.31
      - 0.52
      - 0.45
@@ -410,7 +411,7 @@ which the row is not run.
      - schematic
      - met
    * - Chopper switch gates inside the phase gap (clkgen), ns
-     - at least 0
+     - at least 0 (project)
      - 0.43
      - 0.70
      - 0.62
@@ -418,7 +419,7 @@ which the row is not run.
      - schematic
      - met
    * - End of phase 1 after clk falls (clkgen), ns
-     - at most 5
+     - at most 5 (project)
      - not recorded
      - 3.1
      - not recorded
@@ -426,7 +427,7 @@ which the row is not run.
      - schematic
      - met at ss_cold, not recorded elsewhere
    * - Chop held through rst_n and between gaps (clkgen), V
-     - at most 0.1
+     - at most 0.1 (project)
      - not recorded
      - not recorded
      - not recorded
@@ -604,7 +605,7 @@ does in the recorded run.
      -
      -
      - 1.08
-     - sigma at most 1.2
+     - sigma at most 1.2 (project)
      - met
    * - OTA input offset left by the chopper (ota_offset, schematic), mV
      - ss_cold
@@ -620,7 +621,7 @@ does in the recorded run.
      - not run
      - 0.52
      -
-     - at most 0.10
+     - at most 0.10 (project)
      - unmet
 
 Every capacitor ratio reads low, because the reset pair couples the output to the summing node and
