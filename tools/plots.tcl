@@ -149,10 +149,10 @@ proc plots::sample_runs {runs bench corner} {
 }
 
 # error of every mismatch sample, in the order of the samples
-proc plots::samples {runs} {
+proc plots::samples {folders} {
     set errors {}
-    foreach run $runs {
-        lappend errors [figure [file join $run post.log] error_pct]
+    foreach folder $folders {
+        lappend errors [figure [file join $folder post.log] error_pct]
     }
     return $errors
 }
