@@ -61,6 +61,11 @@ test stretch {a stretched cycle keeps its high half and lengthens its low one} -
     regexp -line {^vclk clk_drive 0 pwl\(0n 0 99.9n 0 100.1n \{vdd\} 149.9n \{vdd\} 150.1n 0 199.9n 0 200.1n \{vdd\} 249.9n \{vdd\} 250.1n 0 699.9n 0 700.1n \{vdd\} 749.9n \{vdd\} 750.1n 0\)$} $text
 } -result 1
 
+test stretch-change {after a stretched cycle the next inputs change 5 ns after clk falls, not at the end of its low half} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 1\nreset 1\nstretch 400\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    regexp -line {^vinp0 inp_drive0 0 pwl\(0n \{vcm\} 155n \{vcm\} 156n \{vcm\+0.15\} 255n \{vcm\+0.15\} 256n \{vcm\}\)$} $text
+} -result 1
+
 test supply-figure {only the supply deck prints idd_ma} -body {
     list [string match "*idd_ma*" [deck_of $two_cycles]] [string match "*idd_ma*" [deck_of $two_cycles supply]]
 } -result {0 1}

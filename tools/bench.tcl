@@ -51,9 +51,13 @@ proc write_deck {pattern_path deck_path {option ""}} {
     set count [llength [dict get $pattern cycles]]
     set starts [pattern::starts $pattern]
     set stop [lindex $starts end]
+    # after a stretched cycle the change keeps its place after clk falls,
+    # so it does not land on the settled output read at the end of phase 2
     set leads {}
+    set previous 0.0
     foreach cycle $cycles {
-        lappend leads [dict get $cycle lead]
+        lappend leads [expr {[dict get $cycle lead] + $previous}]
+        set previous [dict get $cycle stretch]
     }
 
     # the threshold that judges a cycle's output is set ahead of the next
