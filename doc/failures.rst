@@ -257,3 +257,33 @@ make column and make mc stopped without their tables.
 Decks typed out by the pattern writer did not parse.
   The piecewise-linear sources lacked their closing parenthesis. The writer's test, which
   matches whole source lines, found it.
+
+The settle pattern kicked its own settled value.
+  The inputs of the cycle after a stretched one changed 45 ns before its clk rise, which is at
+  the end of the stretched phase 2, 44 ns before the settled value was read. The kick was
+  0.09 % of the step on this design and 398 ns of settling with a trial 60 um transfer switch.
+  The change after a stretched cycle now keeps its place 5 ns after clk falls, as in a normal
+  cycle, and settle reads 55.9 ns at ss_cold (57.6 ns before).
+
+Relaxed time-step control moved the column's figures.
+  ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, and ``set xtrtol=7``
+  restores it. The dot deck at tt then ran 16 % faster, but its largest residual went from
+  0.051 to 0.085 % and two threshold decisions changed, so the column decks keep trtol at 1.
+
+The sequencer's flow put hold buffers on every output.
+  With an output minimum delay of 0 and 0.5 ns of uncertainty, rst_int used 3.70 ns of its
+  4.5 ns budget at the slow corner (setup slack 0.80 ns). Nothing reads the outputs near
+  seqclk, and the strobe reads cmp_en 7 ns before it, so the minimum output delay is 5 ns and
+  the setup slack is 1.857 ns.
+
+The sequencer's bench missed two planted slips at first.
+  A count that no longer held at 63 and a model firing at a sum exactly on the threshold both
+  passed, because no run held window 0 for 63 cycles and no sum landed on the threshold. A
+  70-cycle case, a window-63 case and an exact-threshold case were added, and both slips are
+  now caught. Two further slips (``fired = dec`` and ``fire <= dec``) still pass. They are
+  equivalent to the design, because cmp_en is high whenever the sequencer is armed.
+
+The plots could not read held outputs from the inl run's log.
+  In inl mode tools/cycles.tcl prints only the gain and the INL, not each held output, so
+  tools/plots.tcl reads the held outputs again from the run's waveform and checks its worst
+  INL against the one printed.
