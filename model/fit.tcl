@@ -1,0 +1,227 @@
+# Parameters of rtl/palmac_model.sv from block runs, and the comparison of
+# the model's held outputs with a transistor run.
+
+namespace eval fit {
+    # phase 2 of a 100 ns cycle as palmac_model counts it, from 2 ns after
+    # clk falls to clk rising
+    variable phase2_ns 48.0
+    # Ctop/Cf: the 24 top-plate units of a side and their parasitics over
+    # the 7 units of Cf (noise gain less one)
+    variable top_ratio 3.7
+    # share of the step between which the tail of a stretched phase 2 is fitted
+    variable tail_high 0.03
+    variable tail_low 0.001
+}
+
+proc fit::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# the last "name = number" line of a log
+proc fit::figure {text name} {
+    set found ""
+    foreach {line value} [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text] {
+        set found $value
+    }
+    if {$found eq ""} {
+        error "fit: the run printed no $name"
+    }
+    if {![finite $found]} {
+        error "fit: $name is not a number: $found"
+    }
+    return $found
+}
+
+# least-squares line through x y pairs: slope and intercept
+proc fit::line {points} {
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach {x y} $points {
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$n < 2 || $spread <= 1e-12 * $n * $sxx} {
+        error "fit: fewer than two distinct points for a line"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
+    list $slope [expr {($sy - $slope * $sx) / $n}]
+}
+
+# settled share of a transfer at the end of phase 2
+proc fit::settled {tau} {
+    variable phase2_ns
+    if {![finite $tau] || $tau <= 0} {
+        error "fit: the time constant must be positive, not $tau"
+    }
+    expr {1.0 - exp(-$phase2_ns * 1e-9 / $tau)}
+}
+
+# OTA offset at the output each cycle, from the input-referred offsets in
+# the two chop states (V). The chopped half reverses every cycle, so the held
+# output moves by (2 + Ctop/Cf) times it.
+proc fit::ota {first flipped} {
+    variable top_ratio
+    foreach value [list $first $flipped] {
+        if {![finite $value]} {
+            error "fit: OTA offset is not a number: $value"
+        }
+    }
+    expr {(2.0 + $top_ratio) * ($first - $flipped) / 2.0}
+}
+
+# Single-cycle transfers onto a cleared integrator, as triples of ideal
+# output, held output and chop sign (+1 or -1), with the OTA term taken
+# out. Returns the gain error that the model multiplies with the settled
+# share, and the offset, both in the model's units (fraction, V).
+proc fit::transfers {triples ota_offset tau} {
+    set points {}
+    foreach triple $triples {
+        if {[llength $triple] != 3} {
+            error "fit: a transfer needs ideal, held and chop sign: $triple"
+        }
+        lassign $triple ideal held sign
+        if {![finite $ideal] || ![finite $held] || $sign ni {1 -1}} {
+            error "fit: garbled transfer: $triple"
+        }
+        lappend points $ideal [expr {$held - $sign * $ota_offset}]
+    }
+    lassign [line $points] slope intercept
+    list [expr {$slope / [settled $tau] - 1.0}] $intercept
+}
+
+# Time constant of the tail of a step, from rows of time (s) and output
+# (V) through phase 2, the first at its start: the log of the share still
+# to go is fitted between tail_high and tail_low of the step, against the
+# mean of the last 5 ns.
+proc fit::tau {rows} {
+    variable tail_high
+    variable tail_low
+    if {[llength $rows] < 10} {
+        error "fit: too few samples of the step"
+    }
+    foreach row $rows {
+        if {[llength $row] != 2 || ![finite [lindex $row 0]] || ![finite [lindex $row 1]]} {
+            error "fit: garbled step sample: $row"
+        }
+    }
+    set end [lindex $rows end 0]
+    set sum 0.0
+    set count 0
+    foreach row $rows {
+        if {[lindex $row 0] >= $end - 5e-9} {
+            set sum [expr {$sum + [lindex $row 1]}]
+            incr count
+        }
+    }
+    set final [expr {$sum / $count}]
+    set step [expr {$final - [lindex $rows 0 1]}]
+    if {abs($step) < 0.05} {
+        error "fit: the step is too small to time ([format %.4f $step] V)"
+    }
+
+    # the tail from its first entry below tail_high to its first below tail_low
+    set points {}
+    set inside 0
+    foreach row $rows {
+        lassign $row time value
+        set share [expr {($final - $value) / $step}]
+        if {!$inside && $share < $tail_high && $share > 0} {
+            set inside 1
+        }
+        if {$inside} {
+            if {$share <= $tail_low} break
+            if {$share <= 0} {
+                error "fit: the step overshoots inside its tail"
+            }
+            lappend points $time [expr {log($share)}]
+        }
+    }
+    if {[llength $points] < 8} {
+        error "fit: the step has no tail between [expr {100 * $tail_high}] and [expr {100 * $tail_low}] % to fit"
+    }
+    set slope [lindex [line $points] 0]
+    if {$slope >= 0} {
+        error "fit: the tail of the step does not decay"
+    }
+    expr {-1.0 / $slope}
+}
+
+# Leak a cycle from the held outputs of a run of idle cycles, the first
+# held before them, with the chop sign of each idle transfer, so that
+# h(k+1) = (1 - leak) h(k) + offset + sign(k+1) ota_offset.
+proc fit::leak {held signs offset ota_offset} {
+    if {[llength $held] < 3 || [llength $signs] != [llength $held] - 1} {
+        error "fit: a hold needs at least two idle cycles and a chop sign for each"
+    }
+    set lost 0.0
+    set total 0.0
+    foreach value $held {
+        if {![finite $value]} {
+            error "fit: garbled held output: $value"
+        }
+    }
+    foreach before [lrange $held 0 end-1] after [lrange $held 1 end] sign $signs {
+        if {$sign ni {1 -1}} {
+            error "fit: chop sign $sign is not 1 or -1"
+        }
+        set lost [expr {$lost + $before + $offset + $sign * $ota_offset - $after}]
+        set total [expr {$total + $before}]
+    }
+    if {abs($total) < 0.05 * ([llength $held] - 1)} {
+        error "fit: the held sum is too small to show a leak"
+    }
+    expr {$lost / $total}
+}
+
+# Largest difference of held outputs, model against transistors, in percent
+# of 1 V, over the cycles where the transistors' strobe came (others are
+# ""), and the cycle where it is.
+proc fit::compare {model column} {
+    if {[llength $model] != [llength $column]} {
+        error "fit: [llength $model] model outputs against [llength $column] transistor outputs"
+    }
+    set worst ""
+    set where ""
+    set k 0
+    foreach m $model c $column {
+        if {$c ne ""} {
+            if {![finite $m] || ![finite $c]} {
+                error "fit: garbled output in cycle $k: $m, $c"
+            }
+            set difference [expr {100.0 * abs($m - $c)}]
+            if {$worst eq "" || $difference > $worst} {
+                set worst $difference
+                set where $k
+            }
+        }
+        incr k
+    }
+    if {$worst eq ""} {
+        error "fit: the transistor run has no strobe to compare"
+    }
+    list $worst $where
+}
+
+# cycles whose fire flag differs
+proc fit::mismatches {model column} {
+    if {[llength $model] != [llength $column]} {
+        error "fit: [llength $model] model firings against [llength $column] transistor firings"
+    }
+    set cycles {}
+    set k 0
+    foreach m $model c $column {
+        if {$m ni {0 1} || $c ni {0 1}} {
+            error "fit: garbled fire flag in cycle $k: $m, $c"
+        }
+        if {$m != $c} {lappend cycles $k}
+        incr k
+    }
+    return $cycles
+}
