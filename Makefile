@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists symbols decks rtl column mc test draw layout plot model sweep clean
+.PHONY: all netlists symbols decks rtl seq flow column mc test draw layout plot model sweep clean
 .DELETE_ON_ERROR:
 
 all: netlists decks rtl draw
@@ -44,7 +44,7 @@ benches/supply.sp: benches/patterns/supply.pattern tools/bench.tcl tools/pattern
 benches/%.sp: benches/patterns/%.pattern tools/bench.tcl tools/pattern.tcl
 	tclsh tools/bench.tcl $< $@
 
-rtl: build/palmac_seq.vvp
+rtl: build/palmac_seq.vvp build/palmac_model_tb.vvp
 
 build/palmac_seq.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv
 	@mkdir -p build
@@ -53,6 +53,19 @@ build/palmac_seq.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv
 build/palmac_seq_tb.vvp: rtl/palmac_seq.sv tb/palmac_seq_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s palmac_seq_tb $^
+
+build/palmac_model_tb.vvp: rtl/palmac_seq.sv rtl/palmac_model.sv tb/palmac_model_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s palmac_model_tb $^
+
+# the sequencer bench around the model, which prints its failures
+seq: build/palmac_model_tb.vvp
+	vvp -n $<
+
+# the sequencer through the stock OpenROAD flow into build/flow, then its
+# worst slacks at the slow and fast corners and its routing violations
+flow:
+	flow/run.sh
 
 # corner names of the configuration; a bare process picks its corner
 corner = $(strip $(or \
@@ -76,7 +89,7 @@ mc: check-corner all
 	@status=0; signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner) || status=$$?; \
 	tclsh tools/yield.tcl build/signoff/mc-$(corner)/spec/mc $(N) && exit $$status
 
-test: build/palmac_seq_tb.vvp
+test: build/palmac_seq_tb.vvp build/palmac_model_tb.vvp
 	tclsh tests/all.tcl
 
 # long records at ss_cold: 32 zero-input cycles over 30 mismatch samples,

@@ -15,4 +15,16 @@ test sequencer-bench {the Icarus bench of the sequencer, reset test included, ha
     set failures
 } -result 0
 
+test model-bench {the self-checking bench around the model has no failure} -body {
+    set vvp [file join $root build palmac_model_tb.vvp]
+    if {![file exists $vvp]} {
+        error "no $vvp: run make build/palmac_model_tb.vvp"
+    }
+    set output [exec vvp -n $vvp]
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        error "the bench printed no failure count"
+    }
+    set failures
+} -result 0
+
 cleanupTests
