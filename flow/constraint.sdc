@@ -13,8 +13,8 @@ set_timing_derate -late 1.05
 set_input_transition 0.5 [all_inputs]
 set_load 0.02 [all_outputs]
 
-# dec follows the strobe, about 15 ns after the column's clk at ss and
-# no earlier than 7 ns at ff
+# dec follows the strobe, about 15 ns after the column's clk at ss; the
+# strobe comes 3 ns after phi1, which begins 3 ns or more after clk
 set_input_delay -max 15.0 -clock column_clk [get_ports dec]
 set_input_delay -min 7.0 -clock column_clk [get_ports dec]
 

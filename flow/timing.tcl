@@ -1,9 +1,12 @@
 set results $::env(FLOW_RESULTS)
-set libs $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 define_corners slow fast
-read_liberty -corner slow $libs/sky130_fd_sc_hd__ss_n40C_1v60.lib
-read_liberty -corner fast $libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
+foreach lib $::env(SLOW_LIB_FILES) {
+    read_liberty -corner slow $lib
+}
+foreach lib $::env(FAST_LIB_FILES) {
+    read_liberty -corner fast $lib
+}
 read_db $results/6_final.odb
 read_sdc $::env(PALMAC_ROOT)/flow/constraint.sdc
 set_propagated_clock [get_clocks clk]
