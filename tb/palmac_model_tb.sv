@@ -339,6 +339,31 @@ module palmac_model_tb;
         check(timeouts_seen - timeouts_before == 2,
               $sformatf("window 63: %0d timeouts, expected 2", timeouts_seen - timeouts_before));
 
+        // a sum exactly at the threshold does not fire, and the next step up does
+        next_window = 6'd0;
+        next_threshold = 0.0;
+        for (int i = 0; i < 8; i++)
+            next_threshold += 1 * 0.3;
+        next_threshold /= 7.0;
+        set_all(0, 0.0);
+        next_rst_n = 0;
+        cycle();
+        next_rst_n = 1;
+        cycle();
+        set_all(1, 0.3);
+        cycle();
+        set_all(0, 0.0);
+        cycle();
+        fires_before = fires_seen;
+        cycle();
+        check(held == threshold, $sformatf("at the threshold: the sum is %.17f V, not %.17f V", held, threshold));
+        check(dec === 1'b0, "at the threshold: dec high");
+        cycle();
+        set_all(1, 0.3);
+        for (int i = 0; i < 4; i++) cycle();
+        check(fires_seen - fires_before == 1,
+              $sformatf("at the threshold: %0d firings, expected 1", fires_seen - fires_before));
+
         // seeded random run
         fires_before = fires_seen;
         timeouts_before = timeouts_seen;
