@@ -65,7 +65,7 @@ seq: build/palmac_model_tb.vvp
 # the sequencer through the stock OpenROAD flow into build/flow, then its
 # worst slacks at the slow and fast corners and its routing violations
 flow:
-	flow/run.sh
+	tclsh flow/run.tcl
 
 # corner names of the configuration; a bare process picks its corner
 corner = $(strip $(or \

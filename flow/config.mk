@@ -6,7 +6,7 @@ export VERILOG_FILES = $(PALMAC_ROOT)/rtl/palmac_seq.sv
 export SDC_FILE = $(PALMAC_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# SLOW_LIB_FILES and FAST_LIB_FILES come from flow/run.sh, which times the
+# SLOW_LIB_FILES and FAST_LIB_FILES come from flow/run.tcl, which times the
 # routed design at the same corners
 export CORNERS = slow fast
 
