@@ -196,8 +196,11 @@ in `signoff/`, prints the pending list and runs the tests.
 | `make draw` | the array's GDS from layout/palmac_array.tcl (part of `make`) |
 | `make layout` | draws the array, runs signoff's DRC and LVS on it and extracts it |
 | `make plot` | doc/palmac_array.png from the GDS, with KLayout's Python module |
-| `make sweep` | 32 zero-input cycles over 30 samples and 60 fixed-weight cycles at ss_cold, on the extracted array, printing the drift |
-| `make model` | not built yet; exits with an error |
+| `make plots` | the datasheet's plots in doc/ from the run folders of a whole `signoff run` (RUNS), with gnuplot |
+| `make sweep` | 32 zero-input cycles over 30 samples and 60 fixed-weight cycles at ss_cold, on the extracted array, printing the drift, then the model's long records |
+| `make model CORNER=ss VDD=1.6` | the model's fit from block runs and its comparison with the transistor column, printing the parameters and both outputs cycle by cycle |
+| `make seq` | the self-checking Icarus bench of the sequencer around the model |
+| `make flow` | the sequencer through the stock OpenROAD flow (sky130hd), printing its slacks at the slow and fast corners and its routing violations |
 
 CORNER takes tt, ss, ff or a corner name of the configuration (tt, ss_cold, ss_hot, ff_hot); ss
 is ss_cold unless TEMP=85.
@@ -243,13 +246,15 @@ Files
 |---|---|
 | cells | leaf schematics and their symbols |
 | netlist | the column netlist |
-| rtl, tb | the sequencer, its d_cosim wrapper and its Icarus bench |
+| rtl, tb | the sequencer, its d_cosim wrapper, the real-number model and the Icarus benches |
+| model | the model's fit from block runs and its comparison with the transistors (Tcl) |
+| flow | the sequencer's OpenROAD configuration, constraints and driver |
 | benches | ngspice decks; those of the column are typed out from benches/patterns |
-| tools | deck writer, post-processors (Tcl) and the layout plot |
+| tools | deck writer, post-processors, the flow's reader and the datasheet's plots (Tcl), and the layout plot |
 | layout | Magic script that draws palmac_array |
 | signoff | configuration, locked limits and the pending list |
 | tests | tcltest cases |
-| doc | design review and failure notes |
+| doc | datasheet, its plots, design review and failure notes |
 
 Every leaf is drawn in xschem, and its symbol is made by xschem's make_symbol (`make symbols`),
 whose pin order sets the order of the netlisted subcircuit. The column netlist is written by
