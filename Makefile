@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 N ?= 30
 
-.PHONY: all netlists symbols decks rtl seq flow column mc test draw layout plot plots model sweep clean
+.PHONY: all netlists symbols decks rtl seq flow column mc test draw layout plot plots model sweep model-runs sweep-model clean
 .DELETE_ON_ERROR:
 
 all: netlists decks rtl draw
@@ -101,7 +101,27 @@ sweep: all
 	[ $${PIPESTATUS[0]} = 0 ] || status=1; grep -q '^row .*, missed' build/signoff/sweep-zero.log && status=1; \
 	for run in build/signoff/sweep-zero/spec/zero/*/; do echo "$$(basename $$run) $$(grep -h '^drift_signed_mv' $$run/post.log)"; done; \
 	signoff sim benches/sweep.toml fixed --corner ss_cold -j 1 --out build/signoff/sweep-fixed || status=$$?; \
-	cat build/signoff/sweep-fixed/spec/fixed/*/post.log && exit $$status
+	cat build/signoff/sweep-fixed/spec/fixed/*/post.log || status=1; \
+	$(MAKE) --no-print-directory sweep-model || status=1; exit $$status
+
+# the model bench at every corner, two at a time; its status is not the
+# gate, because the records stop on a corner whose parameters were not printed
+MODEL_RUNS ?=
+
+model-runs: all
+	@mkdir -p build/signoff; for pair in "tt ss_cold" "ss_hot ff_hot"; do \
+	  for corner in $$pair; do \
+	    echo "model bench at $$corner, log in build/signoff/model-$$corner.log"; \
+	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/model-$$corner > build/signoff/model-$$corner.log 2>&1 & \
+	  done; wait; \
+	done
+
+# the model's long records at each corner's fitted parameters, read from the
+# model runs in MODEL_RUNS, or from fresh runs in build/signoff without it
+sweep-model:
+	@if [ -z "$(MODEL_RUNS)" ]; then $(MAKE) --no-print-directory model-runs; fi
+	@mkdir -p build/records; set -o pipefail; \
+	tclsh tb/model_records.tcl $(or $(MODEL_RUNS),build/signoff) build/records | tee build/records/records.log
 
 # the array is drawn from scratch each time, since Magic reuses device cells left in its folder
 draw:

@@ -24,6 +24,11 @@ test draw-writes-gds {make draw writes the array's GDS from the layout script} -
     list $status [file size [file join $root build layout palmac_array.gds]]
 } -match glob -result {0 [1-9]*}
 
+test sweep-model-missing {make sweep-model stops on a corner whose run printed no parameter} -body {
+    lassign [run_make sweep-model MODEL_RUNS=tests/cases/records_missing] status output
+    list $status [string match "*prints no leak_pct*" $output]
+} -result {1 1}
+
 foreach target {model} {
     test not-built-$target "make $target says that it is not built and fails" -body {
         lassign [run_make $target] status output
