@@ -41,6 +41,10 @@ test parameters-known-answer {printed figures become plusargs in the model's uni
     list [dict keys $result] [rounded [dict values $result] 12]
 } -result {{gain_error offset tau leak ota_offset comp_offset} {-0.020000000000 0.001000000000 0.000000008000 0.001000000000 -0.000250000000 0.002000000000}}
 
+test parameters-bench-log {the parameters from a log of the model bench, its cycle table ahead of them} -body {
+    rounded [dict values [records::parameters [slurp $cases/records_model_bench.log]]] 12
+} -result {-0.010922000000 0.000202000000 0.000000004640 -0.028433000000 0.000000000000 -0.001422000000}
+
 test parameters-last-printed {the last printed value of a figure counts} -body {
     set text "[slurp $cases/records_runs/model-tt/spec/model/tt/command.log]offset_mv = -2.5\n"
     expr {[dict get [records::parameters $text] offset] * 1000}
