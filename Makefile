@@ -95,7 +95,8 @@ test: build/palmac_seq_tb.vvp build/palmac_model_tb.vvp
 # long records at ss_cold: 32 zero-input cycles over 30 mismatch samples,
 # then 60 cycles with weights fixed at +3 and -3; tables and status kept.
 # signoff sim exits 0 when a row with samples is missed, so its own verdict
-# line decides the zero record's status
+# line decides the zero record's status. The model's records at the four
+# corners follow.
 sweep: all
 	@mkdir -p build/signoff; status=0; signoff sim benches/sweep.toml zero --corner ss_cold --samples 30 -j 8 --out build/signoff/sweep-zero | tee build/signoff/sweep-zero.log; \
 	[ $${PIPESTATUS[0]} = 0 ] || status=1; grep -q '^row .*, missed' build/signoff/sweep-zero.log && status=1; \
@@ -112,6 +113,7 @@ model-runs: all
 	@mkdir -p build/signoff; for pair in "tt ss_cold" "ss_hot ff_hot"; do \
 	  for corner in $$pair; do \
 	    echo "model bench at $$corner, log in build/signoff/model-$$corner.log"; \
+	    rm -rf build/signoff/model-$$corner; \
 	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/model-$$corner > build/signoff/model-$$corner.log 2>&1 & \
 	  done; wait; \
 	done
