@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root tb model_records.tcl]
 
-proc slurp {path} {
+proc read_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -14,11 +14,11 @@ proc slurp {path} {
 
 # the Icarus bench prints held outputs to 1 uV, so a gain error read from
 # them is good to about 0.003 %
-proc near {value expected tolerance} {
+proc within {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc rounded {values digits} {
+proc to_digits {values digits} {
     lmap value $values {format %.${digits}f $value}
 }
 
@@ -37,25 +37,25 @@ proc sweep_points {w gain offset chopped} {
 # parameters of the model bench
 
 test parameters-known-answer {printed figures become plusargs in the model's units} -body {
-    set result [records::parameters [slurp $cases/records_runs/model-ss_cold/spec/model/ss_cold/command.log]]
-    list [dict keys $result] [rounded [dict values $result] 12]
+    set result [records::parameters [read_text $cases/records_runs/model-ss_cold/spec/model/ss_cold/command.log]]
+    list [dict keys $result] [to_digits [dict values $result] 12]
 } -result {{gain_error offset tau leak ota_offset comp_offset} {-0.020000000000 0.001000000000 0.000000008000 0.001000000000 -0.000250000000 0.002000000000}}
 
 test parameters-bench-log {the parameters from a log of the model bench, its cycle table ahead of them} -body {
-    rounded [dict values [records::parameters [slurp $cases/records_model_bench.log]]] 12
+    to_digits [dict values [records::parameters [read_text $cases/records_model_bench.log]]] 12
 } -result {-0.010922000000 0.000202000000 0.000000004640 -0.028433000000 0.000000000000 -0.001422000000}
 
 test parameters-last-printed {the last printed value of a figure counts} -body {
-    set text "[slurp $cases/records_runs/model-tt/spec/model/tt/command.log]offset_mv = -2.5\n"
+    set text "[read_text $cases/records_runs/model-tt/spec/model/tt/command.log]offset_mv = -2.5\n"
     expr {[dict get [records::parameters $text] offset] * 1000}
 } -result -2.5
 
 test parameters-missing {a run that printed no leak fails by name} -body {
-    records::parameters [slurp $cases/records_missing/model-tt/spec/model/tt/command.log]
+    records::parameters [read_text $cases/records_missing/model-tt/spec/model/tt/command.log]
 } -returnCodes error -match glob -result {*prints no leak_pct*}
 
 test parameters-garbled {a figure that is not a number fails} -body {
-    records::parameters [slurp $cases/records_garbled/model-tt/spec/model/tt/command.log]
+    records::parameters [read_text $cases/records_garbled/model-tt/spec/model/tt/command.log]
 } -returnCodes error -match glob -result {*tau_ns*is not a number: nan*}
 
 test parameters-empty {an empty log fails} -body {
@@ -73,19 +73,19 @@ test corner-missing {a corner with no run folder fails by name} -body {
 # output of the Icarus runs
 
 test run-output {held outputs, fire flags and the floor flag of each cycle} -body {
-    records::run_output [slurp $cases/records_model_run.txt] 4
+    records::run_output [read_text $cases/records_model_run.txt] 4
 } -result {{0.000000 0.042857 0.128571 -1.100000} {0 0 1 0} 1}
 
 test run-output-order {cycles out of order fail} -body {
-    records::run_output [slurp $cases/records_model_run_order.txt] 3
+    records::run_output [read_text $cases/records_model_run_order.txt] 3
 } -returnCodes error -match glob -result {*out of order*}
 
 test run-output-short {a run that printed fewer cycles than it was given fails} -body {
-    records::run_output [slurp $cases/records_model_run.txt] 5
+    records::run_output [read_text $cases/records_model_run.txt] 5
 } -returnCodes error -match glob -result {*4 of 5 cycles*}
 
 test run-output-garbled {a held output that is not a number fails} -body {
-    records::run_output [slurp $cases/records_model_run_garbled.txt] 2
+    records::run_output [read_text $cases/records_model_run_garbled.txt] 2
 } -returnCodes error -match glob -result {*garbled*}
 
 test run-output-error {an error line of the bench fails} -body {
@@ -95,11 +95,11 @@ test run-output-error {an error line of the bench fails} -body {
 # linearity of a sweep
 
 test linearity-known-answer {gain error and INL of a sweep with a chopped term} -body {
-    rounded [records::linearity [sweep_points 2 -0.02 0.001 0.0004] [expr {2 / 7.0}]] 4
+    to_digits [records::linearity [sweep_points 2 -0.02 0.001 0.0004] [expr {2 / 7.0}]] 4
 } -result {-2.0000 0.0800}
 
 test linearity-negative-weight {a negative weight keeps the sign of the gain error} -body {
-    rounded [records::linearity [sweep_points -3 0.015 0.0 0.0] [expr {-3 / 7.0}]] 4
+    to_digits [records::linearity [sweep_points -3 0.015 0.0 0.0] [expr {-3 / 7.0}]] 4
 } -result {1.5000 0.0000}
 
 test linearity-bow {a bow in the middle shows as INL, not as gain error} -body {
@@ -108,7 +108,7 @@ test linearity-bow {a bow in the middle shows as INL, not as gain error} -body {
         set x [expr {-0.3 + 0.03 * $s}]
         lappend points $x [expr {$x / 7.0 + 0.01 * (1.0 - ($x / 0.3) ** 2)}]
     }
-    rounded [records::linearity $points [expr {1 / 7.0}]] 4
+    to_digits [records::linearity $points [expr {1 / 7.0}]] 4
 } -result {0.0000 1.0000}
 
 test linearity-zero-weight {a zero weight has INL but no gain error} -body {
@@ -217,7 +217,7 @@ test records-run {the records at four corners of known parameters, one of them i
     regexp -line {^tt +(\S+) +input \d weight [-+]\d +(\S+)} $output -> gain inl
     regexp -line {^ss_hot +(\S+) +input \d weight [-+]\d +(\S+)} $output -> hot_gain hot_inl
     set rows [regexp -all -line {^ss_hot +0\.[148] +\d+ +\d+ +0 +- +0\.00 } $output]
-    list [near $gain -1.0067 0.003] [near $inl 0.1 0.0002] [near $hot_gain 0.0 0.003] [near $hot_inl 0.0 0.0002] $rows
+    list [within $gain -1.0067 0.003] [within $inl 0.1 0.0002] [within $hot_gain 0.0 0.003] [within $hot_inl 0.0 0.0002] $rows
 } -cleanup {
     removeDirectory records_work
 } -result {1 1 1 1 3}
