@@ -201,6 +201,8 @@ proc sweep::main {runs work} {
     variable windows
     variable steps
     variable span
+    variable reset_cycles
+    variable floor
 
     # every corner's parameters before any run, so a missing one stops it
     set fitted [dict create]
@@ -265,6 +267,7 @@ proc sweep::main {runs work} {
     puts [join $linear_rows \n]
     puts ""
     puts "accumulate and fire: window $window, $cycles random cycles after reset (seed $seed), fitted against ideal"
+    puts "cycles counted from the first of $reset_cycles reset cycles; floor 1 where the fitted sum went below $floor V"
     puts "corner   threshold  firings ideal  firings fitted  differing  first  largest sum difference mV  cycle  floor"
     puts [join $fire_rows \n]
 }
