@@ -96,14 +96,13 @@ test: build/palmac_seq_tb.vvp build/palmac_model_tb.vvp
 # then 60 cycles with weights fixed at +3 and -3; tables and status kept.
 # signoff sim exits 0 when a row with samples is missed, so its own verdict
 # line decides the zero record's status. The model's records at the four
-# corners follow.
-sweep: all
+# corners come first.
+sweep: all sweep-model
 	@mkdir -p build/signoff; status=0; signoff sim benches/sweep.toml zero --corner ss_cold --samples 30 -j 8 --out build/signoff/sweep-zero | tee build/signoff/sweep-zero.log; \
 	[ $${PIPESTATUS[0]} = 0 ] || status=1; grep -q '^row .*, missed' build/signoff/sweep-zero.log && status=1; \
 	for run in build/signoff/sweep-zero/spec/zero/*/; do echo "$$(basename $$run) $$(grep -h '^drift_signed_mv' $$run/post.log)"; done; \
 	signoff sim benches/sweep.toml fixed --corner ss_cold -j 1 --out build/signoff/sweep-fixed || status=$$?; \
-	cat build/signoff/sweep-fixed/spec/fixed/*/post.log || status=1; \
-	$(MAKE) --no-print-directory sweep-model || status=1; exit $$status
+	cat build/signoff/sweep-fixed/spec/fixed/*/post.log && exit $$status
 
 # the model bench at every corner, two at a time; its status is not the
 # gate, because the records stop on a corner whose parameters were not printed
@@ -120,8 +119,7 @@ model-runs: all
 
 # the model's long records at each corner's fitted parameters, read from the
 # model runs in MODEL_RUNS, or from fresh runs in build/signoff without it
-sweep-model:
-	@if [ -z "$(MODEL_RUNS)" ]; then $(MAKE) --no-print-directory model-runs; fi
+sweep-model: $(if $(MODEL_RUNS),,model-runs)
 	@mkdir -p build/records; set -o pipefail; \
 	tclsh tb/model_records.tcl $(or $(MODEL_RUNS),build/signoff) build/records | tee build/records/records.log
 
