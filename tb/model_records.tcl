@@ -27,6 +27,7 @@ namespace eval sweep {
     variable guard -0.9
 }
 
+# palmac_model takes differential inputs alone, so no common mode is given
 proc sweep::cycle {reset window threshold lead weights inputs} {
     dict create reset $reset window $window threshold $threshold lead $lead weights $weights \
         inputs $inputs cm 0.0 stretch 0.0 tag ""
