@@ -287,3 +287,13 @@ The plots could not read held outputs from the inl run's log.
   In inl mode tools/cycles.tcl prints only the gain and the INL, not each held output, so
   tools/plots.tcl reads the held outputs again from the run's waveform and checks its worst
   INL against the one printed.
+
+A dry run of make sweep started the long records.
+  A recipe line that contains ``$(MAKE)`` runs even under ``make -n``, and the sweep recipe was
+  one logical line that called the model's records, so ``make -n sweep`` started the 30-sample
+  zero record on eight cores. The model's records are now a prerequisite of sweep, and no
+  recipe calls make again.
+
+Test files redefined each other's helpers.
+  tests/all.tcl runs every file in one interpreter, so a helper procedure of one file replaced
+  another's of the same name. Each file's helpers now have names of their own.
