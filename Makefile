@@ -104,8 +104,10 @@ layout: build/netlist/palmac_array.spice draw
 plot: draw
 	$(PYTHON_EXE) tools/plot_array.py build/layout/palmac_array.gds doc/palmac_array.png
 
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# the fit and the 32-cycle comparison at one corner, with signoff's status kept
+model: check-corner all
+	@status=0; signoff sim $(CONFIG) model --corner $(corner) $(at) --out build/signoff/model-$(corner) || status=$$?; \
+	cat build/signoff/model-$(corner)/spec/model/*/command.log && exit $$status
 
 clean:
 	rm -rf build

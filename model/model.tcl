@@ -347,8 +347,13 @@ proc model::main {} {
     puts "cycle  transistors V    model V    difference mV  fire (transistors, model)"
     set k 0
     foreach c $held m $model_held cf $fires mf $model_fires {
-        set shown [expr {$c eq "" ? "       -" : [format %8.4f $c]}]
-        set difference [expr {$c eq "" ? "      -" : [format %7.2f [expr {1000.0 * ($m - $c)}]]}]
+        if {$c eq ""} {
+            set shown [format %11s -]
+            set difference -
+        } else {
+            set shown [format %11.4f $c]
+            set difference [format %.2f [expr {1000.0 * ($m - $c)}]]
+        }
         puts [format "%5d  %s  %9.4f  %13s  %d %d%s" $k $shown $m $difference $cf $mf \
                   [expr {$k in $mismatched ? "  MISMATCH" : ""}]]
         incr k

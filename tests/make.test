@@ -24,11 +24,9 @@ test draw-writes-gds {make draw writes the array's GDS from the layout script} -
     list $status [file size [file join $root build layout palmac_array.gds]]
 } -match glob -result {0 [1-9]*}
 
-foreach target {model} {
-    test not-built-$target "make $target says that it is not built and fails" -body {
-        lassign [run_make $target] status output
-        list $status [string match "*not built yet*" $output]
-    } -result {1 1}
-}
+test model-unknown-corner {make model refuses a corner that does not exist before it simulates} -body {
+    lassign [run_make model CORNER=nokit] status output
+    list $status [string match "*no corner 'nokit'*" $output]
+} -result {1 1}
 
 cleanupTests
