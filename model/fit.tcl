@@ -78,10 +78,14 @@ proc fit::ota {first flipped} {
 
 # Single-cycle transfers onto a cleared integrator, as triples of ideal
 # output, held output and chop sign (+1 or -1), with the OTA term taken
-# out. Returns the gain error that the model multiplies with the settled
-# share, and the offset, both in the model's units (fraction, V).
+# out. The gain error is the slope of their straight line less the share
+# that settles, so that the model does not count settling twice. The offset
+# is the mean of the transfers whose sum is zero, since the ends of full
+# scale compress unequally and would pull the line's intercept away from
+# the charge that a cycle injects.
 proc fit::transfers {triples ota_offset tau} {
     set points {}
+    set zero {}
     foreach triple $triples {
         if {[llength $triple] != 3} {
             error "fit: a transfer needs ideal, held and chop sign: $triple"
@@ -90,10 +94,17 @@ proc fit::transfers {triples ota_offset tau} {
         if {![finite $ideal] || ![finite $held] || $sign ni {1 -1}} {
             error "fit: garbled transfer: $triple"
         }
-        lappend points $ideal [expr {$held - $sign * $ota_offset}]
+        set corrected [expr {$held - $sign * $ota_offset}]
+        lappend points $ideal $corrected
+        if {abs($ideal) < 1e-9} {
+            lappend zero $corrected
+        }
     }
-    lassign [line $points] slope intercept
-    list [expr {$slope / [settled $tau] - 1.0}] $intercept
+    if {![llength $zero]} {
+        error "fit: no transfer of a zero sum for the offset"
+    }
+    set slope [lindex [line $points] 0]
+    list [expr {$slope / [settled $tau] - 1.0}] [expr {[tcl::mathop::+ {*}$zero] / [llength $zero]}]
 }
 
 # Time constant of the tail of a step, from rows of time (s) and output
@@ -153,31 +164,42 @@ proc fit::tau {rows} {
     expr {-1.0 / $slope}
 }
 
-# Leak a cycle from the held outputs of a run of idle cycles, the first
-# held before them, with the chop sign of each idle transfer, so that
-# h(k+1) = (1 - leak) h(k) + offset + sign(k+1) ota_offset.
-proc fit::leak {held signs offset ota_offset} {
-    if {[llength $held] < 3 || [llength $signs] != [llength $held] - 1} {
-        error "fit: a hold needs at least two idle cycles and a chop sign for each"
-    }
-    set lost 0.0
-    set total 0.0
-    foreach value $held {
-        if {![finite $value]} {
-            error "fit: garbled held output: $value"
+# Leak a cycle from runs of idle cycles, each a list of the held outputs
+# (the first held before the run) and a list of the chop sign of each idle
+# transfer. Every step is h(k+1) - h(k) - sign ota_offset = -leak h(k) + c,
+# and the line through all of them gives the leak and c, the charge that
+# an idle cycle adds whatever the sum. Runs at sums of both signs keep c
+# out of the leak.
+proc fit::leak {runs ota_offset} {
+    set points {}
+    foreach run $runs {
+        lassign $run held signs
+        if {[llength $held] < 2 || [llength $signs] != [llength $held] - 1} {
+            error "fit: a hold needs an idle cycle and a chop sign for each"
+        }
+        foreach value $held {
+            if {![finite $value]} {
+                error "fit: garbled held output: $value"
+            }
+        }
+        foreach before [lrange $held 0 end-1] after [lrange $held 1 end] sign $signs {
+            if {$sign ni {1 -1}} {
+                error "fit: chop sign $sign is not 1 or -1"
+            }
+            lappend points $before [expr {$after - $before - $sign * $ota_offset}]
         }
     }
-    foreach before [lrange $held 0 end-1] after [lrange $held 1 end] sign $signs {
-        if {$sign ni {1 -1}} {
-            error "fit: chop sign $sign is not 1 or -1"
-        }
-        set lost [expr {$lost + $before + $offset + $sign * $ota_offset - $after}]
-        set total [expr {$total + $before}]
+    set low ""
+    set high ""
+    foreach {before step} $points {
+        if {$low eq "" || $before < $low} {set low $before}
+        if {$high eq "" || $before > $high} {set high $before}
     }
-    if {abs($total) < 0.05 * ([llength $held] - 1)} {
-        error "fit: the held sum is too small to show a leak"
+    if {$low eq "" || $high - $low < 0.1} {
+        error "fit: the held sums span too little to show a leak"
     }
-    expr {$lost / $total}
+    lassign [line $points] slope intercept
+    list [expr {-$slope}] $intercept
 }
 
 # Largest difference of held outputs, model against transistors, in percent

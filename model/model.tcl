@@ -224,9 +224,9 @@ proc model::fit_wave {pattern rows held ota} {
         if {[dict get $cycle reset]} continue
         if {[dict get $cycle stretch] > 0} {
             set step $j
-        } elseif {[dict get $row clear] && $ideal != 0} {
+        } elseif {[dict get $row clear]} {
             lappend triples [list $ideal [cycles::require $held [expr {$j + 1}] "a transfer is read"] [lindex $signs $j]]
-        } elseif {![dict get $row clear] && $ideal == 0} {
+        } elseif {[lsort -unique [dict get $cycle weights]] eq "0"} {
             lappend idle $j
         }
     }
@@ -250,24 +250,25 @@ proc model::fit_wave {pattern rows held ota} {
 
     lassign [fit::transfers $triples $ota $tau] gain offset
 
-    # the first run of idle cycles, after the sum that it holds
-    if {[llength $idle] < 2} {
-        error "model: the fit pattern holds a sum for fewer than two cycles"
-    }
-    set run [list [lindex $idle 0]]
-    foreach j [lrange $idle 1 end] {
-        if {$j != [lindex $run end] + 1} break
+    # runs of idle cycles, each after the sum that it holds
+    set runs {}
+    set run {}
+    foreach j [concat $idle [list ""]] {
+        if {[llength $run] && ($j eq "" || $j != [lindex $run end] + 1)} {
+            set hold [list [cycles::require $held [lindex $run 0] "a held sum is read"]]
+            set hold_signs {}
+            foreach i $run {
+                lappend hold [cycles::require $held [expr {$i + 1}] "a held sum is read"]
+                lappend hold_signs [lindex $signs $i]
+            }
+            lappend runs [list $hold $hold_signs]
+            set run {}
+        }
         lappend run $j
     }
-    set first [lindex $run 0]
-    set hold [list [cycles::require $held $first "a held sum is read"]]
-    set hold_signs {}
-    foreach j $run {
-        lappend hold [cycles::require $held [expr {$j + 1}] "a held sum is read"]
-        lappend hold_signs [lindex $signs $j]
-    }
-    set leak [fit::leak $hold $hold_signs $offset $ota]
-    dict create gain $gain offset $offset tau $tau leak $leak transfers [llength $triples] hold [llength $run]
+    lassign [fit::leak $runs $ota] leak idle_charge
+    dict create gain $gain offset $offset tau $tau leak $leak idle_charge $idle_charge \
+        transfers [llength $triples] holds [llength $runs]
 }
 
 # palmac_model in Icarus on a pattern, the idle cycle included: held output
@@ -366,6 +367,7 @@ proc model::main {} {
     puts [format "offset_mv = %.3f" [expr {1000.0 * [dict get $fitted offset]}]]
     puts [format "tau_ns = %.3f" [expr {1e9 * [dict get $fitted tau]}]]
     puts [format "leak_pct = %.4f" [expr {100.0 * [dict get $fitted leak]}]]
+    puts [format "idle_charge_mv = %.3f" [expr {1000.0 * [dict get $fitted idle_charge]}]]
     puts [format "ota_offset_mv = %.4f" [expr {1000.0 * $ota}]]
     puts [format "comp_offset_mv = %.3f" [expr {1000.0 * $comp}]]
     puts "fire_mismatches = [llength $mismatched]"

@@ -55,18 +55,19 @@ proc fitted {pattern_path gain offset tau leak ota} {
     lassign [synthetic $pattern_path $gain $offset $tau $leak $ota] pattern rows held
     set result [model::fit_wave $pattern $rows $held $ota]
     list [format %.5f [expr {100 * [dict get $result gain]}]] [format %.4f [expr {1000 * [dict get $result offset]}]] \
-        [format %.3f [expr {1e9 * [dict get $result tau]}]] [format %.5f [expr {100 * [dict get $result leak]}]]
+        [format %.3f [expr {1e9 * [dict get $result tau]}]] [format %.5f [expr {100 * [dict get $result leak]}]] \
+        [format %.4f [expr {1000 * [dict get $result idle_charge]}]]
 }
 
 # fit of the parameters
 
 test fit-known-answer {gain, offset, time constant and leak come back from a column that follows the model} -body {
     fitted $cases/model_fit.pattern -0.015 0.002 8e-9 0.004 0.0005
-} -result {-1.50000 2.0000 8.000 0.40000}
+} -result {-1.50000 2.0000 8.000 0.40000 2.0000}
 
-test fit-signs {negative offset and gain of the other sign, a slower tail and no leak} -body {
-    fitted $cases/model_fit.pattern 0.02 -0.003 12e-9 0.0 -0.0008
-} -result {2.00000 -3.0000 12.000 0.00000}
+test fit-signs {negative offset and gain of the other sign, a slower tail and a small leak} -body {
+    fitted $cases/model_fit.pattern 0.02 -0.003 12e-9 0.001 -0.0008
+} -result {2.00000 -3.0000 12.000 0.10000 -3.0000}
 
 test fit-settling-apart {a slow tail is not counted twice in the gain error} -body {
     lassign [fitted $cases/model_fit.pattern 0.0 0.0 20e-9 0.0 0.0] gain
@@ -99,13 +100,35 @@ test fit-tau-flat {a step that never moves can't be timed} -body {
     fit::tau $rows
 } -returnCodes error -match glob -result {*too small to time*}
 
+test fit-leak-sign {a sum that grows each cycle is a negative leak, and both orders of the runs agree} -body {
+    set up {{0.3 0.309 0.318270} {1 -1}}
+    set down {{-0.3 -0.309 -0.318270} {-1 1}}
+    list [format %.4f [expr {100 * [lindex [fit::leak [list $up $down] 0.0] 0]}]] \
+        [format %.4f [expr {100 * [lindex [fit::leak [list $down $up] 0.0] 0]}]]
+} -result {-3.0000 -3.0000}
+
+test fit-leak-charge {a charge added each cycle whatever the sum stays out of the leak} -body {
+    set up {{0.3 0.2985 0.297015} {1 -1}}
+    set down {{-0.3 -0.2955 -0.291045} {-1 1}}
+    lassign [fit::leak [list $up $down] 0.0] leak charge
+    list [format %.4f [expr {100 * $leak}]] [format %.4f [expr {1000 * $charge}]]
+} -result {1.0000 1.5000}
+
+test fit-leak-one-level {holds at one level can't separate the leak from a charge} -body {
+    fit::leak {{{0.3 0.301 0.302} {1 -1}}} 0.0
+} -returnCodes error -match glob -result {*span too little*}
+
 test fit-leak-garbled {a held output that is not a number fails} -body {
-    fit::leak {0.5 nan 0.49} {1 -1} 0.0 0.0
+    fit::leak {{{0.5 nan 0.49} {1 -1}} {{-0.5 -0.5 -0.49} {1 -1}}} 0.0
 } -returnCodes error -match glob -result {*garbled*}
 
 test fit-transfers-one-point {one transfer can't give a line} -body {
-    fit::transfers {{0.5 0.49 1}} 0.0 1e-9
+    fit::transfers {{0.0 0.001 1}} 0.0 1e-9
 } -returnCodes error -match glob -result {*fewer than two*}
+
+test fit-transfers-no-zero {transfers with no zero sum give no offset} -body {
+    fit::transfers {{0.5 0.49 1} {-0.5 -0.49 -1}} 0.0 1e-9
+} -returnCodes error -match glob -result {*zero sum*}
 
 # comparison
 
@@ -161,7 +184,7 @@ test fit-missing-wave {a fit run that wrote no waveform fails} -body {
 
 test chops {chop is low through reset and toggles from the first cycle after it} -body {
     model::chops [pattern::read $cases/model_fit.pattern]
-} -result {-1 -1 1 -1 1 -1 1 -1 1 -1 1 -1}
+} -result {-1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1}
 
 # the model in Icarus
 
