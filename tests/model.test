@@ -178,6 +178,10 @@ test ngspice-error {an error line in a log voids the run} -body {
     llength [model::failures $text]
 } -result 1
 
+test ngspice-clean {a log with no error line passes} -body {
+    llength [model::failures "Circuit: palmac column\nNo. of Data Rows : 614\ntrip_mv = -1.42212\nNote: Simulation executed from .control section\n"]
+} -result 0
+
 test fit-missing-wave {a fit run that wrote no waveform fails} -body {
     cycles::read_wave [file join $cases no_such_wave.txt]
 } -returnCodes error -match glob -result {*cannot read*}
