@@ -82,7 +82,9 @@ proc fit::ota {first flipped} {
 # that settles, so that the model does not count settling twice. The offset
 # is the mean of the transfers whose sum is zero, since the ends of full
 # scale compress unequally and would pull the line's intercept away from
-# the charge that a cycle injects.
+# the charge that a cycle injects. That charge depends on whether each
+# input's switches are through, crossed or parked, so the zero sums should
+# cover all three alike.
 proc fit::transfers {triples ota_offset tau} {
     set points {}
     set zero {}
