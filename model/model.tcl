@@ -264,7 +264,7 @@ proc model::fit_wave {pattern rows held ota} {
             lappend runs [list $hold $hold_signs]
             set run {}
         }
-        lappend run $j
+        if {$j ne ""} {lappend run $j}
     }
     lassign [fit::leak $runs $ota] leak idle_charge
     dict create gain $gain offset $offset tau $tau leak $leak idle_charge $idle_charge \
