@@ -145,8 +145,10 @@ MC_CORNERS ?= ss_cold ss_hot
 plots:
 	tclsh tools/plots.tcl -mc "$(MC_CORNERS)" doc $(RUNS)
 
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# the fit and the 32-cycle comparison at one corner, with signoff's status kept
+model: check-corner all
+	@status=0; signoff sim $(CONFIG) model --corner $(corner) $(at) --out build/signoff/model-$(corner) || status=$$?; \
+	cat build/signoff/model-$(corner)/spec/model/*/command.log && exit $$status
 
 clean:
 	rm -rf build

@@ -29,11 +29,9 @@ test sweep-model-missing {make sweep-model stops on a corner whose run printed n
     list $status [string match "*prints no leak_pct*" $output]
 } -result {1 1}
 
-foreach target {model} {
-    test not-built-$target "make $target says that it is not built and fails" -body {
-        lassign [run_make $target] status output
-        list $status [string match "*not built yet*" $output]
-    } -result {1 1}
-}
+test model-unknown-corner {make model refuses a corner that does not exist before it simulates} -body {
+    lassign [run_make model CORNER=nokit] status output
+    list $status [string match "*no corner 'nokit'*" $output]
+} -result {1 1}
 
 cleanupTests
