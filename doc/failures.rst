@@ -297,3 +297,38 @@ A dry run of make sweep started the long records.
 Test files redefined each other's helpers.
   tests/all.tcl runs every file in one interpreter, so a helper procedure of one file replaced
   another's of the same name. Each file's helpers now have names of their own.
+
+Model
+-----
+
+The model missed 1 % with its offset from a straight line and its leak from one hold.
+  Fitted from the intercept of six single-cycle transfers, one 0.55 V hold and a fit deck at a
+  0.9 V threshold, it read 1.68 % at tt and 4.42 % at ss_cold. At ss_cold the two full-scale
+  ends compress unequally, so the intercept came out at -2.1 mV, and the leak read -2.84 % at
+  tt against about -2.4 % in the comparison.
+
+An offset from a zero-sum transfer carried an even-order term.
+  Inputs of +/-0.3 V that sum to zero gave +2.1 mV at ss_cold, and the leak, still fitted at
+  the 0.9 V threshold, read -2.53 % (3.63 % at ss_cold). The fit deck now runs at the
+  comparison's 0.4 V threshold and takes the offset at zero input.
+
+One offset can't stand for every switch state.
+  Zero-input transfers leave +1.9 mV with the switches through, -0.2 mV crossed and -0.1 mV
+  parked at ss_cold, and the model adds one mean each cycle, the parked hold cycles included.
+  The offset now averages the three states, which leaves 1.035 % at ss_cold. At ss_hot the
+  held sum grows much less near -1 V than the fitted leak says, and the model misses by
+  2.39 %.
+
+The held sum grows in a hold.
+  Every corner fits a negative leak (-1.8 to -2.7 % a cycle). In the model's pattern at tt an
+  eight-cycle hold climbs from 0.231 to 0.279 V, where the plan expected a loss of about 0.2 %
+  a cycle. No locked row sees it, since the column bench holds 0.15 V for nine cycles. Its
+  cause is being traced.
+
+The model bench could not find its patterns.
+  signoff starts a command in the project's root but the bench changes into its run folder,
+  so the patterns are now found from the script's own place.
+
+The model's tests left a folder in the project's root.
+  tcltest's temporary directory is the current one, so the Icarus runs of the tests now go
+  under build/tests.
