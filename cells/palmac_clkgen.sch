@@ -23,6 +23,8 @@ T {gap delay: 58 kohm and 50 fF,
 at least 1 ns at ff_hot} 240 1460 0 0 0.15 0.15 {}
 T {strobe, sequencer clock and reset window after phi1 rises} 120 1480 0 0 0.2 0.2 {}
 T {3 ns to strobe} 180 1820 0 0 0.15 0.15 {}
+T {strobe ends at seqclk, so the comparator's reset kick has settled on the held
+output before the chop edge in the gap; a fourth nor input as the other three} 260 1840 0 0 0.15 0.15 {}
 T {7 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
 T {10 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
 T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 0 0.15 0.15 {}
@@ -141,7 +143,9 @@ N 220 2050 220 2060 {}
 N 220 2120 220 2140 {}
 N 220 2140 320 2140 {}
 N 320 2140 420 2140 {}
-N 420 2140 500 2140 {}
+N 420 2140 480 2140 {}
+N 480 2140 500 2140 {}
+N 220 1910 220 1920 {}
 N 540 2090 540 2190 {}
 N 580 2120 580 2160 {}
 N 500 2140 540 2140 {}
@@ -444,7 +448,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 2090 0 0 {name=M24pc L=0.15 W=1.5 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 200 2170 0 0 {name=M24na L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2170 0 0 {name=M24nb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2170 0 0 {name=M24nc L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1920 0 0 {name=l124 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1880 0 0 {name=M24pd L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1850 0 0 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 220 1880 0 1 {name=l390 lab=vdd}
+C {devices/lab_pin.sym} 180 1880 0 0 {name=l391 lab=seqclk}
 C {devices/lab_pin.sym} 220 1950 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 220 2020 0 1 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 220 2090 0 1 {name=l127 lab=vdd}
@@ -461,6 +468,10 @@ C {devices/lab_pin.sym} 320 2170 0 1 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 420 2200 0 0 {name=l138 lab=vss}
 C {devices/lab_pin.sym} 420 2170 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 500 2140 0 1 {name=l140 lab=strobe_i}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2170 0 0 {name=M24nd L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2170 0 0 {name=l392 lab=seqclk}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l393 lab=vss}
+C {devices/lab_pin.sym} 480 2170 0 1 {name=l394 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 560 2090 0 0 {name=M25p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 2190 0 0 {name=M25n L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 2060 0 0 {name=l141 lab=vdd}
