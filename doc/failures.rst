@@ -319,11 +319,17 @@ One offset can't stand for every switch state.
   held sum grows much less near -1 V than the fitted leak says, and the model misses by
   2.39 %.
 
-The held sum grows in a hold.
-  Every corner fits a negative leak (-1.8 to -2.7 % a cycle). In the model's pattern at tt an
-  eight-cycle hold climbs from 0.231 to 0.279 V, where the plan expected a loss of about 0.2 %
-  a cycle. No locked row sees it, since the column bench holds 0.15 V for nine cycles. Its
-  cause is being traced.
+The held sum grew in a hold.
+  Every corner fitted a negative leak (-1.8 to -2.7 % a cycle). In the model's pattern at tt
+  an eight-cycle hold climbed from 0.231 to 0.279 V, where the plan expected a loss of about
+  0.2 % a cycle, and over a 63-cycle window a held 0.25 V would have reached the largest
+  threshold. No locked row saw it, since the column bench holds 0.15 V for nine cycles. The
+  strobe ended with phase 1, so the comparator's reset kicked the held output by about 17 mV
+  (and the summing nodes by 7 mV) just before the chop edge in the gap, and the chopper
+  swapped the pair's gates while the loop was still recovering. With the chopper held, the
+  same hold lost 0.32 % a cycle, and with break-before-make chop edges it still gained 3.5 %.
+  The strobe now ends at seqclk, 27.6 to 39.0 ns before phase 1 ends, and the hold loses
+  0.57 % a cycle at tt.
 
 The model bench could not find its patterns.
   signoff starts a command in the project's root but the bench changes into its run folder,
