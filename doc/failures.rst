@@ -338,3 +338,9 @@ The model bench could not find its patterns.
 The model's tests left a folder in the project's root.
   tcltest's temporary directory is the current one, so the Icarus runs of the tests now go
   under build/tests.
+
+The model missed at ss_hot after a negative full-scale cycle.
+  With the strobe ending at seqclk the model meets 1 % at tt, ss_cold and ff_hot (0.28 to
+  0.66 %), but at ss_hot the three cycles after -1.0 V land 12 to 20 mV above the model
+  (2.02 %). The OTA's gain at the swing ends is 29.5 dB there, so a transfer that ends near
+  full scale leaves charge that the model's one gain term cannot carry.
