@@ -127,6 +127,72 @@ source has not been traced. The zero record misses its limit and is listed in
 For the zero record it reads signoff's verdict line, because `signoff sim` exits 0 when a row
 with samples is missed (listed in `signoff/pending` as a tool item).
 
+Model
+-----
+
+rtl/palmac_model.sv is a real-number model of the column around the same sequencer RTL. Each
+cycle the held output becomes
+
+    out = (1 - leak) * out + (1 + gain_error) * settled * sum(w_i * v_i) / 7 + offset +/- ota_offset
+
+where settled = 1 - exp(-t2 / tau) is the share of the transfer that settles in phase 2 and the
+sign of ota_offset follows the chop state. The comparator decides against the threshold plus
+comp_offset, and the model raises floor_violation when the running sum goes below -1.03 V.
+
+The parameters come from block runs at the same corner, never from the column run that the
+model is compared with (model/fit.tcl): gain error from the straight line through six
+single-cycle transfers, divided by the share that settles; offset from zero-input transfers with
+the switches through, crossed and parked; tau from the tail of a full-scale step with phase 2
+stretched; leak from holds of both signs; ota_offset from the OTA alone in both chop states; and
+comp_offset from the comparator's trip point. The model bench (model/model.tcl) then runs the
+model and a transistor column on one 32-cycle pattern (benches/patterns/model.pattern) and
+prints the largest difference of the held outputs read before each strobe.
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain_error, % | -1.12 | -1.15 | -2.13 | -1.56 |
+| offset, mV | 0.215 | 0.344 | 0.103 | 0.292 |
+| tau, ns | 4.26 | 7.56 | 5.53 | 3.08 |
+| leak, % a cycle | 0.554 | 0.506 | 0.526 | 0.627 |
+| ota_offset, mV | 0 | 0 | 0 | 0 |
+| comp_offset, mV | -1.422 | -0.861 | -1.263 | -2.155 |
+| model against transistors, % of 1 V (limit 1) | 0.28 | 0.66 | 2.02, missed | 0.39 |
+
+These are model figures fitted on the schematic leaves with the extracted array, from the model
+bench at each corner (`signoff sim signoff/palmac.toml model --corner C`) on this version. The
+nominal OTA offset is zero and shows only with mismatch. At ss_hot the three cycles after the
+-1.0 V full-scale cycle land 12 to 20 mV above the model, because the OTA's gain at the swing
+ends (29.5 dB there) loses charge that one linear gain term does not carry.
+
+`make sweep` also runs the model's long records at each corner's fitted parameters
+(`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs). The single-input
+linearity over every input and weight only echoes the fitted gain (-1.12 to -2.15 %), since the
+model is linear by construction and its nominal ota_offset is zero (INL 0.0001 % of 1 V, the
+print resolution). Over 1260 random cycles in 63-cycle windows, the fitted column fires 2 to 31
+times differently from the ideal one (81, 26 and 10 ideal firings at thresholds of 0.1, 0.4 and
+0.8 V), mostly through its leak, and its running sum differs from the ideal one by up to 0.8 V.
+
+Sequencer
+---------
+
+palmac_seq goes through the stock OpenROAD flow for sky130hd (`make flow`, flow/run.tcl),
+synthesised with Yosys's read_slang, and is timed on its routed design with its extracted
+parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a
+5 % derate. Its clock is seqclk; dec arrives 7 to 15 ns after the column's clk and the outputs
+settle within 5 ns of seqclk (flow/constraint.sdc).
+
+| Row | Limit | Figure |
+|---|---|---|
+| Setup slack, worse of slow and fast (flow), ns | at least 0 | 1.857 (slow) |
+| Hold slack, worse of slow and fast (flow), ns | at least 0 | 0.291 (fast) |
+| Detailed-routing violations (flow) | 0 | 0 |
+| Failures of the sequencer's bench around the model (seq) | 0 | 0 |
+
+The bench (tb/palmac_model_tb.sv) runs directed cases (consecutive firings, a timeout right
+after a firing, rst_n during an accumulation, a sum exactly at the threshold, a running sum down
+to -1.03 V and back) and 1200 random cycles with a fixed seed, checks every output against a
+reference computed in the bench, and fails on any unknown output after reset.
+
 Pins
 ----
 
@@ -153,7 +219,9 @@ at every corner (clkgen bench, row weight_hold). The dot bench changes them at b
 window.
 
 The sequencer runs on seqclk, 10 ns after phase 1 begins at tt. In each cycle the comparator
-strobes the output held from the cycle before. A decision above the threshold sets fire for one
+strobes the output held from the cycle before, and its strobe ends at seqclk, 27.6 to 39.0 ns
+before phase 1 ends, so the kick of its reset has settled on the held output before the chop
+edge in the gap. A decision above the threshold sets fire for one
 cycle and clears the feedback capacitors in the reset window of the same cycle, which opens
 20 ns after phase 1 begins and closes with it. The input sampled in that cycle then integrates
 onto the cleared capacitors, so no input is lost. After window cycles without a firing the
