@@ -32,7 +32,9 @@ covers it.
      - Gain of at least 75 dB is the budget, and the model will carry a leak term fitted from a
        hold run.
      - column bench: a sum held for nine cycles, with the leak a cycle printed (leak_pct). The
-       model's hold run is open.
+       model fits its leak from holds of both signs at every corner, and row hold_leak holds it
+       between 0 and 1 % a cycle (0.51 to 0.63 %). A held sum grew 1.8 to 2.7 % a cycle until
+       the strobe was made to end at seqclk (doc/failures.rst).
    * - R3
      - The OTA offset is integrated every cycle, about 42 mV sigma after ten cycles.
      - High
@@ -80,7 +82,8 @@ covers it.
      - The sampled noise is about 0.45 mV, not 0.3 mV.
      - Low
      - None for now. The row is a stretch and gates nothing, and meeting it needs about twice the
-       capacitance.
+       capacitance. The sampling term now reads the charge across the 24 units of a side, so
+       the bottom-plate switches are in it (0.37 to 0.53 mV in all).
      - noise bench, printed at every corner.
    * - S1
      - rst_n did not clear the integrator, so charge held across a reset could make a false
@@ -160,5 +163,7 @@ covers it.
      - The single-cycle error was not split into its causes.
      - Medium
      - The dot and mc benches print gain error, offset and the largest residual of a
-       straight-line fit.
-     - tools/cycles.tcl test with a gain of 0.98 and 5 mV of offset.
+       straight-line fit. The model takes its gain error from six single-cycle transfers and its
+       offset from zero-input transfers in every switch state, at each corner.
+     - tools/cycles.tcl test with a gain of 0.98 and 5 mV of offset; the model bench at every
+       corner (row model_error) and the fit's tests in tests/model.test.
