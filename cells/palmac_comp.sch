@@ -21,8 +21,8 @@ T {gate reset: lvt 8 / 16 um} 500 -370 0 0 0.15 0.15 {}
 T {output and cross capacitors: 22 x 22 um, about 1 pF,
 four times the pair's gate, so a gate sees 0.43 of
 (threshold - output) and the pair's offset grows by 2.3} -1160 -260 0 0 0.15 0.15 {}
-T {plate to output: lvt 8 / 16 um, 1 pF follows
-the output within 2.3 ns at mid-rail at ss_cold} -1700 60 0 0 0.15 0.15 {}
+T {plate to output: lvt 8 / 16 um, 2.3 ns with
+the 1 pF plate at mid-rail at ss_cold} -1700 60 0 0 0.15 0.15 {}
 T {plate to threshold: lvt 12 / 24 um,
 settled before fire at ss_cold} -1340 110 0 0 0.15 0.15 {}
 T {cross plate: the same pair, always on, so
