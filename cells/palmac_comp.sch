@@ -8,7 +8,8 @@ T {capacitive front end} -1680 -620 0 0 0.3 0.3 {}
 T {while strobe is low each gate sits at mid and its output plate follows outp or outn.
 strobe releases the gates, move then puts the output plates on the thresholds and fire
 strobes the pair, so each gate steps by (threshold - output) x 0.43 and the outputs'
-common mode reaches the pair only as common mode} -1680 -590 0 0 0.15 0.15 {}
+common mode reaches the pair only as common mode. The output plates rejoin the
+outputs inside phase 2, once the integrator's switches and chopper have settled} -1680 -590 0 0 0.15 0.15 {}
 T {strongarm} -60 -560 0 0 0.3 0.3 {}
 T {set-reset latch} 2200 -560 0 0 0.3 0.3 {}
 T {strobe timing} -1540 160 0 0 0.3 0.3 {}
@@ -52,8 +53,13 @@ decides before seqclk} -880 410 0 0 0.15 0.15 {}
 T {fire driver: 4 / 2 um into
 the precharge and tail gates} -240 410 0 0 0.15 0.15 {}
 T {moveb: 6 / 3 um as move} -1540 690 0 0 0.15 0.15 {}
-T {hold: nor of strobe and fire, so the gates are
-released first and held again last; small devices} -1240 720 0 0 0.15 0.15 {}
+T {plate return: four more slow stages keep move high for
+about 5 ns after strobe falls, so the plates' kick lands in
+phase 2 and not in the gap where the chopper switches} -720 690 0 0 0.15 0.15 {}
+T {move: nor of strobed and slow8,
+small, into the move driver} -60 720 0 0 0.15 0.15 {}
+T {hold: nor of strobe and move, so the gates are released
+first and held again after the plates return; small devices} -1240 720 0 0 0.15 0.15 {}
 T {holdb: 2 / 1 um into
 the reset pmos gates} -920 690 0 0 0.15 0.15 {}
 T {wire-load estimates: 40 fF on each plate (bottom plate and switch wiring), 5 fF on the gates and mid,
@@ -176,18 +182,10 @@ N -1360 310 -1360 360 {lab=strobeb}
 N -1380 310 -1360 310 {lab=strobeb}
 N -1320 290 -1320 310 {lab=strobed}
 N -1320 310 -1320 330 {lab=strobed}
-N -1320 310 -1200 310 {lab=strobed}
-N -1200 260 -1200 310 {lab=strobed}
-N -1200 310 -1200 360 {lab=strobed}
-N -1160 290 -1160 310 {lab=strobedb}
-N -1160 310 -1160 330 {lab=strobedb}
-N -1160 310 -1040 310 {lab=strobedb}
 N -1040 260 -1040 310 {lab=strobedb}
 N -1040 310 -1040 360 {lab=strobedb}
 N -1000 290 -1000 310 {lab=move}
 N -1000 310 -1000 330 {lab=move}
-N -1000 310 -960 310 {lab=move}
-N -960 310 -880 310 {lab=move}
 N -880 260 -880 310 {lab=move}
 N -880 310 -880 360 {lab=move}
 N -840 290 -840 310 {lab=slow1}
@@ -231,6 +229,31 @@ N -920 520 -920 570 {lab=hold}
 N -920 570 -920 620 {lab=hold}
 N -880 550 -880 570 {lab=holdb}
 N -880 570 -880 590 {lab=holdb}
+N -720 520 -720 570 {lab=slow4}
+N -720 570 -720 620 {lab=slow4}
+N -680 550 -680 570 {lab=slow5}
+N -680 570 -680 590 {lab=slow5}
+N -680 570 -560 570 {lab=slow5}
+N -560 520 -560 570 {lab=slow5}
+N -560 570 -560 620 {lab=slow5}
+N -520 550 -520 570 {lab=slow6}
+N -520 570 -520 590 {lab=slow6}
+N -520 570 -400 570 {lab=slow6}
+N -400 520 -400 570 {lab=slow6}
+N -400 570 -400 620 {lab=slow6}
+N -360 550 -360 570 {lab=slow7}
+N -360 570 -360 590 {lab=slow7}
+N -360 570 -240 570 {lab=slow7}
+N -240 520 -240 570 {lab=slow7}
+N -240 570 -240 620 {lab=slow7}
+N -200 550 -200 570 {lab=slow8}
+N -200 570 -200 590 {lab=slow8}
+N -20 490 -20 530 {lab=#net12}
+N -20 590 -20 610 {lab=movein}
+N -20 610 -20 630 {lab=movein}
+N -20 610 50 610 {lab=movein}
+N 50 610 120 610 {lab=movein}
+N 120 610 120 630 {lab=movein}
 C {devices/ipin.sym} -1900 -560 0 0 {name=p1 lab=outp}
 C {devices/ipin.sym} -1900 -530 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} -1900 -500 0 0 {name=p3 lab=thp}
@@ -411,19 +434,13 @@ C {devices/lab_pin.sym} -1320 260 0 1 {name=l124 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1340 360 0 0 {name=M31n L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1320 360 0 1 {name=l125 lab=vss}
 C {devices/lab_pin.sym} -1320 390 0 0 {name=l126 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1180 260 0 0 {name=M32p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1160 230 0 0 {name=l127 lab=vdd}
-C {devices/lab_pin.sym} -1160 260 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -1180 360 0 0 {name=M32n L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1160 360 0 1 {name=l129 lab=vss}
-C {devices/lab_pin.sym} -1160 390 0 0 {name=l130 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1020 260 0 0 {name=M33p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 230 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} -1000 260 0 1 {name=l132 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1020 360 0 0 {name=M33n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1000 360 0 1 {name=l133 lab=vss}
 C {devices/lab_pin.sym} -1000 390 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} -960 310 0 1 {name=l135 lab=move}
+C {devices/lab_pin.sym} -1000 310 0 1 {name=l135 lab=move}
 C {sky130_fd_pr/pfet_01v8.sym} -860 260 0 0 {name=M35p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -840 230 0 0 {name=l136 lab=vdd}
 C {devices/lab_pin.sym} -840 260 0 1 {name=l137 lab=vdd}
@@ -474,14 +491,14 @@ C {devices/lab_pin.sym} -1220 460 0 0 {name=l167 lab=strobe}
 C {devices/lab_pin.sym} -1180 430 0 0 {name=l168 lab=vdd}
 C {devices/lab_pin.sym} -1180 460 0 1 {name=l169 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 560 0 0 {name=M41pb L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1220 560 0 0 {name=l170 lab=fire}
+C {devices/lab_pin.sym} -1220 560 0 0 {name=l170 lab=move}
 C {devices/lab_pin.sym} -1180 560 0 1 {name=l171 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 660 0 0 {name=M41na L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1220 660 0 0 {name=l172 lab=strobe}
 C {devices/lab_pin.sym} -1180 660 0 1 {name=l173 lab=vss}
 C {devices/lab_pin.sym} -1180 690 0 0 {name=l174 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1060 660 0 0 {name=M41nb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1080 660 0 0 {name=l175 lab=fire}
+C {devices/lab_pin.sym} -1080 660 0 0 {name=l175 lab=move}
 C {devices/lab_pin.sym} -1040 660 0 1 {name=l176 lab=vss}
 C {devices/lab_pin.sym} -1040 690 0 0 {name=l177 lab=vss}
 C {devices/lab_pin.sym} -1110 610 0 1 {name=l178 lab=hold}
@@ -550,3 +567,49 @@ C {devices/lab_pin.sym} 200 830 0 0 {name=l220 lab=vss}
 C {devices/capa.sym} 300 800 0 0 {name=Cwire_decb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l221 lab=decb}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} -1320 310 0 1 {name=l223 lab=strobed}
+C {devices/lab_pin.sym} -1040 310 0 0 {name=l224 lab=movein}
+C {devices/lab_pin.sym} -880 310 0 0 {name=l225 lab=strobed}
+C {devices/lab_pin.sym} -360 310 0 1 {name=l226 lab=slow4}
+C {sky130_fd_pr/pfet_01v8.sym} -700 520 0 0 {name=M43p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 490 0 0 {name=l227 lab=vdd}
+C {devices/lab_pin.sym} -680 520 0 1 {name=l228 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -700 620 0 0 {name=M43n L=1.2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 620 0 1 {name=l229 lab=vss}
+C {devices/lab_pin.sym} -680 650 0 0 {name=l230 lab=vss}
+C {devices/lab_pin.sym} -720 570 0 0 {name=l231 lab=slow4}
+C {sky130_fd_pr/pfet_01v8.sym} -540 520 0 0 {name=M44p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -520 490 0 0 {name=l232 lab=vdd}
+C {devices/lab_pin.sym} -520 520 0 1 {name=l233 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -540 620 0 0 {name=M44n L=1.2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -520 620 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} -520 650 0 0 {name=l235 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -380 520 0 0 {name=M45p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -360 490 0 0 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} -360 520 0 1 {name=l237 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -380 620 0 0 {name=M45n L=1.2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -360 620 0 1 {name=l238 lab=vss}
+C {devices/lab_pin.sym} -360 650 0 0 {name=l239 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -220 520 0 0 {name=M46p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -200 490 0 0 {name=l240 lab=vdd}
+C {devices/lab_pin.sym} -200 520 0 1 {name=l241 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -220 620 0 0 {name=M46n L=1.2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -200 620 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} -200 650 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} -200 570 0 1 {name=l244 lab=slow8}
+C {sky130_fd_pr/pfet_01v8.sym} -40 460 0 0 {name=M32pa L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 460 0 0 {name=l245 lab=strobed}
+C {devices/lab_pin.sym} -20 430 0 0 {name=l246 lab=vdd}
+C {devices/lab_pin.sym} -20 460 0 1 {name=l247 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -40 560 0 0 {name=M32pb L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 560 0 0 {name=l248 lab=slow8}
+C {devices/lab_pin.sym} -20 560 0 1 {name=l249 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -40 660 0 0 {name=M32na L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -60 660 0 0 {name=l250 lab=strobed}
+C {devices/lab_pin.sym} -20 660 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} -20 690 0 0 {name=l252 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 660 0 0 {name=M32nb L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 660 0 0 {name=l253 lab=slow8}
+C {devices/lab_pin.sym} 120 660 0 1 {name=l254 lab=vss}
+C {devices/lab_pin.sym} 120 690 0 0 {name=l255 lab=vss}
+C {devices/lab_pin.sym} 50 610 0 1 {name=l256 lab=movein}
