@@ -133,9 +133,13 @@ covers it.
    * - C4
      - The four-input StrongARM's threshold follows the output common mode.
      - High
-     - Open. Three sampled-threshold comparators broke comp_offset at ff_hot.
-     - thresh bench (row threshold_misses, every corner); dot and mc print the decisions on
-       outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
+     - A two-input StrongARM behind a capacitive front end: each gate, reset to half supply,
+       is coupled by 1 pF to its output and by 1 pF to the other threshold, and at the strobe
+       the output plate moves to its own threshold, so the output common mode reaches the pair
+       only as common mode. Three sampled-threshold comparators before it broke comp_offset at
+       ff_hot (doc/failures.rst).
+     - thresh bench (row threshold_misses, every corner, 0 wrong); comp_offset at every corner;
+       dot and mc print the decisions on outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
    * - C5
      - Charge that does not pass through the OTA, and the OTA offset, add up every cycle.
      - High

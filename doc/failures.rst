@@ -139,8 +139,32 @@ The four-input StrongARM follows the output common mode.
   tried three times. With its plates held on the outputs the tail's kick came back through
   switches at different voltages (48 mV at a 0.8 V threshold). With floating plates, release
   charge and slow plate settling near 1 V left 0 to 3 misses and comp_offset rose to 4.41 mV at
-  ff_hot. A front end of twice the size gave 4.35 mV. The four-input comparator stays, and
-  the row threshold_misses is open.
+  ff_hot. A front end of twice the size gave 4.35 mV. A capacitive front end on a two-input
+  StrongARM replaced it (below).
+
+One capacitor a gate let the tail's kick split the gates.
+  With one plate a gate, moved from the output to the threshold at the strobe, 4 of 12
+  decisions were wrong at tt: the tail's kick came back through the plate switches at thp and
+  thn (1.0 and 0.6 V) at different rates, and the gates split by up to 40 mV during the
+  decision. Each gate now has a second, cross-connected capacitor on the other threshold
+  through an equal switch that is always on.
+
+Plates moved to vcm for the decision starved their switches at ss_cold.
+  A 1/2 um switch pair at 0.8 V on 1.6 V and -40 C is about 46 kohm, and the plates were up to
+  330 mV off when the pair fired (6 of 12 wrong at ss_cold). The output plate now steps only
+  from its output to its own threshold, through 8/16 um low-Vt pairs.
+
+Gates reset to vdd gave 7.84 mV of offset at ff_hot.
+  About 1.4 V of pair overdrive made the latch's mismatch count. The gates are reset to half
+  supply from a 2 x 50/0.35 um res_high_po divider.
+
+A larger latch bought no offset.
+  An 8/1 um latch gave 1.95 mV against 1.84 mV at tt, and a 1 mV decision took 6.9 ns against
+  7.1 ns to seqclk. The latch stays 4/0.5 um.
+
+Plates returned as the strobe fell pulled the held sum toward the threshold.
+  Their kick landed in the gap where the chopper switches and moved the held sum about 35 mV a
+  cycle (column_fires 6 wrong at tt). The plates now stay on the thresholds about 5 ns longer.
 
 The tail-switched StrongARM kicked 107 mV onto the held output.
   The tail switch draws about 100 fC from the 32 um2 gates, and the threshold lines and the
