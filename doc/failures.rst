@@ -33,6 +33,18 @@ The gain-boosted OTA lost its phase margin in hold and reset.
   near 200 MHz, reverted), and 0.6 pF on each output with wider chopper gates (30.7 deg at
   ss_hot, settling 81.3 ns at ss_cold). The design did not land, and the first-cut OTA stays.
 
+A two-stage OTA met the gain but lost settling and the reset.
+  A fourth attempt put a Miller-compensated output stage (pfet_01v8_lvt drivers, 200 uA a side,
+  1.4 pF and 0.7 kohm) behind the chopped folded cascode, with a common-mode loop of its own on
+  the first stage. On the schematic it reached 84.5 to 88.0 dB over the swing and 78.5 to
+  86.4 dB at the edges at tt, ss_hot and ff_hot, with unity phase margin 50.6 to 60.1 deg and
+  1.045 mA at tt. The Miller capacitors lowered the integrating crossover from 50 to 37 MHz at
+  tt, so settle went from 55.9 to 71.8 ns at ss_cold, and the first stage's slew (about
+  140 V/us) did not clear a full-scale output in reset, which left the summing nodes 84 mV
+  apart: dot read 13.3 % at ss_cold and 20.9 % at ss_hot. About twice the current would be
+  needed, which the supply row does not allow, and the stability deck did not converge at
+  ss_cold. The design did not land.
+
 The boosted OTA's offset was 5.37 mV sigma.
   Its top sources and sinks sit only 15 to 45 mV above Vdsat, so each booster's input offset
   becomes a current error that the chopper of the input pair does not reach. Booster pairs of
