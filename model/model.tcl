@@ -185,7 +185,7 @@ repeat 13
   set middle = "$&mid"
   alterparam x = $middle
   reset
-  tran 20p 20n
+  tran 20p 12n
   let final = v(dec)[length(v(dec)) - 1]
   if final gt $supply / 2
     set hi = $middle
