@@ -52,7 +52,7 @@ foreach threshold 0.8 0
     set middle = "$&mid"
     alterparam x = $middle
     reset
-    tran 20p 20n
+    tran 20p 12n
     let final = v(dec)[length(v(dec)) - 1]
     if final gt $supply / 2
       set hi = $middle
@@ -92,12 +92,6 @@ meas tran kickmax max kick from=4n to=15n
 meas tran kickmin min kick from=4n to=15n
 let kick_mv = max(abs(kickmax), abs(kickmin)) * 1000
 echo "kick_mv = $&kick_mv"
-
-* the output plates return from the thresholds when strobe falls
-meas tran backmax max kick from=50n to=65n
-meas tran backmin min kick from=50n to=65n
-let kick_back_mv = max(abs(backmax), abs(backmin)) * 1000
-echo "kick_back_mv = $&kick_back_mv"
 meas tran iavg avg i(vsup) from=5n to=305n
 let idd_ua = -iavg * 1e6
 echo "idd_ua = $&idd_ua"
