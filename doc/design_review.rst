@@ -128,18 +128,18 @@ covers it.
      - The output stacks have no headroom at the swing ends at 1.6 V.
      - High
      - Open. A gain-boosted folded cascode with replica shifts met the gain at three corners
-       but lost unity_phase_margin (doc/failures.rst).
+       but lost unity_phase_margin, and a two-stage OTA with Miller compensation met it but
+       lost settling and the reset of a full-scale output (doc/failures.rst).
      - stab bench at every corner; the gain rows come with an OTA that meets them.
    * - C4
      - The four-input StrongARM's threshold follows the output common mode.
      - High
-     - A two-input StrongARM behind a capacitive front end: each gate, reset to half supply,
-       is coupled by 1 pF to its output and by 1 pF to the other threshold, and at the strobe
-       the output plate moves to its own threshold, so the output common mode reaches the pair
-       only as common mode. Three sampled-threshold comparators before it broke comp_offset at
-       ff_hot (doc/failures.rst).
-     - thresh bench (row threshold_misses, every corner, 0 wrong); comp_offset at every corner;
-       dot and mc print the decisions on outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
+     - Open. Three sampled-threshold comparators broke comp_offset at ff_hot. A capacitive front
+       end on a two-input StrongARM met the row at every corner with comp_offset at 1.71 to
+       2.07 mV, but its output plates loaded the outputs through phase 2 (dot at ss_cold 2.02 to
+       3.56 %), so it did not land (doc/failures.rst).
+     - thresh bench (row threshold_misses, every corner); dot and mc print the decisions on
+       outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
    * - C5
      - Charge that does not pass through the OTA, and the OTA offset, add up every cycle.
      - High

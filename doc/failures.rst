@@ -151,8 +151,18 @@ The four-input StrongARM follows the output common mode.
   tried three times. With its plates held on the outputs the tail's kick came back through
   switches at different voltages (48 mV at a 0.8 V threshold). With floating plates, release
   charge and slow plate settling near 1 V left 0 to 3 misses and comp_offset rose to 4.41 mV at
-  ff_hot. A front end of twice the size gave 4.35 mV. A capacitive front end on a two-input
-  StrongARM replaced it (below).
+  ff_hot. A front end of twice the size gave 4.35 mV. A fourth attempt, a capacitive front end
+  on a two-input StrongARM (below), met the row but was taken out, and the four-input
+  comparator stays with the row open.
+
+A capacitive front end met the threshold but loaded the outputs.
+  Each gate, reset to half supply, was coupled by 1 pF to its output and by 1 pF to the other
+  threshold, and the output plate moved to its own threshold at the strobe. threshold_misses
+  read 0 at every corner and comp_offset 1.71 to 2.07 mV. But the output plates followed the
+  outputs whenever the strobe was low, so each output carried 1 pF more through phase 2: at
+  ss_cold dot went from 2.02 to 3.56 % and settle from 56.6 to 74.7 ns. The plates must join
+  the outputs only in phase 1, which needs a phase input that the comparator does not have
+  yet. Its own attempts follow.
 
 One capacitor a gate let the tail's kick split the gates.
   With one plate a gate, moved from the output to the threshold at the strobe, 4 of 12

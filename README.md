@@ -236,13 +236,12 @@ after release is the one sampled in that cycle.
 The running sum between resets must stay above -1.03 V. Below that the outputs clip, charge
 stays behind on the sampling capacitors, and a later cycle can fire wrongly.
 
-The comparator is a two-input StrongARM behind a capacitive front end. While the strobe is low
-each gate is held at half supply and one of its two 1 pF plates follows an output; at the strobe
-the gates are released and that plate moves to its threshold, while the second plate stays on
-the other threshold. Each gate then steps by 0.43 times the threshold less the output, so the
-output common mode reaches the pair only as common mode and does not move the trip point. The
-benches still hold rst_n low for four cycles after the initial condition, so the output common
-mode has settled before the first decision.
+The comparator compares the sum of its two pairs' currents, so its effective threshold scales
+with the ratio of the overdrives of the output and threshold pairs. The output common mode
+must therefore have settled to vcm before the first decision. From power-up it settles within
+the start-up time below, and the benches hold rst_n low for four cycles after the initial
+condition. An output common mode away from vcm moves the threshold (row threshold_misses,
+listed in `signoff/pending`).
 
 Running it
 ----------
