@@ -87,8 +87,9 @@ The chopper removed little of the drift at full weight.
   302 mV before. The OTA chops its pair and top sources, but the sinks and nmos cascodes are
   not chopped and leave 0.44 mV sigma, which each full-weight transfer multiplies by about 4.4.
   The rest is not traced, and the record stays missed. The nominal drift of the fixed-weight
-  record rose from 1.2 to 22.0 mV over 60 cycles and keeps its sign when the weights change
-  sign; it is not traced either.
+  record rose from 1.2 to 22.0 mV over 60 cycles and kept its sign when the weights changed
+  sign. Both came mostly from the held sum's growth (below): with the strobe ending at seqclk
+  the fixed record drifts 1.9 mV and the zero record up to 140 mV.
 
 Capacitor array
 ---------------

@@ -109,23 +109,23 @@ Long records
 length. Both hold weights at full scale with zero input and window 0, so nothing resets the
 integrator and whatever charge the column adds each cycle accumulates.
 
-| Record | Limit | Before the chopper | With the chopper |
-|---|---|---|---|
-| 32 cycles, weights +3, 30 samples: drift, worst | at most 25 mV | 302 mV (sigma 130 mV signed) | 281 mV (sigma 108 mV signed), 2 of 30 within |
-| 60 cycles, weights +3 then -3, nominal: drift | at most 50 mV | 1.2 mV | 22.0 mV, met |
+| Record | Limit | Before the chopper | Chopped, strobe to the end of phase 1 | Chopped, strobe to seqclk |
+|---|---|---|---|---|
+| 32 cycles, weights +3, 30 samples: drift, worst | at most 25 mV | 302 mV (sigma 130 mV signed) | 281 mV (sigma 108 mV signed), 2 of 30 within | 140 mV (sigma 64 mV signed), 5 of 30 within |
+| 60 cycles, weights +3 then -3, nominal: drift | at most 50 mV | 1.2 mV | 22.0 mV | 1.9 mV, met |
 
-Both columns were run on this array. The first was run before the chopper landed, on the
-OTA and transfer switch of that time. The chopper removes little of the drift. With full
-weight on every input each transfer carries about 4.4 times the OTA's input-referred offset,
-and the part of that offset that the chopper leaves (0.44 mV sigma in the ota_offset bench,
-from the sinks and nmos cascodes, which are not chopped) gives about 60 mV over 32 cycles. The
-rest has not been traced. The nominal 60-cycle drift rose from 1.2 to 22.0 mV with the chopped
-OTA and the transfer gate. It keeps its sign when the weights turn from +3 to -3 (1.0 mV after
-10 cycles, 7.1 mV after 34, 22.0 mV after 64), so it does not come from the gate lines, and its
-source has not been traced. The zero record misses its limit and is listed in
-`signoff/pending`. make sweep ends with status 1 when a record is missed.
-For the zero record it reads signoff's verdict line, because `signoff sim` exits 0 when a row
-with samples is missed (listed in `signoff/pending` as a tool item).
+All three columns were run on this array at ss_cold with the schematic leaves; the last is this
+version (`make sweep`). Until the strobe was made to end at seqclk, the comparator's reset
+kicked the held output just before the chop edge, and a held sum grew by about 2 % a cycle, so
+every offset that a transfer carried was multiplied over the record. That accounts for the
+nominal drift of 22.0 mV and for half of the zero record. What remains of the zero record
+comes from the offsets that the chopper does not reach: with full weight on every input each
+transfer carries about 4.4 times the OTA's input-referred offset, and the sinks and nmos
+cascodes, which are not chopped, leave 0.44 mV sigma of it (ota_offset bench), about 60 mV over
+32 cycles. The rest has not been traced. The zero record misses its limit and is listed in
+`signoff/pending`. make sweep ends with status 1 when a record is missed. For the zero record it
+reads signoff's verdict line, because `signoff sim` exits 0 when a row with samples is missed
+(listed in `signoff/pending` as a tool item).
 
 Model
 -----
