@@ -31,8 +31,8 @@ integrator is cleared in the same way. rst_n acts at once and clears the integra
 cycle while it is low.
 
 The sequencer (palmac_seq) is SystemVerilog. In every simulation it runs in Icarus Verilog
-through d_cosim, and fire and count reach the pins through bridges with 0.2 ns edges. No gate
-netlist of the sequencer exists yet.
+through d_cosim, and fire and count reach the pins through bridges with 0.2 ns edges. Its gate
+netlist and layout come from the stock OpenROAD flow for sky130hd (``make flow``).
 
 Pins
 ----
@@ -229,8 +229,8 @@ only the comparator inside the column. Mismatch runs use fixed seeds.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone run of the CI script that the palmac overview records under
-Results (its second run, with the start-up deck on KLU). The capacitor array is drawn, and every
+The figures come from the clean-clone run of the CI script on this version that the palmac
+overview records under Results. The capacitor array is drawn, and every
 bench of the whole column simulates its capacitance-only extraction, with the other blocks as
 schematics with estimated wire loads. These rows are marked "extracted array" below, and signoff's
 verdict line says "on the schematic" for them because the other blocks are schematics. The block
@@ -252,48 +252,48 @@ the row is not run.
      - Status
    * - Single-cycle dot-product error (dot), %
      - at most 2
-     - 1.26
-     - 2.44
-     - 2.59
-     - 1.82
+     - 1.28
+     - 2.02
+     - 2.57
+     - 1.76
      - extracted array
      - unmet at ss_cold and ss_hot
    * - Single-cycle error at ss, stretch (dot), %
      - at most 1
      -
-     - 2.44
-     - 2.59
+     - 2.02
+     - 2.57
      -
      - extracted array
      - unmet
    * - Gain error of the straight-line fit (dot), %
      -
-     - -1.13
-     - -1.49
-     - -2.17
-     - -1.52
+     - -1.15
+     - -1.55
+     - -2.19
+     - -1.54
      - extracted array
      - printed
    * - Largest residual of the fit (dot), %
      -
-     - 0.05
-     - 1.00
-     - 0.41
-     - 0.22
+     - 0.08
+     - 0.52
+     - 0.50
+     - 0.25
      - extracted array
      - printed
    * - INL, single-input sweep (inl), %
      - at most 0.5
-     - 0.046
-     - 0.067
-     - 0.051
-     - 0.068
+     - 0.045
+     - 0.034
+     - 0.034
+     - 0.066
      - extracted array
      - met
    * - Settling to 0.1 % of the final value (settle), ns
      - at most 40
      -
-     - 57.6
+     - 56.6
      -
      -
      - extracted array
@@ -324,7 +324,7 @@ the row is not run.
      - unmet
    * - Supply current while running (supply), mA
      - at most 1.1
-     - 0.627
+     - 0.626
      -
      -
      -
@@ -418,6 +418,22 @@ the row is not run.
      - 0.31
      - schematic
      - met
+   * - Early phase ahead of its late phase, worse of the two (clkgen), ns
+     - at least 0.5 (project)
+     - 1.66
+     - 2.47
+     - 2.46
+     - 1.26
+     - schematic
+     - met
+   * - Held sum lost each cycle, fitted (model), %
+     - 0 to 1 (project)
+     - 0.55
+     - 0.51
+     - 0.53
+     - 0.63
+     - model against the extracted array
+     - met
    * - End of phase 1 after clk falls (clkgen), ns
      - at most 5 (project)
      - not recorded
@@ -436,44 +452,44 @@ the row is not run.
      - not recorded
    * - Output noise, sampled estimate from .noise, stretch (noise), mV rms
      - at most 0.3
-     - 0.50
-     - 0.43
-     - 0.54
-     - 0.58
+     - 0.45
+     - 0.37
+     - 0.47
+     - 0.53
      - schematic
      - unmet
    * - Model against transistors, 32-cycle pattern (model), %
      - at most 1
-     - not built
-     - not built
-     - not built
-     - not built
-     - model
-     - unmet, not built
+     - 0.28
+     - 0.66
+     - 2.02
+     - 0.39
+     - model against the extracted array
+     - unmet at ss_hot
    * - Sequencer bench failures, reset test included (seq)
      - 0
-     - not built
+     - 0
      -
      -
      -
-     - model
-     - unmet, not built
+     - Icarus, model and sequencer RTL
+     - met
    * - Sequencer setup and hold slack, slow and fast (flow), ns
      - at least 0
-     - not built
+     - 1.857, 0.291
      -
      -
      -
-     - routed netlist
-     - unmet, not built
+     - routed layout, extracted
+     - met
    * - Sequencer routing violations (flow)
      - 0
-     - not built
+     - 0
      -
      -
      -
-     - routed netlist
-     - unmet, not built
+     - routed layout
+     - met
 
 The single-cycle error and the mismatch yield miss at ss because full scale still compresses at
 1.6 V, where the OTA's gain falls at the swing ends. Its cascodes leave saturation there at ss_hot,
@@ -505,20 +521,20 @@ does in the recorded run.
      - Status
    * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
      - ss_cold
-     - 1.41
+     - 1.32
      - not run
-     - 4.82
+     - 4.80
      -
      - 2
-     - 15 of 30 within, unmet
+     - 18 of 30 within, unmet
    * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
      - ss_hot
-     - 1.92
+     - 1.88
      - not run
-     - 3.57
+     - 3.70
      -
      - 2
-     - 4 of 30 within, unmet
+     - 1 of 30 within, unmet
    * - Share of samples within 2 % (mc, extracted array)
      - ss_cold
      -
@@ -526,7 +542,7 @@ does in the recorded run.
      -
      -
      - at least 0.93
-     - 0.50, unmet
+     - 0.60, unmet
    * - Share of samples within 2 % (mc, extracted array)
      - ss_hot
      -
@@ -534,20 +550,20 @@ does in the recorded run.
      -
      -
      - at least 0.93
-     - 0.13, unmet
+     - 0.03, unmet
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_cold
-     - -14.4
+     - -12.4
      - not run
-     - 14.9
+     - 7.0
      -
      -
      - printed
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_hot
-     - -11.6
+     - -10.4
      - not run
-     - 8.5
+     - 9.2
      -
      -
      - printed
@@ -558,7 +574,7 @@ does in the recorded run.
      -
      -
      -
-     - 8, printed
+     - 10, printed
    * - Wrong threshold decisions, all samples together (mc, extracted array)
      - ss_hot
      -
@@ -566,7 +582,7 @@ does in the recorded run.
      -
      -
      -
-     - 11, printed
+     - 13, printed
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
      - tt
      -
@@ -642,27 +658,29 @@ each cycle accumulates.
      - Limit, mV
      - Figure, mV
      - Status
-   * - Drift over 32 cycles, worst of 30 samples (2 of 30 within)
+   * - Drift over 32 cycles, worst of 30 samples (5 of 30 within)
      - at most 25
-     - 281
+     - 140
      - unmet
    * - Drift over 32 cycles, sigma of the signed drift over 30 samples
      -
-     - 108
+     - 64
      - printed
    * - Drift over 60 cycles, weights +3 then -3, nominal
      - at most 50
-     - 22.0
+     - 1.9
      - met
 
 The part of the OTA's offset that the chopper does not reach (its sinks and nmos cascodes) accounts
-for a share of the 32-cycle drift, and the rest has not been traced.
+for a share of the 32-cycle drift, and the rest has not been traced. Both records come from
+``make sweep`` on this version (schematic leaves, extracted array).
 
 Real-number model
 -----------------
 
-The real-number SystemVerilog model carries the parameters below, each fitted from block runs at
-the same corner. The model and its fit are not built yet, so no parameter has been run.
+The real-number SystemVerilog model (rtl/palmac_model.sv) carries the parameters below, each
+fitted from block runs at the same corner on the schematic leaves with the extracted array, by
+the model bench of the CI run that gave the characteristics above. These are model figures.
 
 .. list-table::
    :header-rows: 1
@@ -676,40 +694,40 @@ the same corner. The model and its fit are not built yet, so no parameter has be
      - ff_hot
    * - Gain error
      - %
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - -1.12
+     - -1.15
+     - -2.13
+     - -1.56
    * - Injected offset
      - mV
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.215
+     - 0.344
+     - 0.103
+     - 0.292
    * - Settling time constant
      - ns
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 4.26
+     - 7.56
+     - 5.53
+     - 3.08
    * - Leak of the held output, per cycle
      - %
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.554
+     - 0.506
+     - 0.526
+     - 0.627
    * - OTA offset, input-referred
      - mV
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0
+     - 0
+     - 0
+     - 0
    * - Comparator offset
      - mV
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - -1.422
+     - -0.861
+     - -1.263
+     - -2.155
 
 Plots
 -----
@@ -724,33 +742,29 @@ run.
 .. figure:: palmac_inl.png
 
    Held output against the ideal sum over the single-input sweep of the inl bench at tt, with the
-   deviation from the end-point line below. Drawn from the run of
-   ``signoff sim signoff/palmac.toml inl --corner tt`` on this version, extracted array with
-   schematic blocks, whose INL equals that of the recorded CI run. The points alternate from one
+   deviation from the end-point line below. Drawn by ``make plots`` from the run folder of the CI
+   run that gave the characteristics above, extracted array with schematic blocks. The points alternate from one
    cycle to the next, at the rate at which the chopper changes state.
 
 .. figure:: palmac_settle.png
 
    Full-scale steps of both signs in the settle bench at ss_cold, from phi2 rising, with the
-   distance from the settled value and the 0.1 % band below. Drawn from the run of
-   ``signoff sim signoff/palmac.toml settle --corner ss_cold`` on this version, extracted array
-   with schematic blocks, whose settling time equals that of the recorded CI run. The small
-   disturbance about 400 ns after phi2 rises comes as the next cycle's inputs change, 45 ns
-   before clk rises, while the stretched phase 2 still holds, and it stays inside the band.
+   distance from the settled value and the 0.1 % band below. Drawn by ``make plots`` from the run
+   folder of the same CI run, extracted array with schematic blocks. The next cycle's inputs
+   change 5 ns after clk falls, as in a normal cycle, so nothing disturbs the settled value read
+   at the end of the stretched phase 2.
 
 .. figure:: palmac_mc.png
 
    Spread of the worst dot-product error over the mismatch samples of the mc bench, extracted
-   array with schematic blocks. Drawn from the runs of
-   ``signoff sim signoff/palmac.toml mc --corner ss_cold --samples 3`` and the same at ss_hot on
-   this version, which hold 3 samples a corner, not the 30 samples of the mismatch table.
+   array with schematic blocks. Drawn by ``make plots`` from the 30 samples a corner of the same CI
+   run, which the mismatch table gives.
 
 .. figure:: palmac_thresh.png
 
    Decisions of the comparator and clock generator in the thresh bench at tt, with the held output
    10 mV above and below each threshold and the output common mode 50 mV below or 20 mV above vcm.
-   Drawn from the run of ``signoff sim signoff/palmac.toml thresh --corner tt`` on this version,
-   schematics, whose count of wrong decisions equals that of the recorded CI run.
+   Drawn by ``make plots`` from the same CI run, schematics.
 
 .. figure:: palmac_array.png
 

@@ -395,6 +395,6 @@ The model missed at ss_hot after a negative full-scale cycle.
 The planted comparator slip was not caught in the first clean-clone run.
   A 24 um input device against 32 um moved the model's fitted comparator offset only from
   -1.42 to +1.26 mV at the 0.4 V threshold of the comparison, inside the row's -3 to +3 mV,
-  though it had moved it by 9 mV at the 0.9 V threshold that the fit first used. The slip is
+  so the fault run failed CI. The trip point is far from linear in the width. The slip is
   now a 20 um device, which moves the trip point to +17.0 mV; a 16 um one reaches 46.5 mV, next
   to the edge of the bisection's +/-50 mV.

@@ -52,22 +52,21 @@ Results
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
 its C-only extraction. The other blocks are schematics with estimated wire loads. signoff's
 verdict lines say "on the schematic" for every row, since the other blocks are schematics. The
-figures below come from `.ci/run` on a clean clone of this version. The two runs described
-under simulation time gave the same figures except start-up at ff_hot (1.52 us without KLU,
-1.62 us with it), and the table gives the second.
+figures below come from one run of `.ci/run` on a clean clone of this version, described under
+simulation time.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.26 | 2.44 | 2.59 | 1.82 | missed at ss, pending |
-| Gain error of the straight-line fit (dot), % | | -1.13 | -1.49 | -2.17 | -1.52 | printed |
-| Largest residual of the fit (dot), % | | 0.05 | 1.00 | 0.41 | 0.22 | printed |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.046 | 0.067 | 0.051 | 0.068 | met |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 57.6 | | | missed, pending |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.50 | 0.13 | | missed, pending |
+| Single-cycle dot-product error (dot) | at most 2 % | 1.28 | 2.02 | 2.57 | 1.76 | missed at ss, pending |
+| Gain error of the straight-line fit (dot), % | | -1.15 | -1.55 | -2.19 | -1.54 | printed |
+| Largest residual of the fit (dot), % | | 0.08 | 0.52 | 0.50 | 0.25 | printed |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.045 | 0.034 | 0.034 | 0.066 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 56.6 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.60 | 0.03 | | missed, pending |
 | Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.95 | 2.00 | 2.36 | 1.99 | met |
 | OTA input offset sigma, chopper held (ota_offset, 30 samples), mV | at most 1.2 | | 1.08 | | | met |
 | Decisions 10 mV from a threshold, wrong (thresh) | 0 | 6 | 6 | 6 | 6 | missed, pending |
-| Supply current (supply), mA | at most 1.1 at tt | 0.627 | | | | met |
+| Supply current (supply), mA | at most 1.1 at tt | 0.626 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
 | Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.62 | met |
@@ -78,27 +77,40 @@ under simulation time gave the same figures except start-up at ff_hot (1.52 us w
 | OTA gain at the output centre (stab), dB | | 61.2 | 58.6 | 59.8 | 61.2 | printed |
 | OTA gain, worst over +/-0.4 V a side (stab), dB | | 58.6 | 56.3 | 48.9 | 56.6 | printed |
 | OTA gain at +/-0.52 V a side (stab), dB | | 49.7 | 47.8 | 29.5 | 41.5 | printed |
+| Model against transistors, 32 cycles (model), % | at most 1 | 0.28 | 0.66 | 2.02 | 0.39 | missed at ss_hot, pending |
+| Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.55 | 0.51 | 0.53 | 0.63 | met |
+| Comparator offset fitted for the model (model), mV | -3 to 3 at tt | -1.42 | -0.86 | -1.26 | -2.16 | met |
+| Early phase ahead of its late phase (clkgen), ns | at least 0.5 | 1.66 | 2.47 | 2.46 | 1.26 | met |
+| End of phase 1 after clk falls (clkgen), ns | at most 5 | 2.12 | 3.16 | 3.12 | 1.62 | met |
 | Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.31 | 0.52 | 0.45 | 0.22 | met |
 | Chopper switch gates inside the gap (clkgen), ns | at least 0 | 0.43 | 0.70 | 0.62 | 0.31 | met |
+| Chop held through rst_n and between gaps (clkgen), V | at most 0.1 | 0.00002 | 0.00002 | 0.00002 | 0.00009 | met |
 | Phase gaps (clkgen), ns | at least 1 | 1.85 | 2.83 | 2.72 | 1.40 | met |
-| Output noise, stretch (noise), mV | at most 0.3 | 0.50 | 0.43 | 0.54 | 0.58 | missed, stretch |
-| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | 0.44 to 0.52 | | | | missed, pending |
+| Output noise, stretch (noise), mV | at most 0.3 | 0.45 | 0.37 | 0.47 | 0.53 | missed, stretch |
+| Sequencer bench failures (seq) | 0 | 0 | | | | met |
+| Setup and hold slack of the routed sequencer, slow and fast (flow), ns | at least 0 | 1.857, 0.291 | | | | met |
+| Routing violations of the sequencer (flow) | 0 | 0 | | | | met |
+| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | RATIO | | | | missed, pending |
+
+The model rows are model figures fitted from the schematic leaves with the extracted array; the
+flow rows come from the sequencer's routed layout with its extracted parasitics.
 
 The array passes signoff's DRC and LVS (264 devices, 28,184 um2), and its planted fault, one
 unit of input 3 wired to the plate of input 4, is caught by LVS.
 
-Two changes took the ss corners most of the way. Each transfer switch gained a pfet on phi2eb,
-because the summing nodes rise with an input common mode below vcm and the nfet alone reached
-12.7 kohm at ss_cold, and the OTA runs at twice its first current. Together they took dot at
-ss_cold from 8.71 to 2.44 % and settle from 103.0 to 57.6 ns. What remains at ss is the
-OTA's gain at the swing ends, where its cascodes leave saturation at ss_hot (-92 mV of Vds -
-Vdsat on the pmos cascode at the top end), and a settling tail of about 10 ns set by the
-transfer switch and the top-plate capacitance. The chopper costs about 0.15 % of gain at tt
-(dot 1.09 to 1.26 %).
+Three changes took the ss corners most of the way. Each transfer switch gained a pfet on
+phi2eb, because the summing nodes rise with an input common mode below vcm and the nfet alone
+reached 12.7 kohm at ss_cold, and the OTA runs at twice its first current. Together they took dot
+at ss_cold from 8.71 to 2.44 % and settle from 103.0 to 57.6 ns. The strobe now ends at seqclk,
+so the comparator's reset no longer kicks the held output just before the chop edge, which had
+made a held sum grow by about 2 % a cycle; that took dot at ss_cold to 2.02 %. What remains at
+ss is the OTA's gain at the swing ends, where its cascodes leave saturation at ss_hot (-92 mV of
+Vds - Vdsat on the pmos cascode at the top end), and a settling tail of about 10 ns set by the
+transfer switch and the top-plate capacitance. The chopper costs about 0.15 % of gain at tt.
 
-The mc bench misses 8 (ss_cold) and 11 (ss_hot) threshold decisions over its 30 samples. The
-output after one chop pair of zero input spreads from -14.4 to 14.9 mV at ss_cold and from
--11.6 to 8.5 mV at ss_hot, against -39 to 13 mV at ss_cold before the chopper. The rows not met
+The mc bench misses 10 (ss_cold) and 13 (ss_hot) threshold decisions over its 30 samples. The
+output after one chop pair of zero input spreads from -12.4 to 7.0 mV at ss_cold and from
+-10.4 to 9.2 mV at ss_hot, against -39 to 13 mV at ss_cold before the chopper. The rows not met
 yet, and every part that is not built, are listed with their reasons in `signoff/pending`,
 which CI prints.
 
@@ -277,36 +289,40 @@ is ss_cold unless TEMP=85.
 Simulation time
 ---------------
 
-The column simulates at about 90 CPU seconds a microsecond at ss_cold (1.7 us of circuit in
-about 150 s in the mc bench, with eight runs sharing the cores). Two clean-clone runs of `.ci/run` were made on this
-design. The first took 1941 s on 8 cores. The second, with the start-up deck on KLU, took 2423 s
-(40 minutes), over the 30 minutes that CI aims at, because the same runs took longer on the host
-(the mc bench 9611 s against 6958 s). The time of each bench in the second run, all its corners
-and samples together, was:
+The column simulates at about 90 CPU seconds a microsecond at ss_cold. The clean-clone run of
+`.ci/run` that gave the results above took CI_TOTAL on 8 cores, far over the 30 minutes that
+CI aims at: signoff's check of the specification alone took 3364 s. For its first 20 minutes
+three simulations of `make sweep` ran beside it on the same machine, so its figures of time are
+high by up to a sixth. The time of each bench, all its corners and samples together, was:
 
 | Bench | Runs | Seconds, all runs | Longest run, s |
 |---|---|---|---|
-| mc | 60 | 9611 | 196 |
-| startup | 4 | 2488 | 685 |
-| dot | 4 | 1024 | 286 |
-| inl | 4 | 1012 | 258 |
-| fire | 4 | 759 | 208 |
-| comp | 120 | 714 | 9 |
-| column | 1 | 406 | 406 |
-| clkgen | 4 | 130 | 41 |
-| thresh | 4 | 122 | 35 |
-| supply | 1 | 95 | 95 |
-| settle | 1 | 91 | 91 |
-| stab | 4 | 88 | 27 |
-| noise | 4 | 39 | 24 |
-| ota_offset | 30 | 24 | 2 |
-| bias_startup | 4 | 1 | 1 |
+| mc | 60 | 12351 | 366 |
+| startup | 4 | 2666 | 716 |
+| model | 4 | 2558 | 663 |
+| dot | 4 | 2094 | 547 |
+| inl | 4 | 2077 | 535 |
+| fire | 4 | 899 | 252 |
+| comp | 120 | 761 | 8 |
+| column | 1 | 442 | 442 |
+| settle | 1 | 197 | 197 |
+| clkgen | 4 | 135 | 37 |
+| thresh | 4 | 129 | 35 |
+| supply | 1 | 129 | 129 |
+| flow | 1 | 115 | 115 |
+| stab | 4 | 86 | 23 |
+| noise | 4 | 36 | 21 |
+| ota_offset | 30 | 25 | 1 |
+| bias_startup | 4 | 2 | 1 |
+| seq | 1 | 0 | 0 |
 
-Times are wall-clock seconds of each single-threaded ngspice run, read from its run folder, with
-eight runs sharing the eight cores. signoff starts the benches in the order of their rows, so
-the start-up runs, whose row comes last among the locked ones, started 1607 s into the run and
-set its end. Run alone, KLU took the start-up deck at ss_cold from 641 to 318 s with the same
-figure, but under the full load of CI it still took 541 to 685 s a corner.
+Times are wall-clock seconds of each single-threaded run, read from its run folder, with eight
+runs sharing the eight cores. The benches add up to about 24,700 CPU seconds, so on 8 cores the
+check can't end under about 52 minutes, and the three planted faults rerun the clock
+generator, the sequencer's bench and one model run after it. Each column run also spends about
+25 s expanding the kit's models for its 600 transistors before it simulates. ngspice's
+`set xtrtol=7`, which undoes the tighter time-step control that XSPICE devices bring, ran the dot
+deck 16 % faster but moved its figures (failure notes), so it is not used.
 
 Files
 -----
