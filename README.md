@@ -90,7 +90,7 @@ simulation time.
 | Sequencer bench failures (seq) | 0 | 0 | | | | met |
 | Setup and hold slack of the routed sequencer, slow and fast (flow), ns | at least 0 | 1.857, 0.291 | | | | met |
 | Routing violations of the sequencer (flow) | 0 | 0 | | | | met |
-| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | RATIO | | | | missed, pending |
+| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | 0.44 to 0.52 | | | | missed, pending |
 
 The model rows are model figures fitted from the schematic leaves with the extracted array; the
 flow rows come from the sequencer's routed layout with its extracted parasitics.
@@ -290,8 +290,12 @@ Simulation time
 ---------------
 
 The column simulates at about 90 CPU seconds a microsecond at ss_cold. The clean-clone run of
-`.ci/run` that gave the results above took CI_TOTAL on 8 cores, far over the 30 minutes that
-CI aims at: signoff's check of the specification alone took 3364 s. For its first 20 minutes
+`.ci/run` that gave the results above took 3894 s (65 minutes) on 8 cores, far over the 30
+minutes that CI aims at: signoff's check of the specification alone took 3364 s. That run
+ended with SIGNOFF FAIL on the column's configuration, because the planted comparator slip of
+that version (a 24 um input device) moved the fitted comparator offset only to +1.26 mV, inside
+its row. The slip is now 20 um (+17.0 mV in the same comparator deck run by hand on the fault's
+netlist), and no whole run was made after that change. For its first 20 minutes
 three simulations of `make sweep` ran beside it on the same machine, so its figures of time are
 high by up to a sixth. The time of each bench, all its corners and samples together, was:
 
