@@ -96,7 +96,13 @@ The model rows are model figures fitted from the schematic leaves with the extra
 flow rows come from the sequencer's routed layout with its extracted parasitics.
 
 The array passes signoff's DRC and LVS (264 devices, 28,184 um2), and its planted fault, one
-unit of input 3 wired to the plate of input 4, is caught by LVS.
+unit of input 3 wired to the plate of input 4, is caught by LVS. The column's configuration
+plants three more, each a patch in tests/faults: phi1 and phi1e taken from each other's driver
+chains in the clock generator (caught by early_release, -1.46 ns at tt), a timeout that restarts
+the count but leaves the integrator uncleared in the sequencer (caught by the seq bench), and one
+comparator input device of 20 um against 32 um (caught by model_comp_offset through the model's
+fit). The first two were caught in the clean-clone run; the third is described under simulation
+time.
 
 Three changes took the ss corners most of the way. Each transfer switch gained a pfet on
 phi2eb, because the summing nodes rise with an input common mode below vcm and the nfet alone
