@@ -300,8 +300,8 @@ The column simulates at about 90 CPU seconds a microsecond at ss_cold. The clean
 minutes that CI aims at: signoff's check of the specification alone took 3364 s. That run
 ended with SIGNOFF FAIL on the column's configuration, because the planted comparator slip of
 that version (a 24 um input device) moved the fitted comparator offset only to +1.26 mV, inside
-its row. The slip is now 20 um (+17.0 mV in the same comparator deck run by hand on the fault's
-netlist), and no whole run was made after that change. For its first 20 minutes
+its row. The slip is now 20 um: the model bench at tt on a patched copy read 16.97 mV for the
+fitted comparator offset, which the row refuses. No whole run was made after that change. For its first 20 minutes
 three simulations of `make sweep` ran beside it on the same machine, so its figures of time are
 high by up to a sixth. The time of each bench, all its corners and samples together, was:
 
