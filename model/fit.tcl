@@ -34,18 +34,7 @@ proc fit::figure {text name} {
 
 # least-squares line through x y pairs: slope and intercept
 proc fit::line {points} {
-    set n 0
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach {x y} $points {
-        incr n
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
-    }
+    lassign [cycles::sums $points] n sx sy sxx sxy
     set spread [expr {$n * $sxx - $sx * $sx}]
     if {$n < 2 || $spread <= 1e-12 * $n * $sxx} {
         error "fit: fewer than two distinct points for a line"

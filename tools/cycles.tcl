@@ -161,9 +161,8 @@ proc cycles::errors {pattern held} {
     list $worst $lines [line $points]
 }
 
-# least-squares line of measured on ideal: gain error and offset, and the
-# largest residual in percent of full scale
-proc cycles::line {points} {
+# count and sums of x, y, x x and x y over x y pairs
+proc cycles::sums {points} {
     set n 0
     set sx 0.0
     set sy 0.0
@@ -176,6 +175,13 @@ proc cycles::line {points} {
         set sxx [expr {$sxx + $x * $x}]
         set sxy [expr {$sxy + $x * $y}]
     }
+    list $n $sx $sy $sxx $sxy
+}
+
+# least-squares line of measured on ideal: gain error and offset, and the
+# largest residual in percent of full scale
+proc cycles::line {points} {
+    lassign [sums $points] n sx sy sxx sxy
     set spread [expr {$n * $sxx - $sx * $sx}]
     if {$spread <= 0} {
         error "cycles: the ideal outputs have no spread to fit a line"
