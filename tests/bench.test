@@ -90,6 +90,12 @@ test repeat-count {a repeat line with no count fails} -body {
     string match "*repeat needs a count*" $message
 } -result 1
 
+test stop-in-idle {a deck ends 50 ns into its idle cycle, after the strobe and fire reads of that cycle} -body {
+    set plain [deck_of $two_cycles]
+    set stretched [deck_of "title {t}\nthreshold 0.4\nwindow 1\nreset 1\nstretch 400\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    list [regexp -line {^\.tran 0\.2n 350n 0 0\.5n$} $plain] [regexp -line {^\.tran 0\.2n 750n 0 0\.5n$} $stretched]
+} -result {1 1}
+
 test waveforms {every deck writes the waveforms that the post-processors read} -body {
     regexp -line {^wrdata wave.txt vout v\(xcolumn.strobe\) v\(fire\) v\(xcolumn.phi2\) v\(vdd\)$} [deck_of $two_cycles]
 } -result 1

@@ -50,7 +50,7 @@ proc write_deck {pattern_path deck_path {option ""}} {
     set cycles [concat [dict get $pattern cycles] [list [pattern::idle $pattern]]]
     set count [llength [dict get $pattern cycles]]
     set starts [pattern::starts $pattern]
-    set stop [lindex $starts end]
+    set stop [expr {[lindex $starts end-1] + $pattern::tail_ns}]
     # after a stretched cycle the change keeps its place after clk falls,
     # so it does not land on the settled output read at the end of phase 2
     set leads {}

@@ -7,6 +7,8 @@ set pattern::start_ns 100.0
 set pattern::period_ns 100.0
 set pattern::change_ns 45.0
 set pattern::fire_ns 40.0
+# a deck ends this far into the idle cycle, past its strobe and fire_ns
+set pattern::tail_ns 50.0
 set pattern::full_scale 1.0
 
 # a finite number; Tcl reads nan and inf as doubles
