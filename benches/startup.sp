@@ -32,53 +32,84 @@ xcolumn vdd vss vcm clk
 * a step limit as in the column decks keeps ngspice from backing up across
 * a sequencer event, which d_cosim refuses
 .options klu
-.tran 1n 5.53u 0 0.5n
+.tran 1n 5.12u 0 0.5n
 
 .control
 save v(outp) v(outn) v(vcm)
 + v(xcolumn.vbn) v(xcolumn.vbcn) v(xcolumn.vbp) v(xcolumn.vbcp) v(xcolumn.cmfb)
-run
 
-* its nodes ripple with the phases, so each is read once a cycle at the same
-* phase, 15 ns after clk rises, over 55 cycles that run past the 5 us limit.
-* The output common mode must be within 5 mV of its last reading, the others
-* within 1 %.
-let cm = (v(outp) + v(outn)) / 2 - v(vcm)
-let cycles = 55
+* Its nodes ripple with the phases, so each is read once a cycle at the same
+* phase, 15 ns after clk rises. A node has settled at the first reading from
+* which every later one stays within its band of the latest, 5 mV for the
+* output common mode and 1 % for the others. The run pauses every second
+* reading and stops once ten readings in a row have held, or at the reading
+* 5 us after the ramp, the limit, where the latest reading stands for the
+* final value.
 let first = 0.1u + 15n
-let at_end = first + (cycles - 1) * 100n
-let column_last = 0
-foreach node xcolumn.vbn xcolumn.vbcn xcolumn.vbp xcolumn.vbcp xcolumn.cmfb
-  meas tran final find v($node) at=$&at_end
+let steady = 10
+let limit_index = 49
+let check = steady + 1
+let settled = 0
+let done = 0
+let started = 0
+while done = 0
+  let pause = first + check * 100n + 1n
+  set pause = "$&pause"
+  delete all
+  stop when time > $pause
+  if started = 0
+    run
+    let started = 1
+  else
+    resume
+  end
+  let cm = (v(outp) + v(outn)) / 2 - v(vcm)
+  let at_latest = first + check * 100n
+  let settled = 0
+  foreach node xcolumn.vbn xcolumn.vbcn xcolumn.vbp xcolumn.vbcp xcolumn.cmfb
+    meas tran latest find v($node) at=$&at_latest
+    let k = 0
+    while k lt check
+      let at = first + k * 100n
+      meas tran reading find v($node) at=$&at
+      if abs(reading - latest) gt 0.01 * abs(latest)
+        let settled = max(settled, k + 1)
+      end
+      let k = k + 1
+    end
+  end
+  meas tran latest find cm at=$&at_latest
   let k = 0
-  while k lt cycles
+  while k lt check
     let at = first + k * 100n
-    meas tran reading find v($node) at=$&at
-    if abs(reading - final) gt 0.01 * abs(final)
-      let column_last = at
+    meas tran reading find cm at=$&at
+    if abs(reading - latest) gt 0.005
+      let settled = max(settled, k + 1)
     end
     let k = k + 1
   end
-end
-meas tran cm_final find cm at=$&at_end
-let k = 0
-while k lt cycles
-  let at = first + k * 100n
-  meas tran reading find cm at=$&at
-  if abs(reading - cm_final) gt 0.005
-    let column_last = at
+  if check - settled ge steady - 1
+    let done = 1
+  else
+    if check ge limit_index
+      let done = 1
+    else
+      let check = check + 2
+      if check gt limit_index
+        let check = limit_index
+      end
+    end
   end
-  let k = k + 1
 end
+
+meas tran cm_final find cm at=$&at_latest
 let cm_offset_mv = cm_final * 1000
 echo "cm_offset_mv = $&cm_offset_mv"
+let held = check - settled + 1
+echo "steady_readings = $&held"
 
-* settled at the first reading after the last one out of its band, from the
-* end of the ramp
-let start_us = (first - 0.1u) * 1e6
-if column_last gt 0
-  let start_us = (column_last + 100n - 0.1u) * 1e6
-end
+* settled at the first reading in band, from the end of the ramp
+let start_us = (first + settled * 100n - 0.1u) * 1e6
 echo "start_us = $&start_us"
 .endc
 .end
