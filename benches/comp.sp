@@ -74,13 +74,13 @@ foreach threshold 0.8 0
   end
 end
 
-* decision time and kickback at 1 mV overdrive, supply over three strobes
+* decision time and kickback at 1 mV overdrive, supply over one strobe
 alterparam th = 0.8
 let overdrive = $tripped / 1000 + 0.001
 set over = "$&overdrive"
 alterparam x = $over
 reset
-tran 20p 305n
+tran 20p 105n
 let half = $supply / 2
 meas tran tstrobe when v(strobe) = half rise = 1
 let split = abs(v(xdut.latchp) - v(xdut.latchn))
@@ -92,7 +92,7 @@ meas tran kickmax max kick from=4n to=15n
 meas tran kickmin min kick from=4n to=15n
 let kick_mv = max(abs(kickmax), abs(kickmin)) * 1000
 echo "kick_mv = $&kick_mv"
-meas tran iavg avg i(vsup) from=5n to=305n
+meas tran iavg avg i(vsup) from=5n to=105n
 let idd_ua = -iavg * 1e6
 echo "idd_ua = $&idd_ua"
 .endc
