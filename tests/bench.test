@@ -96,6 +96,18 @@ test stop-in-idle {a deck ends 50 ns into its idle cycle, after the strobe and f
     list [regexp -line {^\.tran 0\.2n 350n 0 0\.5n$} $plain] [regexp -line {^\.tran 0\.2n 750n 0 0\.5n$} $stretched]
 } -result {1 1}
 
+test start {a start line moves the first clk rise and every edge after it} -body {
+    set text [deck_of "title {t}\nthreshold 0.4\nwindow 5\nstart 20\nreset 1\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"]
+    list [regexp -line {^vclk clk_drive 0 pwl\(0n 0 19.9n 0 20.1n \{vdd\} 69.9n \{vdd\} 70.1n 0 119.9n 0 120.1n \{vdd\}} $text] \
+         [regexp -line {^vw0_0 w0_0_drive 0 pwl\(0n 0 75n 0 76n \{vdd\} 175n \{vdd\} 176n 0\)$} $text] \
+         [regexp -line {^\.tran 0\.2n 270n 0 0\.5n$} $text]
+} -result {1 1 1}
+
+test start-after-cycle {start after the first cycle is refused} -body {
+    catch {deck_of "title {t}\nthreshold 0.4\nwindow 5\nreset 1\nstart 20\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"} message
+    string match "*start comes before the first cycle*" $message
+} -result 1
+
 test waveforms {every deck writes the waveforms that the post-processors read} -body {
     regexp -line {^wrdata wave.txt vout v\(xcolumn.strobe\) v\(fire\) v\(xcolumn.phi2\) v\(vdd\)$} [deck_of $two_cycles]
 } -result 1

@@ -89,7 +89,7 @@ proc write_deck {pattern_path deck_path {option ""}} {
         lappend out "rth$side th${side}_drive th$side 1k"
     }
     lappend out ""
-    lappend out "* clock, 10 MHz, first rising edge at 100 ns"
+    lappend out "* clock, 10 MHz, first rising edge at [format %g [lindex $starts 0]] ns"
     lappend out "vclk clk_drive 0 [clock_edges $starts]"
     lappend out "rclk clk_drive clk 100"
     lappend out ""

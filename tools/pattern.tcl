@@ -27,7 +27,8 @@ proc pattern::weight {w0 w1 sgn} {
 # (the decision on its output is judged against the held output, not the
 # ideal sum) and chop (its held output is printed). The settings
 # threshold, window, cm (input common mode from vcm) and lead hold for the
-# cycles after them; stretch lengthens the low half of the next cycle only.
+# cycles after them; stretch lengthens the low half of the next cycle only;
+# start, before the first cycle, is the first clk rise.
 proc pattern::read {path} {
     if {![file readable $path]} {
         error "pattern: cannot read $path"
@@ -36,7 +37,7 @@ proc pattern::read {path} {
     set text [::read $channel]
     close $channel
 
-    set result [dict create title "" threshold "" window "" cycles {}]
+    set result [dict create title "" threshold "" window "" start $pattern::start_ns cycles {}]
     set threshold ""
     set window ""
     set lead $pattern::change_ns
@@ -52,7 +53,7 @@ proc pattern::read {path} {
         }
         set keyword [lindex $line 0]
         set value [lindex $line 1]
-        if {$keyword in {threshold window lead cm stretch} && ($words != 2 || ![number $value])} {
+        if {$keyword in {threshold window lead cm stretch start} && ($words != 2 || ![number $value])} {
             error "pattern: $path:$number: $keyword needs one number"
         }
         switch -- $keyword {
@@ -88,6 +89,15 @@ proc pattern::read {path} {
                     error "pattern: $path:$number: stretch is 0 to 1000 ns"
                 }
                 set stretch $value
+            }
+            start {
+                if {[llength [dict get $result cycles]]} {
+                    error "pattern: $path:$number: start comes before the first cycle"
+                }
+                if {$value < 10 || $value > 1000} {
+                    error "pattern: $path:$number: start is 10 to 1000 ns"
+                }
+                dict set result start $value
             }
             reset - cycle - repeat {
                 if {$threshold eq "" || $window eq ""} {
@@ -177,7 +187,7 @@ proc pattern::idle {pattern} {
 
 # clk rising edge of every cycle and of the idle one, in ns
 proc pattern::starts {pattern} {
-    set time $pattern::start_ns
+    set time [dict get $pattern start]
     set starts {}
     foreach cycle [concat [dict get $pattern cycles] [list [idle $pattern]]] {
         lappend starts $time
