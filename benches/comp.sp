@@ -42,40 +42,34 @@ let vd = v(vdd)
 set supply = "$&vd"
 destroy all
 
-* bisection on x, 13 steps over +/-50 mV, once per threshold
-foreach threshold 0.8 0
-  alterparam th = $threshold
-  set lo = -0.05
-  set hi = 0.05
-  repeat 13
-    let mid = ($lo + $hi) / 2
-    set middle = "$&mid"
-    alterparam x = $middle
-    reset
-    tran 20p 12n
-    let final = v(dec)[length(v(dec)) - 1]
-    if final gt $supply / 2
-      set hi = $middle
-    else
-      set lo = $middle
-    end
-    destroy all
-  end
-  let trip = ($lo + $hi) / 2 * 1000
-  let edge = abs(trip) gt 49.9
-  if edge
-    let trip = 1000
-  end
-  if $threshold = 0
-    echo "offset0_mv = $&trip"
+* bisection on x, 13 steps over +/-50 mV, at the largest threshold, where
+* one pair decides alone
+alterparam th = 0.8
+set lo = -0.05
+set hi = 0.05
+repeat 13
+  let mid = ($lo + $hi) / 2
+  set middle = "$&mid"
+  alterparam x = $middle
+  reset
+  tran 20p 12n
+  let final = v(dec)[length(v(dec)) - 1]
+  if final gt $supply / 2
+    set hi = $middle
   else
-    echo "offset_mv = $&trip"
-    set tripped = "$&trip"
+    set lo = $middle
   end
+  destroy all
 end
+let trip = ($lo + $hi) / 2 * 1000
+let edge = abs(trip) gt 49.9
+if edge
+  let trip = 1000
+end
+echo "offset_mv = $&trip"
+set tripped = "$&trip"
 
 * decision time and kickback at 1 mV overdrive, supply over one strobe
-alterparam th = 0.8
 let overdrive = $tripped / 1000 + 0.001
 set over = "$&overdrive"
 alterparam x = $over
