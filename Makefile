@@ -6,7 +6,7 @@ CONFIG := signoff/palmac.toml
 CELLS := palmac_array palmac_wdrv palmac_ota palmac_bias palmac_cmfb palmac_comp palmac_clkgen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SYMBOLS := $(CELLS:%=cells/%.sym)
-PATTERNS := dot mc inl column fire supply settle zero fixed
+PATTERNS := dot mc inl column fire supply settle zero fixed near
 DECKS := $(PATTERNS:%=benches/%.sp)
 
 CORNER ?= tt
@@ -93,15 +93,20 @@ test: build/palmac_seq_tb.vvp build/palmac_model_tb.vvp
 	tclsh tests/all.tcl
 
 # long records at ss_cold: 32 zero-input cycles over 30 mismatch samples,
-# then 60 cycles with weights fixed at +3 and -3; tables and status kept, so a
-# missed record ends the target with status 1. The model's records at the
-# four corners come first.
+# then 60 cycles with weights fixed at +3 and -3; then the decisions 20 mV
+# either side of each threshold over 30 samples at ss_cold and ss_hot. Tables
+# and status kept, so a missed record ends the target with status 1. The
+# model's records at the four corners come first.
 sweep: all sweep-model
 	@mkdir -p build/signoff; status=0; signoff sim benches/sweep.toml zero --corner ss_cold --samples 30 -j 8 --out build/signoff/sweep-zero | tee build/signoff/sweep-zero.log; \
 	[ $${PIPESTATUS[0]} = 0 ] || status=1; \
 	for run in build/signoff/sweep-zero/spec/zero/*/; do echo "$$(basename $$run) $$(grep -h '^drift_signed_mv' $$run/post.log)"; done; \
 	signoff sim benches/sweep.toml fixed --corner ss_cold -j 1 --out build/signoff/sweep-fixed || status=$$?; \
-	cat build/signoff/sweep-fixed/spec/fixed/*/post.log && exit $$status
+	cat build/signoff/sweep-fixed/spec/fixed/*/post.log; \
+	for corner in ss_cold ss_hot; do \
+	  signoff sim benches/sweep.toml near --corner $$corner --samples 30 -j 8 --out build/signoff/sweep-near-$$corner || status=1; \
+	  for run in build/signoff/sweep-near-$$corner/spec/near/*/; do echo "$$(basename $$run) $$(grep -h '^threshold_misses' $$run/post.log)"; done; \
+	done; exit $$status
 
 # the model bench at every corner, two at a time; its status is not the
 # gate, because the records stop on a corner whose parameters were not printed
