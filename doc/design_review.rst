@@ -5,8 +5,11 @@ The plan of the column was reviewed before any circuit work by reviewers who had
 specification and the plan, and who worked concrete cases by hand. A second reading of the plan
 added three cases (S1 to S3). The first landed column was reviewed again by running CI on a clean
 clone, the dot bench at every corner on vectors the project had not seen, and a run with the
-phases and inner nodes saved (C1 to C8). Each finding is kept here with the test or run that
-covers it.
+phases and inner nodes saved (C1 to C8). The column with its array drawn and extracted was
+reviewed by a clean-clone CI run, the dot bench on unseen vectors at every corner, two rows
+tightened in a copy, and a hand calculation of the loop's feedback factor, loads and crossovers
+(D1 to D9). Each finding is kept here with the test or run that covers it. D1 to D6 are repaired
+in the next piece of work, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +141,10 @@ covers it.
        end on a two-input StrongARM met the row at every corner with comp_offset at 1.71 to
        2.07 mV, but its output plates loaded the outputs through phase 2 (dot at ss_cold 2.02 to
        3.56 %), so it did not land (doc/failures.rst).
-     - thresh bench (row threshold_misses, every corner); dot and mc print the decisions on
-       outputs 20 mV either side of 0.1, 0.4 and 0.8 V.
+     - thresh bench (row threshold_misses, every corner); dot prints the decisions on outputs
+       20 mV either side of 0.1, 0.4 and 0.8 V at every corner, and the near record of make
+       sweep prints them over 30 mismatch samples at ss_cold and ss_hot, with bias, CMFB and
+       comparator mismatched together.
    * - C5
      - Charge that does not pass through the OTA, and the OTA offset, add up every cycle.
      - High
@@ -171,3 +176,76 @@ covers it.
        offset from zero-input transfers in every switch state, at each corner.
      - tools/cycles.tcl test with a gain of 0.98 and 5 mV of offset; the model bench at every
        corner (row model_error) and the fit's tests in tests/model.test.
+   * - D1
+     - The extracted array couples outp to x_p by 35.07 fF, 3.07 fF more than the feedback
+       units' own fringe, through the reset pair and its wiring: -0.41 % of gain at every corner.
+     - High
+     - Not repaired yet. A reset that couples nothing from out to x when open, and outp routed
+       clear of x_p and sp, come in the next piece of work.
+     - ratio bench (row ratio_error, 30 samples at tt, extracted array), pending at 0.44 to
+       0.52 %; dot's gain error at tt.
+   * - D2
+     - Each summing node carries about 1 pF (input pair and chopper pfets whose wells are tied
+       to x), so beta is 0.166 and 1/(A beta) is 0.71 % at the centre gain.
+     - High
+     - Not repaired yet. At most 0.4 pF on each summing node besides the top plates comes in
+       the next piece of work.
+     - The stab bench is to print beta from an AC injection at x, integrating and in hold; it
+       does not yet.
+   * - D3
+     - The comparator's input filters load the outputs through phase 2, and the transfer pair
+       works into 2.7 pF of top plates inside a 45.6 MHz loop, so settling takes 56.6 ns.
+     - High
+     - Not repaired yet. A comparator whose plates join the outputs only in phase 1, then a wider
+       transfer pair, come in the next piece of work.
+     - settle bench at ss_cold on the extracted array (row settle), pending.
+   * - D4
+     - The boosted OTA's boosters crossed at about 30 MHz, inside every loop, and lost
+       unity_phase_margin; the landed OTA keeps 29.5 dB at the swing ends at ss_hot.
+     - High
+     - Not repaired yet. Boosters crossing between the closed-loop bandwidths and the
+       non-dominant poles, with rebalanced stacks, come in the next piece of work.
+     - stab bench, rows dc_gain_swing_db and dc_gain_edge_db at every corner (pending),
+       unity_phase_margin; ota_offset at ss_cold.
+   * - D5
+     - The reset closes in the other chop state than the transfer after it, so a first cycle
+       carries about 7.4 times the chopped offset instead of 4.6 times.
+     - Medium
+     - Not repaired yet. chop will toggle between seqclk and the reset window in the next piece
+       of work, and the model's chop sign with it.
+     - mc bench prints each sample's output after the first-cycle chop pair (chop_mv) at
+       ss_cold and ss_hot; row mc_yield.
+   * - D6
+     - At ss_cold a cycle with every weight at zero reads -3.9 mV after a +1.017 V cycle.
+     - Medium
+     - Not repaired yet. The charge that survives the reset is traced in the next piece of work.
+     - A dot pattern cycle with zero weights after each full-scale sign is to come with the
+       repair; the dot bench does not have it yet.
+   * - D7
+     - The pending list held a 'tool:' row saying that signoff sim exits 0 on a missed row with
+       samples, which is not so; the records' rows were stretch rows, which gate nothing.
+     - Low
+     - The rows zero_drift and fixed_drift of the records are ordinary rows, make sweep ends with
+       signoff's status, and the 'tool:' row is gone.
+     - The fixed record run with its limit tightened to 1 mV in a copy: signoff sim read
+       1.911 mV, printed "missed" and exited 1, which is the status that make sweep keeps.
+   * - D8
+     - The OTA's gain over the swing was printed by the stab bench but judged by no row.
+     - Medium
+     - Project rows dc_gain_swing_db (at least 75 dB over 0.8 +/- 0.4 V a side) and
+       dc_gain_edge_db (at least 66 dB at 0.8 +/- 0.52 V) at every corner, pending with their
+       figures.
+     - signoff run of the column's configuration, which shows both rows at every corner.
+   * - D9
+     - CI took about 18,000 CPU seconds, so it would need about 150 minutes on two cores against
+       CI's 120.
+     - High
+     - One column run was profiled, and the cost was cut where it is spent, with no corner,
+       sample or row taken out and no tolerance changed. The mismatch deck runs the six cycles
+       that decide its row (full scale of both signs in both chop states and the chop pair)
+       after one reset cycle, start-up stops once settled or at its limit, the decks end 50 ns
+       into their idle cycle, and CI runs the column's benches on half the cores. The
+       near-threshold decisions over mismatch moved to make sweep.
+     - .ci/run prints its CPU time with bash's times at its end. Its clean-clone run spent
+       6,970 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before; the README's
+       CPU table comes from that run.
