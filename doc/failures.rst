@@ -316,6 +316,36 @@ Relaxed time-step control moved the column's figures.
   ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, and ``set xtrtol=7``
   restores it. The dot deck at tt then ran 16 % faster, but its largest residual went from
   0.051 to 0.085 % and two threshold decisions changed, so the column decks keep trtol at 1.
+  At ss_cold the same setting ran the deck 45 % faster and moved its error from 2.020 to
+  2.102 % with two threshold decisions changed. ``.options bypass=1`` ran it 16 % faster at
+  2.051 %, and a step limit of 1 ns in place of 0.5 ns ran it 6 % faster at 2.006 %. None of
+  them is used.
+
+The mismatch bench never put full scale of each sign in both chop states.
+  Its three full-scale vectors put +1.03 V twice in one chop state and -1.03 V once in the
+  other, and an offset that changes sign with the chop state adds to the gain error in one
+  state and takes from it in the other. In some samples a near-threshold cycle in the other
+  state gave the worst error of the run (4.64 % at 0.78 V at ss_cold, against 4.20 % at full
+  scale). The bench now runs full scale of both signs in both chop states, through and crossed
+  switches, with the chop pair of zero input. Given a sign and a chop state the error of a
+  linear column is largest at full scale or at zero input, so these six cycles decide the row.
+  The crossed -1.03 V cycle, which the old bench never ran, is the worst in 18 of 30 samples at
+  ss_cold and 14 of 30 at ss_hot, and the samples within 2 % fell from 18 to 4 at ss_cold and
+  from 1 to 0 at ss_hot. The decisions near the thresholds over mismatch moved to make sweep.
+
+CI needed about 150 minutes on two cores.
+  The clean-clone run of the drawn column spent about 18,000 CPU seconds, 9,100 of them in the
+  60 mismatch runs of 1.7 us of column each. A column run's cost follows its time points and
+  iterations (2.7 s of a 137 s run is start-up), so every column deck now runs only the time in
+  which its figures are read. The decks in CI start their first cycle 20 ns after the initial
+  condition instead of 100 ns and end 50 ns into the idle cycle instead of a whole cycle later,
+  the mismatch deck starts after one reset cycle instead of four, and the start-up deck stops
+  once every node has held its band for ten readings. Eight mismatch runs at once took 22 %
+  more CPU time each than four, so CI runs the column's benches on half the cores. The
+  clean-clone runs with these cuts spent 10,040 and 10,077 CPU seconds, because a run's cost
+  follows its clock edges and not its length: the 20 ns start removed 3 % of the column's time
+  but 1 % of its time points. The mismatch deck then went from eleven judged cycles to six
+  (see above), which took CI to 6,970 CPU seconds.
 
 The sequencer's flow put hold buffers on every output.
   With an output minimum delay of 0 and 0.5 ns of uncertainty, rst_int used 3.70 ns of its
