@@ -255,7 +255,7 @@ the row is not run.
      - 1.28
      - 2.02
      - 2.57
-     - 1.76
+     - 1.75
      - extracted array
      - unmet at ss_cold and ss_hot
    * - Single-cycle error at ss, stretch (dot), %
@@ -270,7 +270,7 @@ the row is not run.
      -
      - -1.15
      - -1.55
-     - -2.19
+     - -2.20
      - -1.54
      - extracted array
      - printed
@@ -285,7 +285,7 @@ the row is not run.
    * - INL, single-input sweep (inl), %
      - at most 0.5
      - 0.045
-     - 0.034
+     - 0.033
      - 0.034
      - 0.066
      - extracted array
@@ -293,7 +293,7 @@ the row is not run.
    * - Settling to 0.1 % of the final value (settle), ns
      - at most 40
      -
-     - 56.6
+     - 57.0
      -
      -
      - extracted array
@@ -335,7 +335,7 @@ the row is not run.
      - 1.92
      - 3.12
      - 2.42
-     - 1.62
+     - 1.52
      - extracted array
      - met
    * - Start-up of the bias cell on a 10 us ramp (bias_startup), us
@@ -379,21 +379,21 @@ the row is not run.
      - schematic
      - printed
    * - OTA gain, worst over +/-0.4 V a side (stab), dB
-     -
+     - at least 75 (project)
      - 58.6
      - 56.3
      - 48.9
      - 56.6
      - schematic
-     - printed
+     - unmet
    * - OTA gain at +/-0.52 V a side (stab), dB
-     -
+     - at least 66 (project)
      - 49.7
      - 47.8
      - 29.5
      - 41.5
      - schematic
-     - printed
+     - unmet
    * - Phase gaps, worse of the two (clkgen), ns
      - at least 1 (project)
      - 1.85
@@ -461,9 +461,9 @@ the row is not run.
    * - Model against transistors, 32-cycle pattern (model), %
      - at most 1
      - 0.28
-     - 0.66
-     - 2.02
-     - 0.39
+     - 0.67
+     - 2.03
+     - 0.38
      - model against the extracted array
      - unmet at ss_hot
    * - Sequencer bench failures, reset test included (seq)
@@ -497,15 +497,15 @@ and a gain-boosted OTA that reached the budget's gain lost its phase margin in h
 Settling at ss_cold keeps a tail set by the transfer switch and the top-plate capacitance. The
 threshold decisions miss because the four-input StrongARM follows the output common mode, which
 sits below vcm at the strobe. The noise estimate needs about twice the capacitance. The OTA gain
-rows are printed against the budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which
-no landed OTA meets, and are not limits.
+rows hold the architecture's budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which
+no landed OTA meets.
 
 Mismatch
 --------
 
 Each mismatch row is taken over 30 samples with fixed seeds. Min and max are the extremes over the
 samples. A typical value is given only where a nominal run of the same vectors exists, and none
-does in the recorded run.
+does in the recorded run. The near record runs outside CI (``make sweep``), on this version.
 
 .. list-table::
    :header-rows: 1
@@ -519,22 +519,22 @@ does in the recorded run.
      - Sigma
      - Limit
      - Status
-   * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
+   * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_cold
-     - 1.32
+     - 1.86
      - not run
-     - 4.80
+     - 6.14
      -
      - 2
-     - 18 of 30 within, unmet
-   * - Worst dot-product error of three full-scale vectors (mc, extracted array), %
+     - 4 of 30 within, unmet
+   * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_hot
-     - 1.88
+     - 2.39
      - not run
-     - 3.70
+     - 3.78
      -
      - 2
-     - 1 of 30 within, unmet
+     - 0 of 30 within, unmet
    * - Share of samples within 2 % (mc, extracted array)
      - ss_cold
      -
@@ -542,7 +542,7 @@ does in the recorded run.
      -
      -
      - at least 0.93
-     - 0.60, unmet
+     - 0.13, unmet
    * - Share of samples within 2 % (mc, extracted array)
      - ss_hot
      -
@@ -550,39 +550,39 @@ does in the recorded run.
      -
      -
      - at least 0.93
-     - 0.03, unmet
+     - 0.00, unmet
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_cold
-     - -12.4
+     - -14.1
      - not run
-     - 7.0
+     - 7.1
      -
      -
      - printed
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_hot
-     - -10.4
+     - -10.1
      - not run
-     - 9.2
+     - 10.7
      -
      -
      - printed
-   * - Wrong threshold decisions, all samples together (mc, extracted array)
+   * - Wrong decisions 20 mV either side of a threshold, all samples together (near record of make sweep, extracted array)
      - ss_cold
      -
      -
      -
      -
-     -
-     - 10, printed
-   * - Wrong threshold decisions, all samples together (mc, extracted array)
+     - 0 (project)
+     - 11 over 7 samples, unmet
+   * - Wrong decisions 20 mV either side of a threshold, all samples together (near record of make sweep, extracted array)
      - ss_hot
      -
      -
      -
      -
-     -
-     - 13, printed
+     - 0 (project)
+     - 17 over 10 samples, unmet
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
      - tt
      -
@@ -701,18 +701,18 @@ the model bench of the CI run that gave the characteristics above. These are mod
    * - Injected offset
      - mV
      - 0.215
-     - 0.344
+     - 0.348
      - 0.103
-     - 0.292
+     - 0.298
    * - Settling time constant
      - ns
      - 4.26
-     - 7.56
-     - 5.53
+     - 7.55
+     - 5.52
      - 3.08
    * - Leak of the held output, per cycle
      - %
-     - 0.554
+     - 0.555
      - 0.506
      - 0.526
      - 0.627

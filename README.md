@@ -57,27 +57,27 @@ simulation time.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.28 | 2.02 | 2.57 | 1.76 | missed at ss, pending |
-| Gain error of the straight-line fit (dot), % | | -1.15 | -1.55 | -2.19 | -1.54 | printed |
+| Single-cycle dot-product error (dot) | at most 2 % | 1.28 | 2.02 | 2.57 | 1.75 | missed at ss, pending |
+| Gain error of the straight-line fit (dot), % | | -1.15 | -1.55 | -2.20 | -1.54 | printed |
 | Largest residual of the fit (dot), % | | 0.08 | 0.52 | 0.50 | 0.25 | printed |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.045 | 0.034 | 0.034 | 0.066 | met |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 56.6 | | | missed, pending |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.60 | 0.03 | | missed, pending |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.045 | 0.033 | 0.034 | 0.066 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 57.0 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.13 | 0.00 | | missed, pending |
 | Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.95 | 2.00 | 2.36 | 1.99 | met |
 | OTA input offset sigma, chopper held (ota_offset, 30 samples), mV | at most 1.2 | | 1.08 | | | met |
 | Decisions 10 mV from a threshold, wrong (thresh) | 0 | 6 | 6 | 6 | 6 | missed, pending |
 | Supply current (supply), mA | at most 1.1 at tt | 0.626 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.62 | met |
+| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.52 | met |
 | Start-up of the bias cell on a 10 us ramp (bias_startup), us | at most 5 | 0 | 0 | 0 | 0 | met |
 | Phase margin integrating (stab), deg | at least 60 | 97.1 | 115.0 | 110.0 | 95.7 | met |
 | Phase margin, worse of hold and reset (stab), deg | at least 45 | 49.7 | 53.7 | 52.0 | 49.5 | met |
 | Common-mode phase margin, worst mode (stab), deg | at least 45 | 96.5 | 95.3 | 96.5 | 96.9 | met |
 | OTA gain at the output centre (stab), dB | | 61.2 | 58.6 | 59.8 | 61.2 | printed |
-| OTA gain, worst over +/-0.4 V a side (stab), dB | | 58.6 | 56.3 | 48.9 | 56.6 | printed |
-| OTA gain at +/-0.52 V a side (stab), dB | | 49.7 | 47.8 | 29.5 | 41.5 | printed |
-| Model against transistors, 32 cycles (model), % | at most 1 | 0.28 | 0.66 | 2.02 | 0.39 | missed at ss_hot, pending |
+| OTA gain, worst over +/-0.4 V a side (stab), dB | at least 75 (project) | 58.6 | 56.3 | 48.9 | 56.6 | missed, pending |
+| OTA gain at +/-0.52 V a side (stab), dB | at least 66 (project) | 49.7 | 47.8 | 29.5 | 41.5 | missed, pending |
+| Model against transistors, 32 cycles (model), % | at most 1 | 0.28 | 0.67 | 2.03 | 0.38 | missed at ss_hot, pending |
 | Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.55 | 0.51 | 0.53 | 0.63 | met |
 | Comparator offset fitted for the model (model), mV | -3 to 3 at tt | -1.42 | -0.86 | -1.26 | -2.16 | met |
 | Early phase ahead of its late phase (clkgen), ns | at least 0.5 | 1.66 | 2.47 | 2.46 | 1.26 | met |
@@ -98,11 +98,11 @@ flow rows come from the sequencer's routed layout with its extracted parasitics.
 The array passes signoff's DRC and LVS (264 devices, 28,184 um2), and its planted fault, one
 unit of input 3 wired to the plate of input 4, is caught by LVS. The column's configuration
 plants three more, each a patch in tests/faults: phi1 and phi1e taken from each other's driver
-chains in the clock generator (caught by early_release, -1.46 ns at tt), a timeout that restarts
-the count but leaves the integrator uncleared in the sequencer (caught by the seq bench), and one
-comparator input device of 20 um against 32 um (caught by model_comp_offset through the model's
-fit). The first two were caught in the clean-clone run; the third is described under simulation
-time.
+chains in the clock generator (caught by early_release, -1.08 to -2.25 ns over the four
+corners), a timeout that restarts the count but leaves the integrator uncleared in the sequencer
+(caught by the seq bench), and one comparator input device of 20 um against 32 um (caught by
+model_comp_offset through the model's fit, 16.97 mV at tt). All four were caught in the
+clean-clone run.
 
 Three changes took the ss corners most of the way. Each transfer switch gained a pfet on
 phi2eb, because the summing nodes rise with an input common mode below vcm and the nfet alone
@@ -114,17 +114,24 @@ ss is the OTA's gain at the swing ends, where its cascodes leave saturation at s
 Vds - Vdsat on the pmos cascode at the top end), and a settling tail of about 10 ns set by the
 transfer switch and the top-plate capacitance. The chopper costs about 0.15 % of gain at tt.
 
-The mc bench misses 10 (ss_cold) and 13 (ss_hot) threshold decisions over its 30 samples. The
-output after one chop pair of zero input spreads from -12.4 to 7.0 mV at ss_cold and from
--10.4 to 9.2 mV at ss_hot, against -39 to 13 mV at ss_cold before the chopper. The rows not met
-yet, and every part that is not built, are listed with their reasons in `signoff/pending`,
-which CI prints.
+The mc bench now runs full scale of both signs in both chop states, and 4 of its 30 samples meet
+2 % at ss_cold (1.86 to 6.14 %) and none at ss_hot (2.39 to 3.78 %). The bench before gave 18
+and 1 of 30, because its full-scale vectors left -1.03 V out of one chop state. The worst cycle
+of 18 samples at ss_cold and 14 at ss_hot is -1.03 V through crossed switches in that state,
+where the offset that the transfer carries adds to the gain error. The output after one chop
+pair of zero input spreads from -14.1 to 7.1 mV at ss_cold and from -10.1 to 10.7 mV at
+ss_hot, against -39 to 13 mV at ss_cold before the chopper. The decisions on held outputs 20 mV either side of thresholds of 0.1, 0.4 and 0.8 V over 30
+mismatch samples are now a record of `make sweep` (near): 11 are wrong over 7 samples at ss_cold
+and 17 over 10 samples at ss_hot, run on this version outside CI, against 10 and 13 that the mc
+bench printed before. The rows not met yet, and
+every part that is not built, are listed with their reasons in `signoff/pending`, which CI
+prints.
 
 Long records
 ------------
 
-`make sweep` runs two records at ss_cold on the extracted array, kept out of CI for their
-length. Both hold weights at full scale with zero input and window 0, so nothing resets the
+`make sweep` runs two records of drift at ss_cold on the extracted array, kept out of CI for
+their length, besides the near-threshold decisions over mismatch (under Results). Both hold weights at full scale with zero input and window 0, so nothing resets the
 integrator and whatever charge the column adds each cycle accumulates.
 
 | Record | Limit | Before the chopper | Chopped, strobe to the end of phase 1 | Chopped, strobe to seqclk |
@@ -132,8 +139,9 @@ integrator and whatever charge the column adds each cycle accumulates.
 | 32 cycles, weights +3, 30 samples: drift, worst | at most 25 mV | 302 mV (sigma 130 mV signed) | 281 mV (sigma 108 mV signed), 2 of 30 within | 140 mV (sigma 64 mV signed), 5 of 30 within |
 | 60 cycles, weights +3 then -3, nominal: drift | at most 50 mV | 1.2 mV | 22.0 mV | 1.9 mV, met |
 
-All three columns were run on this array at ss_cold with the schematic leaves; the last is this
-version (`make sweep`). Until the strobe was made to end at seqclk, the comparator's reset
+All three columns were run on this array at ss_cold with the schematic leaves (`make sweep`).
+The last was run before the decks were made to end 50 ns into their idle cycle, which moves no
+figure: the fixed record reads 1.911 mV after that change. Until the strobe was made to end at seqclk, the comparator's reset
 kicked the held output just before the chop edge, and a held sum grew by about 2 % a cycle, so
 every offset that a transfer carried was multiplied over the record. That accounts for the
 nominal drift of 22.0 mV and for half of the zero record. What remains of the zero record
@@ -141,9 +149,9 @@ comes from the offsets that the chopper does not reach: with full weight on ever
 transfer carries about 4.4 times the OTA's input-referred offset, and the sinks and nmos
 cascodes, which are not chopped, leave 0.44 mV sigma of it (ota_offset bench), about 60 mV over
 32 cycles. The rest has not been traced. The zero record misses its limit and is listed in
-`signoff/pending`. make sweep ends with status 1 when a record is missed. For the zero record it
-reads signoff's verdict line, because `signoff sim` exits 0 when a row with samples is missed
-(listed in `signoff/pending` as a tool item).
+`signoff/pending`. Both records' rows are ordinary rows and make sweep keeps signoff's status,
+so it ends with status 1 when a record is missed. With the fixed record's limit tightened to 1 mV
+in a copy, `signoff sim` read 1.911 mV, printed "missed" and exited 1.
 
 Model
 -----
@@ -169,21 +177,22 @@ prints the largest difference of the held outputs read before each strobe.
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | gain_error, % | -1.12 | -1.15 | -2.13 | -1.56 |
-| offset, mV | 0.215 | 0.344 | 0.103 | 0.292 |
-| tau, ns | 4.26 | 7.56 | 5.53 | 3.08 |
-| leak, % a cycle | 0.554 | 0.506 | 0.526 | 0.627 |
+| offset, mV | 0.215 | 0.348 | 0.103 | 0.298 |
+| tau, ns | 4.26 | 7.55 | 5.52 | 3.08 |
+| leak, % a cycle | 0.555 | 0.506 | 0.526 | 0.627 |
 | ota_offset, mV | 0 | 0 | 0 | 0 |
 | comp_offset, mV | -1.422 | -0.861 | -1.263 | -2.155 |
-| model against transistors, % of 1 V (limit 1) | 0.28 | 0.66 | 2.02, missed | 0.39 |
+| model against transistors, % of 1 V (limit 1) | 0.28 | 0.67 | 2.03, missed | 0.38 |
 
 These are model figures fitted on the schematic leaves with the extracted array, from the model
-bench at each corner (`signoff sim signoff/palmac.toml model --corner C`) on this version. The
+bench at each corner in the clean-clone CI run of this version. The
 nominal OTA offset is zero and shows only with mismatch. At ss_hot the three cycles after the
 -1.0 V full-scale cycle land 12 to 20 mV above the model, because the OTA's gain at the swing
 ends (29.5 dB there) loses charge that one linear gain term does not carry.
 
 `make sweep` also runs the model's long records at each corner's fitted parameters
-(`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs). The single-input
+(`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs); the figures below come
+from the parameters of the CI run. The single-input
 linearity over every input and weight only echoes the fitted gain (-1.12 to -2.15 %), since the
 model is linear by construction and its nominal ota_offset is zero (INL 0.0001 % of 1 V, the
 print resolution). Over 1260 random cycles in 63-cycle windows, the fitted column fires 2 to 31
@@ -258,7 +267,7 @@ The comparator compares the sum of its two pairs' currents, so its effective thr
 with the ratio of the overdrives of the output and threshold pairs. The output common mode
 must therefore have settled to vcm before the first decision. From power-up it settles within
 the start-up time below, and the benches hold rst_n low for four cycles after the initial
-condition. An output common mode away from vcm moves the threshold (row threshold_misses,
+condition, the mismatch bench for one. An output common mode away from vcm moves the threshold (row threshold_misses,
 listed in `signoff/pending`).
 
 Running it
@@ -284,7 +293,7 @@ in `signoff/`, prints the pending list and runs the tests.
 | `make layout` | draws the array, runs signoff's DRC and LVS on it and extracts it |
 | `make plot` | doc/palmac_array.png from the GDS, with KLayout's Python module |
 | `make plots` | the datasheet's plots in doc/ from the run folders of a whole `signoff run` (RUNS), with gnuplot |
-| `make sweep` | 32 zero-input cycles over 30 samples and 60 fixed-weight cycles at ss_cold, on the extracted array, printing the drift, then the model's long records |
+| `make sweep` | the model's long records, then 32 zero-input cycles over 30 samples and 60 fixed-weight cycles at ss_cold, printing the drift, and the decisions near each threshold over 30 samples at ss_cold and ss_hot, on the extracted array |
 | `make model CORNER=ss VDD=1.6` | the model's fit from block runs and its comparison with the transistor column, printing the parameters and both outputs cycle by cycle |
 | `make seq` | the self-checking Icarus bench of the sequencer around the model |
 | `make flow` | the sequencer through the stock OpenROAD flow (sky130hd), printing its slacks at the slow and fast corners and its routing violations |
@@ -295,44 +304,101 @@ is ss_cold unless TEMP=85.
 Simulation time
 ---------------
 
-The column simulates at about 90 CPU seconds a microsecond at ss_cold. The clean-clone run of
-`.ci/run` that gave the results above took 3894 s (65 minutes) on 8 cores, far over the 30
-minutes that CI aims at: signoff's check of the specification alone took 3364 s. That run
-ended with SIGNOFF FAIL on the column's configuration, because the planted comparator slip of
-that version (a 24 um input device) moved the fitted comparator offset only to +1.26 mV, inside
-its row. The slip is now 20 um: the model bench at tt on a patched copy read 16.97 mV for the
-fitted comparator offset, which the row refuses. No whole run was made after that change. For its first 20 minutes
-three simulations of `make sweep` ran beside it on the same machine, so its figures of time are
-high by up to a sixth. The time of each bench, all its corners and samples together, was:
+CI must end within 120 minutes on a machine of this kind with two cores, so the whole of
+`.ci/run` is held to 10,000 CPU seconds, which bash's `times` prints at its end. The clean-clone
+run that gave the results above took 31 minutes 36 s on 8 cores and 6,970 CPU seconds
+(6,882 s user and 88 s system). It ended SIGNOFF OPEN on both configurations, with all four planted faults
+caught and 168 of 168 tests passed.
 
-| Bench | Runs | Seconds, all runs | Longest run, s |
+### Profile of a column run
+
+One dot run at ss_cold on the extracted array (2.6 us of column, 4429 equations) was profiled
+with ngspice's `rusage all` on the version before these changes:
+
+| Item | Figure |
+|---|---|
+| Whole run | 137.4 s |
+| Netlist loading, subcircuit expansion and parsing | 2.7 s |
+| Device load, matrix factor, solve and truncation | 88.5, 22.4, 4.9 and 4.7 s |
+| Time points | 13,406 accepted and 3,970 rejected, about 6,700 a microsecond of column |
+| Newton iterations | 64,080, 3.7 a time point |
+
+Two thirds of the run is spent evaluating devices, so the cost follows devices times
+iterations, and a run's start-up is small. The figure of about 25 s that this section gave
+before for expanding the kit's models was wrong. Every column run carries the sequencer as an
+XSPICE device, for which ngspice lowers trtol from 7 to 1. Each suspect was taken out alone in a
+copy of the same run, with five such runs sharing the machine:
+
+| Copy | CPU s | dot error at ss_cold, % | Reading |
 |---|---|---|---|
-| mc | 60 | 12351 | 366 |
-| startup | 4 | 2666 | 716 |
-| model | 4 | 2558 | 663 |
-| dot | 4 | 2094 | 547 |
-| inl | 4 | 2077 | 535 |
-| fire | 4 | 899 | 252 |
-| comp | 120 | 761 | 8 |
-| column | 1 | 442 | 442 |
-| settle | 1 | 197 | 197 |
-| clkgen | 4 | 135 | 37 |
-| thresh | 4 | 129 | 35 |
-| supply | 1 | 129 | 129 |
-| flow | 1 | 115 | 115 |
-| stab | 4 | 86 | 23 |
-| noise | 4 | 36 | 21 |
-| ota_offset | 30 | 25 | 1 |
-| bias_startup | 4 | 2 | 1 |
-| seq | 1 | 0 | 0 |
+| As built | 139 | 2.020 | |
+| Sequencer held by fixed sources (cmp_en after rst_n, rst_int high) | over 226 for 0.6 us, against 24 as built | not finished | the operating point took another path of gmin stepping, so this copy does not isolate d_cosim; its own cost is at most the 12 % of the run outside load, factor, solve and truncation |
+| Comparator's res_high_po input filters replaced by 1 ohm, their MIMs removed | 151 | 1.528 | the filters are not where the time goes |
+| Schematic array in place of the extraction | 120 | 1.488 | the extraction's capacitance costs 14 % |
+| `set xtrtol=7` | 77 | 2.102, two threshold decisions changed | moves figures, not used |
+| `.options bypass=1` | 116 | 2.051 | moves figures, not used |
+| Step limit of 1 ns in place of 0.5 ns | 131 | 2.006 | moves figures, not used |
 
-Times are wall-clock seconds of each single-threaded run, read from its run folder, with eight
-runs sharing the eight cores. The benches add up to about 24,700 CPU seconds, so on 8 cores the
-check can't end under about 52 minutes, and the three planted faults rerun the clock
-generator, the sequencer's bench and one model run after it. Each column run also spends about
-25 s expanding the kit's models for its 600 transistors before it simulates. ngspice's
-`set xtrtol=7`, which undoes the tighter time-step control that XSPICE devices bring, ran the dot
-deck 16 % faster but moved its figures (failure notes), so it is not used.
+Runs also slow each other down: eight mismatch runs of mc at ss_cold took 880 CPU seconds with
+eight running at once and 724 with four, so CI runs the column's benches on half the cores (two
+where there are only two). The summing nodes float at the operating point; starting them at vcm
+removes a 0.4 V step of the output common mode in the first two cycles, but leaves the time
+steps unchanged and the common mode about 4 mV further from its settled value at ss_cold by the
+first judged cycle, so the decks keep their initial condition.
+
+### Cuts
+
+No row lost a corner or a sample, and no tolerance was changed. What was cut is simulated time
+in which no figure is read, and the near-threshold cycles of mc, whose decisions over mismatch
+are now a record of `make sweep`.
+
+| Change | Figures before, after (CI runs) |
+|---|---|
+| Every column deck ends 50 ns into its idle cycle, after the strobe and the fire flag that it reads there, not a whole cycle later | none; dot at ss_cold read the same to every printed digit |
+| The column decks in CI start their first cycle 20 ns after the initial condition, not 100 ns; this removed 1 % of the time points, since the cost follows clock edges | dot 2.020, 2.573, 1.763 % to 2.018, 2.573, 1.751 % at ss_cold, ss_hot and ff_hot; settle 56.6 to 57.0 ns; model 0.278, 0.663, 2.022, 0.392 % to 0.278, 0.670, 2.028, 0.383 %; supply 0.62632 to 0.62623 mA; inl within 0.0003 % |
+| mc runs the six cycles that decide its row, full scale of both signs in both chop states and the chop pair, after one reset cycle, where it ran three full-scale and six near-threshold cycles and the chop pair after four; the near-threshold decisions over mismatch are a record of `make sweep` | within 2 %: 18 and 1 of 30 (the last landing) to 18 and 2 of 30 with one reset cycle and the old cycles, then 4 and 0 of 30 at ss_cold and ss_hot; worst error 4.80 and 3.70 % to 6.14 and 3.78 %; output after the chop pair -12.4 to 7.0 and -10.4 to 9.2 mV to -14.1 to 7.1 and -10.1 to 10.7 mV |
+| startup pauses every second reading and stops once every node has held its band of the latest reading for ten readings, or at 5 us after the ramp, its limit, where it ran 5.5 us past the ramp before | 1.92, 3.12, 2.42, 1.62 us to 1.915, 3.115, 2.415, 1.515 us at tt, ss_cold, ss_hot and ff_hot |
+| comp reads decision time, kick and supply over one strobe, not three, and bisects at the 0.8 V threshold alone, which its row judges | offset sigma unchanged (1.95, 2.00, 2.36, 1.99 mV); supply at tt 7.47 to 7.57 uA over the samples to 7.47 to 7.54 uA; the offset at a 0 V threshold is no longer printed |
+
+The near-threshold cycles gave the worst error of several samples of the old mismatch deck
+(4.64 % at 0.78 V in one sample at ss_cold), because its full-scale vectors left +1.03 V out of
+one chop state and -1.03 V out of the other. Given a sign and a chop state, the error of a
+linear column is largest at full scale or at zero input, so the six cycles of the new deck
+decide the row, and they find errors that the old deck missed. The model's fits already share
+one column run (transfers, holds of both signs and the stretched step), and
+its comparison is the 32-cycle pattern of the specification, so the model bench was cut only
+at its start and end.
+
+### CPU time of each bench
+
+| Bench | Runs | Seconds, all runs | Longest run, s | Review's run before, CPU s |
+|---|---|---|---|---|
+| mc | 60 | 2346 | 47 | about 9,100 |
+| model | 4 | 1142 | 307 | about 2,200 |
+| startup | 4 | 814 | 235 | about 2,200 |
+| dot | 4 | 495 | 132 | about 1,100 |
+| inl | 4 | 466 | 120 | about 1,100 |
+| fire | 4 | 370 | 103 | 770 |
+| comp | 120 | 262 | 2 | 800 |
+| column | 1 | 186 | 186 | 400 |
+| clkgen | 4 | 85 | 23 | |
+| flow | 1 | 71 | 71 | |
+| thresh | 4 | 69 | 18 | |
+| supply | 1 | 61 | 61 | |
+| stab | 4 | 56 | 17 | |
+| settle | 1 | 37 | 37 | |
+| noise | 4 | 19 | 12 | |
+| ota_offset | 30 | 15 | 1 | |
+| bias_startup | 4 | 1 | 0 | |
+| seq | 1 | 0 | 0 | |
+| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 125 | | |
+| planted faults of the column's configuration | 3 | 263 | | about 700 |
+
+Times are each run's seconds from its first to its last file in its run folder, all corners and
+samples together, with four runs of the column's configuration and the array's configuration
+running at once. The planted faults rerun the clock generator at four corners, the sequencer's
+bench and one model run at tt (263 s in all). The last column gives the review's clean-clone run
+of the column before these changes, about 18,000 CPU seconds in all.
 
 Files
 -----
