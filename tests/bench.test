@@ -108,6 +108,15 @@ test start-after-cycle {start after the first cycle is refused} -body {
     string match "*start comes before the first cycle*" $message
 } -result 1
 
+test start-range {a start outside 10 to 1000 ns, or not a number, is refused} -body {
+    set messages {}
+    foreach value {5 2000 soon} {
+        catch {deck_of "title {t}\nthreshold 0.4\nwindow 5\nstart $value\nreset 1\ncycle {3 0 0 0 0 0 0 0} {0.3 0 0 0 0 0 0 0}\n"} message
+        lappend messages [expr {[string match "*start is 10 to 1000 ns*" $message] || [string match "*start needs one number*" $message]}]
+    }
+    set messages
+} -result {1 1 1}
+
 test waveforms {every deck writes the waveforms that the post-processors read} -body {
     regexp -line {^wrdata wave.txt vout v\(xcolumn.strobe\) v\(fire\) v\(xcolumn.phi2\) v\(vdd\)$} [deck_of $two_cycles]
 } -result 1
