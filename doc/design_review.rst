@@ -247,5 +247,5 @@ in the next piece of work, and their rows say so.
        into their idle cycle, and CI runs the column's benches on half the cores. The
        near-threshold decisions over mismatch moved to make sweep.
      - .ci/run prints its CPU time with bash's times at its end. Its clean-clone run spent
-       6,970 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before; the README's
+       6,971 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before; the README's
        CPU table comes from that run.

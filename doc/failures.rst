@@ -345,7 +345,7 @@ CI needed about 150 minutes on two cores.
   clean-clone runs with these cuts spent 10,040 and 10,077 CPU seconds, because a run's cost
   follows its clock edges and not its length: the 20 ns start removed 3 % of the column's time
   but 1 % of its time points. The mismatch deck then went from eleven judged cycles to six
-  (see above), which took CI to 6,970 CPU seconds.
+  (see above), which took CI to 6,971 CPU seconds.
 
 The sequencer's flow put hold buffers on every output.
   With an output minimum delay of 0 and 0.5 ns of uncertainty, rst_int used 3.70 ns of its

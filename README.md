@@ -306,9 +306,10 @@ Simulation time
 
 CI must end within 120 minutes on a machine of this kind with two cores, so the whole of
 `.ci/run` is held to 10,000 CPU seconds, which bash's `times` prints at its end. The clean-clone
-run that gave the results above took 31 minutes 36 s on 8 cores and 6,970 CPU seconds
-(6,882 s user and 88 s system). It ended SIGNOFF OPEN on both configurations, with all four planted faults
-caught and 168 of 168 tests passed.
+run that gave the results above took 31 minutes 35 s on 8 cores and 6,971 CPU seconds
+(6,884 s user and 87 s system). It ended SIGNOFF OPEN on both configurations, with all four
+planted faults caught and 169 of 169 tests passed. A run of the version before its last test and
+documents gave the same figures to every digit, in 6,970 CPU seconds.
 
 ### Profile of a column run
 
@@ -373,31 +374,31 @@ at its start and end.
 
 | Bench | Runs | Seconds, all runs | Longest run, s | Review's run before, CPU s |
 |---|---|---|---|---|
-| mc | 60 | 2346 | 47 | about 9,100 |
-| model | 4 | 1142 | 307 | about 2,200 |
-| startup | 4 | 814 | 235 | about 2,200 |
-| dot | 4 | 495 | 132 | about 1,100 |
-| inl | 4 | 466 | 120 | about 1,100 |
-| fire | 4 | 370 | 103 | 770 |
-| comp | 120 | 262 | 2 | 800 |
-| column | 1 | 186 | 186 | 400 |
-| clkgen | 4 | 85 | 23 | |
-| flow | 1 | 71 | 71 | |
-| thresh | 4 | 69 | 18 | |
-| supply | 1 | 61 | 61 | |
-| stab | 4 | 56 | 17 | |
-| settle | 1 | 37 | 37 | |
-| noise | 4 | 19 | 12 | |
+| mc | 60 | 2433 | 52 | about 9,100 |
+| model | 4 | 1149 | 294 | about 2,200 |
+| startup | 4 | 779 | 243 | about 2,200 |
+| inl | 4 | 442 | 118 | about 1,100 |
+| dot | 4 | 433 | 113 | about 1,100 |
+| fire | 4 | 375 | 99 | 770 |
+| comp | 120 | 272 | 4 | 800 |
+| column | 1 | 198 | 198 | 400 |
+| clkgen | 4 | 89 | 24 | |
+| thresh | 4 | 74 | 20 | |
+| flow | 1 | 72 | 72 | |
+| stab | 4 | 60 | 17 | |
+| supply | 1 | 49 | 49 | |
+| settle | 1 | 36 | 36 | |
+| noise | 4 | 21 | 13 | |
 | ota_offset | 30 | 15 | 1 | |
 | bias_startup | 4 | 1 | 0 | |
 | seq | 1 | 0 | 0 | |
-| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 125 | | |
-| planted faults of the column's configuration | 3 | 263 | | about 700 |
+| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 129 | | |
+| planted faults of the column's configuration | 3 | 260 | | about 700 |
 
 Times are each run's seconds from its first to its last file in its run folder, all corners and
 samples together, with four runs of the column's configuration and the array's configuration
 running at once. The planted faults rerun the clock generator at four corners, the sequencer's
-bench and one model run at tt (263 s in all). The last column gives the review's clean-clone run
+bench and one model run at tt (260 s in all). The last column gives the review's clean-clone run
 of the column before these changes, about 18,000 CPU seconds in all.
 
 Files
