@@ -309,7 +309,10 @@ CI must end within 120 minutes on a machine of this kind with two cores, so the 
 run that gave the results above took 31 minutes 35 s on 8 cores and 6,971 CPU seconds
 (6,884 s user and 87 s system). It ended SIGNOFF OPEN on both configurations, with all four
 planted faults caught and 169 of 169 tests passed. A run of the version before its last test and
-documents gave the same figures to every digit, in 6,970 CPU seconds.
+documents gave the same figures to every digit, in 6,970 CPU seconds, and a run of the version
+after it, which changed only documents, gave them again in 8,770 CPU seconds and 39 minutes 47 s
+on the same machine. The same work can thus take about a quarter more CPU time when the machine
+is slower, which the budget still holds.
 
 ### Profile of a column run
 
