@@ -24,9 +24,14 @@ T {sample switch 20 um: 0.77 kohm at ss_cold against 2.5 pF
 T {transfer gate 20/0.15 n, 20/0.35 lvt p: at ss_cold the nfet
 rises from 0.8 to 13 kohm as x climbs from vcm to vcm + 0.1 V,
 and the pfet holds the pair at 1.2 kohm or less there} 1300 -580 0 0 0.2 0.2 {}
-T {feedback Cf = 7 units, top plates on x_p} 1780 -200 0 0 0.2 0.2 {}
-T {reset 12/4 um: 1.3 kohm at ss_cold,
-0.9 ns on 0.7 pF against the 28 ns window} 1960 -170 0 0 0.2 0.2 {}
+T {feedback Cf = 7 units, top plates on x_p} 1620 -200 0 0 0.2 0.2 {}
+T {reset T-switch: the middle node sits at vcm while rst is low,
+so the open reset couples nothing from out to x} 1960 -440 0 0 0.2 0.2 {}
+T {gates 36/24 um: about 0.8 kohm near vcm at ss_cold, where rst is high for 11 ns;
+above vcm the outer nfet's source rides on the middle node and the pfets carry
+the output down (24/8 um left 0.6 % of the last output)} 1960 -90 0 0 0.2 0.2 {}
+T {tie 2 um: about 8 kohm at ss_cold,
+near 1 ns on the middle node} 2480 -190 0 0 0.2 0.2 {}
 N -380 -760 -380 -730 {}
 N -180 -760 -180 -730 {}
 N -40 -760 -40 -730 {}
@@ -97,12 +102,19 @@ N 2220 -360 2300 -360 {}
 N 1800 -360 1800 -330 {}
 N 2020 -360 2020 -330 {}
 N 2220 -360 2220 -330 {}
-N 1800 -270 1800 -240 {}
+N 1800 -270 1800 -120 {}
 N 2020 -270 2020 -240 {}
 N 2220 -270 2220 -240 {}
-N 1800 -240 2020 -240 {}
 N 2020 -240 2220 -240 {}
-N 2220 -240 2300 -240 {}
+N 2220 -240 2420 -240 {}
+N 2020 -240 2020 -210 {}
+N 2220 -240 2220 -210 {}
+N 2420 -240 2420 -210 {}
+N 2020 -150 2020 -120 {}
+N 2220 -150 2220 -120 {}
+N 1800 -120 2020 -120 {}
+N 2020 -120 2220 -120 {}
+N 2220 -120 2300 -120 {}
 N -380 240 -380 270 {}
 N -180 240 -180 270 {}
 N -40 240 -40 270 {}
@@ -173,12 +185,19 @@ N 2220 240 2300 240 {}
 N 1800 240 1800 270 {}
 N 2020 240 2020 270 {}
 N 2220 240 2220 270 {}
-N 1800 330 1800 360 {}
+N 1800 330 1800 480 {}
 N 2020 330 2020 360 {}
 N 2220 330 2220 360 {}
-N 1800 360 2020 360 {}
 N 2020 360 2220 360 {}
-N 2220 360 2300 360 {}
+N 2220 360 2420 360 {}
+N 2020 360 2020 390 {}
+N 2220 360 2220 390 {}
+N 2420 360 2420 390 {}
+N 2020 450 2020 480 {}
+N 2220 450 2220 480 {}
+N 1800 480 2020 480 {}
+N 2020 480 2220 480 {}
+N 2220 480 2300 480 {}
 C {devices/ipin.sym} -1100 -960 0 0 {name=p1 lab=vcm}
 C {devices/iopin.sym} -1100 -920 0 0 {name=p2 lab=x_p}
 C {devices/iopin.sym} -1100 -880 0 0 {name=p3 lab=x_n}
@@ -262,14 +281,25 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 2 1 {name=Mtransfer_pp L=0.35 W=20 
 C {devices/lab_pin.sym} 1680 -420 0 0 {name=l76 lab=phi2eb}
 C {devices/lab_pin.sym} 1720 -420 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cfp[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mreset_pxn L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l77 lab=rst}
 C {devices/lab_pin.sym} 2020 -300 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 2 1 {name=Mreset_pp L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 2 1 {name=Mreset_pxp L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=l79 lab=rstb}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -180 0 0 {name=Mreset_pon L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -180 0 0 {name=l150 lab=rst}
+C {devices/lab_pin.sym} 2020 -180 0 1 {name=l151 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -180 2 1 {name=Mreset_pop L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 -180 0 0 {name=l152 lab=rstb}
+C {devices/lab_pin.sym} 2220 -180 0 1 {name=l153 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -180 0 0 {name=Mtie_p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -180 0 0 {name=l154 lab=rstb}
+C {devices/lab_pin.sym} 2420 -180 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2420 -150 0 0 {name=l156 lab=vcm}
+C {devices/lab_pin.sym} 2420 -240 0 1 {name=l157 lab=tee_p}
 C {devices/lab_pin.sym} 2300 -360 0 1 {name=l81 lab=x_p}
-C {devices/lab_pin.sym} 2300 -240 0 1 {name=l83 lab=outp}
+C {devices/lab_pin.sym} 2300 -120 0 1 {name=l83 lab=outp}
 C {devices/lab_pin.sym} -380 240 0 0 {name=l90 lab=bot_n2[0:7]}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 300 0 0 {name=Mthru_n2n[0:7] L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 300 2 1 {name=Mthru_n2p[0:7] L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -329,13 +359,24 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 180 2 1 {name=Mtransfer_np L=0.35 W=20 n
 C {devices/lab_pin.sym} 1680 180 0 0 {name=l136 lab=phi2eb}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l144 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cfn[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nn L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=Mreset_nxn L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l137 lab=rst}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 300 2 1 {name=Mreset_np L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 300 2 1 {name=Mreset_nxp L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l139 lab=rstb}
 C {devices/lab_pin.sym} 2220 300 0 1 {name=l140 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 420 0 0 {name=Mreset_non L=0.15 W=36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1980 420 0 0 {name=l170 lab=rst}
+C {devices/lab_pin.sym} 2020 420 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 420 2 1 {name=Mreset_nop L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2180 420 0 0 {name=l172 lab=rstb}
+C {devices/lab_pin.sym} 2220 420 0 1 {name=l173 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 420 0 0 {name=Mtie_n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2380 420 0 0 {name=l174 lab=rstb}
+C {devices/lab_pin.sym} 2420 420 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 2420 450 0 0 {name=l176 lab=vcm}
+C {devices/lab_pin.sym} 2420 360 0 1 {name=l177 lab=tee_n}
 C {devices/lab_pin.sym} 2300 240 0 1 {name=l141 lab=x_n}
-C {devices/lab_pin.sym} 2300 360 0 1 {name=l143 lab=outn}
+C {devices/lab_pin.sym} 2300 480 0 1 {name=l143 lab=outn}
 C {devices/iopin.sym} -1100 960 0 0 {name=p24 lab=vdd}
 C {devices/iopin.sym} -1100 1000 0 0 {name=p25 lab=vss}

@@ -104,7 +104,21 @@ The capacitor ratios of the drawn array read low.
   Coupling from the outputs to the summing nodes adds to Cf, and each two-unit capacitor has
   less fringe than a feedback unit. Partial contacts on the reset pair changed nothing, the
   3/1 um reset pair (above) was given up, and moving the output drop 1.8 um from the x_p
-  metal4 went with it. ratio_error reads 0.44 to 0.52 % over 30 samples at tt against 0.10 %.
+  metal4 went with it. ratio_error read 0.44 to 0.52 % over 30 samples at tt against 0.10 %.
+  The reset is now a T-switch whose middle node is tied to vcm while rst is low, with its outer
+  gate and the output track beyond the transfer pfet. The extracted array couples outp to x_p
+  by 31.84 fF and to sp by 0.30 fF, against 32.0 fF of the seven feedback units' own fringe,
+  and ratio_error reads 0.020 to 0.066 % over 30 samples at tt.
+
+The reset T-switch at 24/8 um a gate kept part of the last output at ss_cold.
+  Two series gates of a 24 um nfet_01v8_lvt and an 8 um pfet_01v8, each twice the old single
+  pair, left -0.64 % of a 0.36 V output in the zero-weight cycle after it on the extracted
+  array at ss_cold (dot residual 0.83 %, against -0.25 % and 0.52 % with the single 12/4 um
+  pair). rst is high for only about 11 ns there. Above vcm the outer nfet's source rides on the
+  middle node, up to 1.19 V, so the pfets carry that side. 36 um nfets left -0.42 % (residual
+  0.69 %) and 36/4 um a residual of 0.89 %. 36/16 um read 0.43 % and 36/24 um 0.22 %, where a
+  full-scale cycle leaves +0.05 % of itself in the next one, so the gates are 36/24 um. Their
+  capacitance on x costs 2 ns of settling at ss_cold (59.0 against 57.0 ns).
 
 The transfer nfet lost its drive at ss_cold.
   With the inputs at vcm - 50 mV the summing nodes rise toward 0.85 to 0.9 V, where the

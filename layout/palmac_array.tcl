@@ -7,8 +7,9 @@ load palmac_array -silent
 set transfer_width 20
 set transfer_p_width 20
 set sample_width 20
-set reset_n_width 12
-set reset_p_width 4
+set reset_n_width 36
+set reset_p_width 24
+set tie_width 2
 set gate_n {1 2}
 set gate_p {1.5 3}
 
@@ -326,10 +327,14 @@ set transfer_def [device nfet_01v8_lvt w $transfer_width l 0.15 nf 1 guard 1 top
 set transfer_p_def [device pfet_01v8_lvt w $transfer_p_width l 0.35 nf 1 guard 1 topc 0 botc 1]
 set reset_n_def [device nfet_01v8_lvt w $reset_n_width l 0.15 nf 1 guard 1 topc 0 botc 1]
 set reset_p_def [device pfet_01v8 w $reset_p_width l 0.15 nf 1 guard 1 topc 0 botc 1]
+set tie_def [device nfet_01v8_lvt w $tie_width l 0.15 nf 1 guard 1 topc 0 botc 1]
+
+set reset_n_y [expr {1.0 + $reset_n_width / 2.0}]
 
 set phase_rail {phi1e -3.0 phi2e -3.6 rst -4.2 rstb -4.8}
 dict for {net y} $phase_rail {
-    rect metal2 -19.0 [expr {$y - 0.15}] 179.0 [expr {$y + 0.15}]
+    set end [expr {$net in {rst rstb} ? 35.0 : 19.0}]
+    rect metal2 [expr {-$end}] [expr {$y - 0.15}] [expr {160.0 + $end}] [expr {$y + 0.15}]
     pin $net metal2 80 [expr {$y - 0.15}] 81 [expr {$y + 0.15}]
 }
 rect metal2 -22.2 -5.55 182.2 -5.25
@@ -341,15 +346,21 @@ foreach side {p n} {
     set transfer_x [apply $fx -14.0]
     set reset_n_x [apply $fx -10.0]
     set reset_p_x [apply $fx -6.0]
+    set tie_x [apply $fx -26.0]
+    set out_n_x [apply $fx -30.0]
+    set out_p_x [apply $fx -34.0]
     place $sample_def $sample_x 13.0
-    place $transfer_def $transfer_x 13.0
-    place $reset_n_def $reset_n_x 13.0
+    place $transfer_def $transfer_x [expr {3.0 + $transfer_width / 2.0}]
+    place $reset_n_def $reset_n_x $reset_n_y
     place $reset_p_def $reset_p_x 13.5
+    place $tie_def $tie_x 12.5
+    place $reset_n_def $out_n_x $reset_n_y
+    place $reset_p_def $out_p_x 13.5
     set transfer_p_x [apply $fx -22.0]
-    place $transfer_p_def $transfer_p_x 13.0
+    place $transfer_p_def $transfer_p_x [expr {3.0 + $transfer_p_width / 2.0}]
 
-    # terminals: vcm and the top plates on the sample switch, the virtual ground and the
-    # output on the reset pair
+    # terminals: vcm and the top plates on the sample switch, the virtual ground on the
+    # transfer switch and the inner reset gate
     via1 [apply $fx -18.22] 4.0
     rect metal2 [apply $fx -18.0] 20.85 [apply $fx -13.6] 21.15
     via1 [apply $fx -17.78] 21.0
@@ -358,10 +369,23 @@ foreach side {p n} {
     via1 [apply $fx -14.22] 15.0
     via1 [apply $fx -9.78] 15.0
     via1 [apply $fx -5.78] 15.0
-    rect metal2 [apply $fx -10.4] 11.85 [apply $fx -6.0] 12.15
-    via1 [apply $fx -10.22] 12.0
-    via1 [apply $fx -6.22] 12.0
     pin x_$side metal2 [apply $fx -12.0] 14.85 [apply $fx -11.0] 15.15
+
+    # reset T-switch, its outer gate and output kept beyond the transfer pfet
+    rect metal2 [apply $fx -34.0] 11.85 [apply $fx -6.0] 12.15
+    foreach x {-33.78 -29.78 -25.78 -10.22 -6.22} { via1 [apply $fx $x] 12.0 }
+    rect metal2 [apply $fx -34.4] 15.85 [apply $fx -30.0] 16.15
+    via1 [apply $fx -34.22] 16.0
+    via1 [apply $fx -30.22] 16.0
+    pin out$side metal2 [apply $fx -32.5] 15.85 [apply $fx -31.5] 16.15
+
+    # tie to vcm in metal3, across the middle node
+    via1 [apply $fx -26.22] 13.3
+    rect metal2 [apply $fx -26.94] 13.15 [apply $fx -26.06] 13.45
+    via2 [apply $fx -26.8] 13.3
+    rect metal3 [apply $fx -26.95] 4.0 [apply $fx -26.65] 13.3
+    via2 [apply $fx -26.8] 4.0
+    rect metal2 [apply $fx -27.0] 3.85 [apply $fx -18.6] 4.15
 
     # transfer pfet beside the sample switch, its well tied to the vdd strip in metal2
     rect metal2 [apply $fx -21.84] 20.85 [apply $fx -18.0] 21.15
@@ -373,29 +397,37 @@ foreach side {p n} {
     rect locali [apply $fx -21.195] 11.0 [apply $fx -20.7] 11.6
     rect viali [apply $fx -20.97] 11.215 [apply $fx -20.8] 11.385
     via1 [apply $fx -20.88] 11.3
-    rect metal2 [apply $fx -21.04] 11.15 [apply $fx 0.76] 11.45
+    rect metal2 [apply $fx -33.04] 11.15 [apply $fx 0.76] 11.45
     via1 [apply $fx 0.6] 11.3
-    pin out$side metal2 [apply $fx -9.0] 11.85 [apply $fx -8.5] 12.15
+
+    # outer reset pfet's well onto the same vdd line
+    rect locali [apply $fx -33.295] 11.0 [apply $fx -32.7] 11.6
+    rect viali [apply $fx -32.97] 11.215 [apply $fx -32.8] 11.385
+    via1 [apply $fx -32.88] 11.3
 
     # gates down to the phase rails
-    foreach x [list $sample_x $transfer_x $reset_n_x $reset_p_x] net {phi1e phi2e rst rstb} {
+    set reset_n_pad [expr {$reset_n_y - $reset_n_width / 2.0 - 0.19}]
+    set reset_p_pad [expr {13.5 - $reset_p_width / 2.0 - 0.16}]
+    set tie_pad [expr {12.5 - $tie_width / 2.0 - 0.19}]
+    foreach x [list $sample_x $transfer_x $reset_n_x $reset_p_x $out_n_x $out_p_x $tie_x] \
+            net {phi1e phi2e rst rstb rst rstb rstb} \
+            pad [list 2.81 2.81 $reset_n_pad $reset_p_pad $reset_n_pad $reset_p_pad $tie_pad] {
         set y [dict get $phase_rail $net]
-        set pad [expr {$x == $reset_p_x ? 11.34 : ($x == $reset_n_x ? 6.81 : 2.81)}]
         rect metal1 [expr {$x - 0.1}] [expr {$y - 0.16}] [expr {$x + 0.1}] $pad
         via1 $x $y
     }
 
-    # guard rings: nfets to the vss strip, the pfet to the vdd strip, in local interconnect
-    rect locali [apply $fx -19.0] 0.15 [apply $fx 0.5] 0.45
+    # guard rings: nfets to the vss strip, the pfets to the vdd strip, in local interconnect
+    rect locali [apply $fx -31.0] 0.15 [apply $fx 0.5] 0.45
     foreach x [list $sample_x $transfer_x] { rect locali [expr {$x - 0.3}] 0.15 [expr {$x + 0.3}] 2.3 }
-    rect locali [expr {$reset_n_x - 0.3}] 0.15 [expr {$reset_n_x + 0.3}] 6.3
+    rect locali [expr {$tie_x - 0.3}] 0.15 [expr {$tie_x + 0.3}] 10.9
     rect locali [apply $fx -5.2] 11.0 [apply $fx 0.5] 11.5
 
-    # output track down to the reset pair
-    set x [apply $fx -9.2]
+    # output track down to the outer reset gate
+    set x [apply $fx -32.0]
     lappend reach(out$side) $x
-    rect metal3 [expr {$x - 0.15}] 11.85 [expr {$x + 0.15}] [expr {$track(out$side) + 0.15}]
-    via2 $x 12.0
+    rect metal3 [expr {$x - 0.15}] 15.85 [expr {$x + 0.15}] [expr {$track(out$side) + 0.15}]
+    via2 $x 16.0
 
     # top plates down to the sample and transfer switches
     set x [apply $fx -16.0]
