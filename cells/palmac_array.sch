@@ -21,9 +21,9 @@ T {two units 7 x 7 um, weight 2} 620 70 0 0 0.2 0.2 {}
 T {unit 7 x 7 um, weight 1} 620 460 0 0 0.2 0.2 {}
 T {sample switch 20 um: 0.77 kohm at ss_cold against 2.5 pF
 (10 um left 150 ppm); opens at vcm, so its charge is common mode} 1300 -620 0 0 0.2 0.2 {}
-T {transfer gate 20/0.15 n, 20/0.35 lvt p: at ss_cold the nfet
-rises from 0.8 to 13 kohm as x climbs from vcm to vcm + 0.1 V,
-and the pfet holds the pair at 1.2 kohm or less there} 1300 -580 0 0 0.2 0.2 {}
+T {transfer gate 30/0.15 n, 30/0.35 lvt p: at ss_cold the nfet
+rises steeply as x climbs from vcm to vcm + 0.1 V and the pfet holds the pair
+there; 30 um settles 1.5 ns sooner than 20 um, a 40 um pfet made the output creep} 1300 -580 0 0 0.2 0.2 {}
 T {feedback Cf = 7 units, top plates on x_p} 1620 -200 0 0 0.2 0.2 {}
 T {reset T-switch: the middle node sits at vcm while rst is low,
 so the open reset couples nothing from out to x} 1960 -440 0 0 0.2 0.2 {}
@@ -274,10 +274,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -420 0 0 {name=Msample_p L=0.15 W=20 nf=
 C {devices/lab_pin.sym} 1360 -420 0 0 {name=l71 lab=phi1e}
 C {devices/lab_pin.sym} 1400 -420 0 1 {name=l72 lab=vss}
 C {devices/lab_pin.sym} 1400 -390 0 0 {name=l73 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=Mtransfer_p L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -420 0 0 {name=Mtransfer_p L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -420 0 0 {name=l74 lab=phi2e}
 C {devices/lab_pin.sym} 1620 -420 0 1 {name=l75 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 2 1 {name=Mtransfer_pp L=0.35 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 2 1 {name=Mtransfer_pp L=0.35 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -420 0 0 {name=l76 lab=phi2eb}
 C {devices/lab_pin.sym} 1720 -420 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -300 0 0 {name=Cfp[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
@@ -352,10 +352,10 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 180 0 0 {name=Msample_n L=0.15 W=20 nf=1
 C {devices/lab_pin.sym} 1360 180 0 0 {name=l131 lab=phi1e}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1400 210 0 0 {name=l133 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=Mtransfer_n L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=Mtransfer_n L=0.15 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 180 0 0 {name=l134 lab=phi2e}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 180 2 1 {name=Mtransfer_np L=0.35 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 180 2 1 {name=Mtransfer_np L=0.35 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 180 0 0 {name=l136 lab=phi2eb}
 C {devices/lab_pin.sym} 1720 180 0 1 {name=l144 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 300 0 0 {name=Cfn[0:6] model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}

@@ -126,7 +126,10 @@ The transfer nfet lost its drive at ss_cold.
   103 ns to settle. A 20/0.35 um pfet_01v8_lvt on phi2eb beside each transfer nfet holds the
   pair at 1.1 kohm or less from 0.8 to 0.9 V (settle 77.7 ns, dot at ss_cold 8.71 to 4.13 %).
   A 40 um pfet made the settled output creep and moved the vcm + 50 mV settled value by
-  0.92 %, so 20 um was kept.
+  0.92 %, so 20 um was kept. With the T-switch in place a 30/30 um pair settled in 57.5 ns
+  at ss_cold against 59.0 ns, moved the vcm + 50 mV settled value by 0.04 %, and the dot
+  bench's full-scale cycles at vcm - 50 and vcm + 50 mV read -1.10 and 1.22 % against -1.30
+  and 1.31 % (dot 1.38 % against 1.50 %), so the pair is 30/30 um.
 
 The gate jumpers coupled to the p and n bottom plates unequally.
   The n-side device of each gate cell was a copy of the p-side one, not its mirror, so each

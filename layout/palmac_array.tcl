@@ -4,8 +4,8 @@ cd build/layout
 load palmac_array -silent
 
 # switch sizes (um), kept equal to the schematic's
-set transfer_width 20
-set transfer_p_width 20
+set transfer_width 30
+set transfer_p_width 30
 set sample_width 20
 set reset_n_width 36
 set reset_p_width 24
