@@ -40,14 +40,15 @@ rload_n load_n load_cm 10g
 eload load_cmfb load_vbcm load_cm load_vcm 1
 vload_cm load_vcm 0 {vcm}
 
-* the comparator on strobe, with its own supply
+* the comparator on the phases and strobe, with its own supply
 vcp cp 0 {vcm + 0.1}
 vcn cn 0 {vcm - 0.1}
-xcomp cp cn cn cp strobe dec decb vload 0 palmac_comp
+vcmc cmc 0 {vcm}
+xcomp cp cn cn cp cmc phi1 phi1b phi2 phi2b phi2e phi2eb strobe dec decb vload 0 palmac_comp
 
 .control
 save v(clk) v(phi1e) v(phi1) v(phi1b) v(phi2e) v(phi2eb) v(phi2) v(phi2b) v(strobe) v(seqclk) v(rst) v(rstb) i(vsup) v(vdd)
-+ v(chop) v(chopb) v(xload.straight) v(xload.cross)
++ v(chop) v(chopb) v(xload.straight) v(xload.cross) v(xdut.late20)
 tran 20p 400n
 let half = v(vdd)[0] / 2
 
@@ -129,11 +130,14 @@ echo "seqclk_ns = $&seqclk_ns"
 echo "rstwin_ns = $&rstwin_ns"
 echo "rst_end_ns = $&rst_end_ns"
 
-* chop edges in the gaps after the clk falls of 170 ns (rising) and 270 ns (falling)
+* chop edges after seqclk in the cycles from 120 ns (rising) and 220 ns (falling). The
+* reset window of each cycle is timed by late20 falling, which opens rst when rst_int is
+* high; it is read in both cycles, though rst_int is low in the second
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
-meas tran p1_fall_b when v(phi1) = half fall = 1 from = 268n to = 290n
-meas tran p2e_rise_b when v(phi2e) = half rise = 1 from = 268n to = 290n
+meas tran seqclk_rise_b when v(seqclk) = half rise = 1 from = 218n to = 290n
+meas tran rstwin_a when v(xdut.late20) = half fall = 1 from = 118n to = 190n
+meas tran rstwin_b when v(xdut.late20) = half fall = 1 from = 218n to = 290n
 meas tran chop_leave_a when v(chop) = low rise = 1 from = 100n to = 200n
 meas tran chop_reach_a when v(chop) = high rise = 1 from = 100n to = 200n
 meas tran chopb_leave_a when v(chopb) = high fall = 1 from = 100n to = 200n
@@ -142,7 +146,10 @@ meas tran chop_leave_b when v(chop) = high fall = 1 from = 200n to = 300n
 meas tran chop_reach_b when v(chop) = low fall = 1 from = 200n to = 300n
 meas tran chopb_leave_b when v(chopb) = low rise = 1 from = 200n to = 300n
 meas tran chopb_reach_b when v(chopb) = high rise = 1 from = 200n to = 300n
-if length(p1_fall_b) = 0 or length(p2e_rise_b) = 0 or length(chop_leave_a) = 0 or length(chop_reach_a) = 0
+if length(seqclk_rise_b) = 0 or length(rstwin_a) = 0 or length(rstwin_b) = 0
+  let ok = 0
+end
+if length(chop_leave_a) = 0 or length(chop_reach_a) = 0
   let ok = 0
 end
 if length(chopb_leave_a) = 0 or length(chopb_reach_a) = 0 or length(chop_leave_b) = 0 or length(chop_reach_b) = 0
@@ -159,8 +166,8 @@ let leave_a = min(chop_leave_a, chopb_leave_a)
 let reach_a = max(chop_reach_a, chopb_reach_a)
 let leave_b = min(chop_leave_b, chopb_leave_b)
 let reach_b = max(chop_reach_b, chopb_reach_b)
-let chop_after_ns = min(leave_a - p1_fall, leave_b - p1_fall_b) * 1e9
-let chop_before_ns = min(p2e_rise - reach_a, p2e_rise_b - reach_b) * 1e9
+let chop_after_ns = min(leave_a - seqclk_rise, leave_b - seqclk_rise_b) * 1e9
+let chop_before_ns = min(rstwin_a - reach_a, rstwin_b - reach_b) * 1e9
 let chop_margin_ns = min(chop_after_ns, chop_before_ns)
 let chop_skew_ns = max(abs(chop_reach_a - chopb_reach_a), abs(chop_reach_b - chopb_reach_b)) * 1e9
 echo "chop_after_ns = $&chop_after_ns"
@@ -191,15 +198,17 @@ let gate_leave_a = min(straight_leave_a, cross_leave_a)
 let gate_reach_a = max(straight_reach_a, cross_reach_a)
 let gate_leave_b = min(straight_leave_b, cross_leave_b)
 let gate_reach_b = max(straight_reach_b, cross_reach_b)
-let gate_after_ns = min(gate_leave_a - p1_fall, gate_leave_b - p1_fall_b) * 1e9
-let gate_before_ns = min(p2e_rise - gate_reach_a, p2e_rise_b - gate_reach_b) * 1e9
+let gate_after_ns = min(gate_leave_a - seqclk_rise, gate_leave_b - seqclk_rise_b) * 1e9
+let gate_before_ns = min(rstwin_a - gate_reach_a, rstwin_b - gate_reach_b) * 1e9
 let chop_gate_margin_ns = min(gate_after_ns, gate_before_ns)
 echo "chop_gate_margin_ns = $&chop_gate_margin_ns"
 
-* chop low through reset and until the first gap after release, one edge a gap
-meas tran chop_early max v(chop) from = 1n to = 170n
-meas tran chop_held_a min v(chop) from = 190n to = 270n
-meas tran chop_held_b max v(chop) from = 290n to = 370n
+* chop low through rst_n, which rises at 95 ns, until the seqclk of the next cycle,
+* then one edge a cycle
+let early_end = seqclk_rise
+meas tran chop_early max v(chop) from = 1n to = $&early_end
+meas tran chop_held_a min v(chop) from = 150n to = 225n
+meas tran chop_held_b max v(chop) from = 250n to = 325n
 let chop_stray_v = max(chop_early, max(v(vdd)[0] - chop_held_a, chop_held_b))
 echo "chop_stray_v = $&chop_stray_v"
 

@@ -40,8 +40,9 @@ xarray vcm x_p x_n outp outn g1e g2e grs grsb
 + gpark gpark gpark gpark gpark gpark gpark gpark
 + gparkb gparkb gparkb gparkb gparkb gparkb gparkb gparkb
 + vdd 0 palmac_array
-* comparator inputs as the load
-xcomp outp outn cmp cmn 0 dec decb vdd 0 palmac_comp
+* comparator as the load, its plates on the outputs where s1 is 1 and on the
+* thresholds at vcm where s2 is 1, strobe off
+xcomp outp outn cmp cmn vcm g1 g1b g2 g2b g2e g2eb 0 dec decb vdd 0 palmac_comp
 vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}
 * inputs at vcm through the source impedance of the column benches

@@ -30,7 +30,7 @@ cchop chop 0 0.1p
 cchopb chopb 0 0.1p
 
 * held outputs, closed-loop OTA as 470 ohm behind the 1 pF output node. Each cycle k
-* (strobe near 100(k-1) + 29 ns) has its own case, set 75 ns into the cycle before, in
+* (strobe near 100(k-1) + 32 ns at tt) has its own case, set 75 ns into the cycle before, in
 * phase 2: threshold 0.1, 0.4, 0.8 V, common mode vcm - 50 mV or vcm + 20 mV, output
 * 10 mV above, then 10 mV below the threshold
 vop srcp 0 pwl(0 {vcm+0.005}
@@ -60,14 +60,15 @@ rtn tsrcn thn 1k
 ctp thp 0 0.5p
 ctn thn 0 0.5p
 
-xcomp outp outn thp thn strobe dec decb vdd 0 palmac_comp
+xcomp outp outn thp thn vcm phi1 phi1b phi2 phi2b phi2e phi2eb strobe dec decb vdd 0 palmac_comp
+vcm vcm 0 {vcm}
 
 * bridge input and wire, estimate
 cdec dec 0 10f
 cdecb decb 0 10f
 
 .control
-save v(dec) v(vdd) v(strobe)
+save v(dec) v(vdd) v(strobe) v(seqclk)
 tran 50p 1170n
 let high = v(vdd)[0] * 0.9
 let low = v(vdd)[0] * 0.1
@@ -111,5 +112,26 @@ meas tran strobes_first when v(strobe) = 0.9 rise = 1
 meas tran strobes_last when v(strobe) = 0.9 rise = 12
 let strobe_span_ns = (strobes_last - strobes_first) * 1e9
 echo "strobe_span_ns = $&strobe_span_ns"
+
+* dec settled before seqclk rises in cycles 2 to 12, whose decisions alternate; a
+* crossing or a seqclk that is not found leaves the lead at -1 ns
+let half = v(vdd)[0] / 2
+let decision_lead_ns = 100
+let k = 2
+repeat 11
+  let from = (100 * (k - 1) + 20) * 1e-9
+  let to = (100 * (k - 1) + 70) * 1e-9
+  let crossed = -1
+  let clocked = -1
+  meas tran crossed when v(dec) = half cross = 1 from = $&from to = $&to
+  meas tran clocked when v(seqclk) = half rise = 1 from = $&from to = $&to
+  let lead = (clocked - crossed) * 1e9
+  if crossed lt 0 or clocked lt 0
+    let lead = -1
+  end
+  let decision_lead_ns = min(decision_lead_ns, lead)
+  let k = k + 1
+end
+echo "decision_lead_ns = $&decision_lead_ns"
 .endc
 .end

@@ -22,26 +22,34 @@ T {gap feedback, taken from the loaded late outputs} 120 1180 0 0 0.2 0.2 {}
 T {gap delay: 58 kohm and 50 fF,
 at least 1 ns at ff_hot} 240 1460 0 0 0.15 0.15 {}
 T {strobe, sequencer clock and reset window after phi1 rises} 120 1480 0 0 0.2 0.2 {}
-T {3 ns to strobe} 180 1820 0 0 0.15 0.15 {}
-T {strobe ends at seqclk, so the comparator's reset kick has settled on the held
-output before the chop edge in the gap; a fourth nor input as the other three} 260 1840 0 0 0.15 0.15 {}
-T {7 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
+T {5.5 ns to strobe, after the plates
+have settled on the held output} 180 1820 0 0 0.15 0.15 {}
+T {strobe ends at seqclk, once the decision is latched; the comparator's
+reset kick and the chop edge settle before the reset window; a fourth nor input as the other three} 260 1880 0 0 0.15 0.15 {}
+T {4.5 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
 T {10 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
 T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 0 0.15 0.15 {}
 T {output gates: one gate load on strobe
 and seqclk, 2/4 um for the two reset gates} 840 2230 0 0 0.15 0.15 {}
 T {wire-load estimates: late phases 40 fF across the eight drivers, chop lines 30 fF to the OTA,
 early phases and phi2eb 20 fF to the summing switches, others 10 fF} 120 2740 0 0 0.2 0.2 {}
-T {chop toggle: master follows state_b while phi1 is high, the slave takes it when phi1 falls,
-so chop changes once a cycle in the gap before phase 2. rst_n low holds chop low and
-forces master_b high, so the first toggle after release comes at the next fall of phi1} 1380 640 0 0 0.2 0.2 {}
+T {chop toggle: master follows state_b while seqclk is low, the slave takes it when seqclk rises,
+so chop changes once a cycle between seqclk and the reset window, and a reset shares its chop
+state with the transfer after it. rst_n low holds chop low and forces master_b high, so the first
+toggle after release comes at the next seqclk} 1380 620 0 0 0.2 0.2 {}
 T {transmission gates: 0.42 / 0.84 um,
-small load on phi1 and phi1b} 1400 1000 0 0 0.15 0.15 {}
+small load on seqclk} 1400 1000 0 0 0.15 0.15 {}
 T {nand, nor and keepers: 0.42 / 0.84 um
 minimum gates, only the next gate as load} 1700 1060 0 0 0.15 0.15 {}
 T {chop drivers: 3 / 6 um as the late phases,
 about 0.13 pF of chopper gates and wire each} 1440 1660 0 0 0.15 0.15 {}
 T {reset buffers: one small gate on the rst_n line} 1140 -160 0 0 0.15 0.15 {}
+T {toggle clock: its own complement of seqclk, one gate
+late, so the slave opens only after seqclk rises} 1380 1720 0 0 0.15 0.15 {}
+N 1440 1800 1440 1900 {}
+N 1480 1830 1480 1870 {}
+N 1400 1850 1440 1850 {}
+N 1480 1850 1540 1850 {}
 N 180 -50 180 50 {}
 N 220 -20 220 20 {}
 N 140 0 180 0 {}
@@ -394,7 +402,7 @@ C {devices/lab_pin.sym} 120 1700 0 0 {name=l90 lab=onel_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1590 0 0 {name=M21p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1560 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 220 1590 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 220 1650 0 0 {name=RM21 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1650 0 0 {name=RM21 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1650 0 0 {name=l93 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=M21n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1780 0 0 {name=l94 lab=vss}
@@ -411,7 +419,7 @@ C {devices/lab_pin.sym} 440 1700 0 1 {name=l101 lab=late3}
 C {sky130_fd_pr/pfet_01v8.sym} 540 1590 0 0 {name=M22p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1560 0 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 560 1590 0 1 {name=l103 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 560 1650 0 0 {name=RM22 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1650 0 0 {name=RM22 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 1650 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1750 0 0 {name=M22n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1780 0 0 {name=l105 lab=vss}
@@ -578,8 +586,8 @@ C {devices/lab_pin.sym} 1320 50 0 1 {name=l213 lab=vss}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l214 lab=chop_run}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 900 0 0 {name=M33n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 900 0 1 {name=M33p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l215 lab=phi1}
-C {devices/lab_pin.sym} 1580 900 0 1 {name=l216 lab=phi1b}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l215 lab=seqclk_b}
+C {devices/lab_pin.sym} 1580 900 0 1 {name=l216 lab=seqclk}
 C {devices/lab_pin.sym} 1420 900 0 1 {name=l217 lab=vss}
 C {devices/lab_pin.sym} 1540 900 0 0 {name=l218 lab=vdd}
 C {devices/lab_pin.sym} 1420 860 0 0 {name=l219 lab=state_b}
@@ -610,16 +618,16 @@ C {devices/lab_pin.sym} 1980 950 0 1 {name=l237 lab=vss}
 C {devices/lab_pin.sym} 2040 900 0 1 {name=l238 lab=master_f}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M36n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 900 0 1 {name=M36p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l239 lab=phi1b}
-C {devices/lab_pin.sym} 2280 900 0 1 {name=l240 lab=phi1}
+C {devices/lab_pin.sym} 2080 900 0 0 {name=l239 lab=seqclk}
+C {devices/lab_pin.sym} 2280 900 0 1 {name=l240 lab=seqclk_b}
 C {devices/lab_pin.sym} 2120 900 0 1 {name=l241 lab=vss}
 C {devices/lab_pin.sym} 2240 900 0 0 {name=l242 lab=vdd}
 C {devices/lab_pin.sym} 2120 860 0 0 {name=l243 lab=master_f}
 C {devices/lab_pin.sym} 2240 940 0 1 {name=l244 lab=master}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1250 0 0 {name=M37n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1250 0 1 {name=M37p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 1250 0 0 {name=l245 lab=phi1b}
-C {devices/lab_pin.sym} 1580 1250 0 1 {name=l246 lab=phi1}
+C {devices/lab_pin.sym} 1380 1250 0 0 {name=l245 lab=seqclk}
+C {devices/lab_pin.sym} 1580 1250 0 1 {name=l246 lab=seqclk_b}
 C {devices/lab_pin.sym} 1420 1250 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 1540 1250 0 0 {name=l248 lab=vdd}
 C {devices/lab_pin.sym} 1420 1210 0 0 {name=l249 lab=master_b}
@@ -650,8 +658,8 @@ C {devices/lab_pin.sym} 1980 1300 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 2040 1250 0 1 {name=l268 lab=state_b}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=M40n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 1250 0 1 {name=M40p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1250 0 0 {name=l269 lab=phi1}
-C {devices/lab_pin.sym} 2280 1250 0 1 {name=l270 lab=phi1b}
+C {devices/lab_pin.sym} 2080 1250 0 0 {name=l269 lab=seqclk_b}
+C {devices/lab_pin.sym} 2280 1250 0 1 {name=l270 lab=seqclk}
 C {devices/lab_pin.sym} 2120 1250 0 1 {name=l271 lab=vss}
 C {devices/lab_pin.sym} 2240 1250 0 0 {name=l272 lab=vdd}
 C {devices/lab_pin.sym} 2120 1210 0 0 {name=l273 lab=state_b}
@@ -695,3 +703,11 @@ C {devices/lab_pin.sym} 1220 2860 0 0 {name=l300 lab=vss}
 C {devices/capa.sym} 1320 2830 0 0 {name=Cwire_phi2eb m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1320 2800 0 0 {name=l316 lab=phi2eb}
 C {devices/lab_pin.sym} 1320 2860 0 0 {name=l317 lab=vss}
+C {devices/lab_pin.sym} 1400 1850 0 0 {name=l318 lab=seqclk}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1800 0 0 {name=M45p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1900 0 0 {name=M45n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1770 0 0 {name=l319 lab=vdd}
+C {devices/lab_pin.sym} 1480 1800 0 1 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 1480 1930 0 0 {name=l321 lab=vss}
+C {devices/lab_pin.sym} 1480 1900 0 1 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 1540 1850 0 1 {name=l323 lab=seqclk_b}

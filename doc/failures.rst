@@ -211,6 +211,26 @@ The reset window closed 0.26 ns after phi1e.
   It is now closed by the inverted clock, with larger gates, and ends 0.05 to 0.19 ns after
   phi1e, while the summing nodes are already held.
 
+Sampling plates straight on the StrongARM's gates missed 3 of 12 decisions at tt.
+  The plates sat on the outputs in phase 1 and on the thresholds in phase 2, with their top
+  plates released from vcm by phi2e, and took the row's common-mode cases. But the tail's turn-on
+  drew about 95 fC from each floating top plate, and that charge flowed through the output
+  switches, whose resistance differs when the outputs sit 0.8 V apart (lvt 4 / 8 um: near
+  150 ohm at 0.4 V and 800 ohm at 1.2 V). The top plates split by 10 mV during the decision and
+  the nominal offset at a 0.8 V threshold was 7.5 mV (comp deck at tt, schematic). Switches four
+  times wider gave 3.3 mV and 0 misses at tt but 1 at ss_cold, and a dummy device on each top
+  plate that gives up its channel at the strobe gave 3.7 mV. A static preamp now sits between the
+  plates and the StrongARM, so the strobe's kick stays off the plates.
+
+A preamp on 21 kohm loads gave 2.74 mV of offset sigma at tt.
+  Its outputs sat about 0.1 V below vdd, so the StrongARM pair was overdriven and the latch's
+  mismatch counted, as with the gates reset to vdd. Loads of 56 kohm on a 10 kohm tail place
+  the pair near 1.1 V at tt, and comp_offset reads 1.20 to 1.22 mV at the four corners.
+
+Chop left 0.04 ns before seqclk when the toggle was clocked by late10 and seqclk.
+  The slave's pfet opened as late10 fell, one gate ahead of seqclk. The toggle now has its own
+  complement of seqclk, one gate late, and chop leaves 0.21 to 0.50 ns after seqclk.
+
 Column
 ------
 

@@ -65,9 +65,17 @@ proc fit::ota {first flipped} {
     expr {(2.0 + $top_ratio) * ($first - $flipped) / 2.0}
 }
 
+# Share of that output offset in a transfer onto a cleared Cf. The reset
+# shares the transfer's chop state, so x starts at the offset and the
+# transfer adds (1 + Ctop/Cf) times the chopped half, with no flip.
+proc fit::first_share {} {
+    variable top_ratio
+    expr {(1.0 + $top_ratio) / (2.0 + $top_ratio)}
+}
+
 # Single-cycle transfers onto a cleared integrator, as triples of ideal
-# output, held output and chop sign (+1 or -1), with the OTA term taken
-# out. The gain error is the slope of their straight line less the share
+# output, held output and chop sign (+1 or -1), with the OTA term of a
+# first cycle taken out. The gain error is the slope of their straight line less the share
 # that settles, so that the model does not count settling twice. The offset
 # is the mean of the transfers whose sum is zero, since the ends of full
 # scale compress unequally and would pull the line's intercept away from
@@ -85,7 +93,7 @@ proc fit::transfers {triples ota_offset tau} {
         if {![finite $ideal] || ![finite $held] || $sign ni {1 -1}} {
             error "fit: garbled transfer: $triple"
         }
-        set corrected [expr {$held - $sign * $ota_offset}]
+        set corrected [expr {$held - $sign * $ota_offset * [first_share]}]
         lappend points $ideal $corrected
         if {abs($ideal) < 1e-9} {
             lappend zero $corrected

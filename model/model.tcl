@@ -117,7 +117,8 @@ proc model::column_run {dir name pattern_path} {
 }
 
 # chop sign of each cycle's transfer, the idle one included: low through
-# reset, toggled in every gap after it
+# reset, toggled at every seqclk after it, so a cycle's reset window and its
+# transfer share the sign
 proc model::chops {pattern} {
     set state 0
     set signs {}
@@ -161,15 +162,30 @@ rtn tsrcn thn 1k
 ctp thp 0 0.5p
 ctn thn 0 0.5p
 
+* phases in the column's order from phase 2, as benches/comp.sp drives them
+vp2e p2e_drive 0 pwl(0 {vdd} 1n {vdd} 1.3n 0)
+vp2eb p2eb_drive 0 pwl(0 0 1.1n 0 1.4n {vdd})
+vp2 p2_drive 0 pwl(0 {vdd} 2.7n {vdd} 3.1n 0)
+vp2b p2b_drive 0 pwl(0 0 2.7n 0 3.1n {vdd})
+vp1 p1_drive 0 pwl(0 0 4.5n 0 4.9n {vdd})
+vp1b p1b_drive 0 pwl(0 {vdd} 4.5n {vdd} 4.9n 0)
+rp2e p2e_drive phi2e 100
+rp2eb p2eb_drive phi2eb 100
+rp2 p2_drive phi2 100
+rp2b p2b_drive phi2b 100
+rp1 p1_drive phi1 100
+rp1b p1b_drive phi1b 100
+vcm vcm 0 {vcm}
+
 * strobe through two kit inverters, as the clock generator drives it
-vclk clock 0 pulse(0 {vdd} 5n 0.2n 0.2n 45n 100n)
+vclk clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 45n 100n)
 rclk clock drive 200
 xn1 strobeb drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 strobeb drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 strobe strobeb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 strobe strobeb vdrv vdrv sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xdut outp outn thp thn strobe dec decb vdd 0 palmac_comp
+xdut outp outn thp thn vcm phi1 phi1b phi2 phi2b phi2e phi2eb strobe dec decb vdd 0 palmac_comp
 cdec dec 0 10f
 cdecb decb 0 10f
 
@@ -185,7 +201,7 @@ repeat 13
   set middle = "$&mid"
   alterparam x = $middle
   reset
-  tran 20p 12n
+  tran 20p 17n
   let final = v(dec)[length(v(dec)) - 1]
   if final gt $supply / 2
     set hi = $middle
@@ -337,7 +353,8 @@ proc model::main {} {
     lassign [column_run $dir fit $fit_pattern] fit_pattern_read fit_rows fit_held
     set fitted [fit_wave $fit_pattern_read $fit_rows $fit_held $ota]
     set parameters [dict create gain_error [dict get $fitted gain] offset [dict get $fitted offset] \
-                        tau [dict get $fitted tau] leak [dict get $fitted leak] ota_offset $ota comp_offset $comp]
+                        tau [dict get $fitted tau] leak [dict get $fitted leak] ota_offset $ota \
+                        first_share [fit::first_share] comp_offset $comp]
 
     # model against transistors
     lassign [icarus $dir $pattern $parameters] model_held model_fires floor

@@ -54,7 +54,7 @@ xdriver7 vdd phi1 thru0_7 phi1b thru0b_7 phi2 cross0_7 cross0b_7 phi2b w0_7 park
 * phases and comparator
 xclock clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rst rstb chop chopb phi2eb vdd vss
 + palmac_clkgen
-xcomp outp outn thp thn strobe dec decb vdd vss palmac_comp
+xcomp outp outn thp thn vcm phi1 phi1b phi2 phi2b phi2e phi2eb strobe dec decb vdd vss palmac_comp
 
 * sequencer through d_cosim
 * thresholds sit at mid-supply of the 1.6 V corner, so they hold up to 1.95 V

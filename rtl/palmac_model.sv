@@ -6,6 +6,7 @@ module palmac_model #(
     parameter real TAU         = 1.0e-9,  // s, time constant of the transfer in phase 2
     parameter real LEAK        = 0.0,     // fraction of the held output lost each cycle
     parameter real OTA_OFFSET  = 0.0,     // V at the output each cycle, with the chop state's sign
+    parameter real FIRST_SHARE = 1.0,     // share of OTA_OFFSET in a transfer onto a cleared Cf
     parameter real COMP_OFFSET = 0.0      // V at the comparator's input
 ) (
     input  logic              clk,
@@ -35,6 +36,7 @@ module palmac_model #(
     real tau         = TAU;
     real leak        = LEAK;
     real ota_offset  = OTA_OFFSET;
+    real first_share = FIRST_SHARE;
     real comp_offset = COMP_OFFSET;
 
     real ideal;
@@ -42,6 +44,7 @@ module palmac_model #(
     real phase2_start;
     real settled;
     logic chop;
+    logic cleared;
     logic seqclk;
     logic warned;
 
@@ -51,6 +54,7 @@ module palmac_model #(
         void'($value$plusargs("tau=%f", tau));
         void'($value$plusargs("leak=%f", leak));
         void'($value$plusargs("ota_offset=%f", ota_offset));
+        void'($value$plusargs("first_share=%f", first_share));
         void'($value$plusargs("comp_offset=%f", comp_offset));
         if (tau <= 0.0) begin
             $display("palmac_model: error: tau must be positive, not %g", tau);
@@ -62,6 +66,7 @@ module palmac_model #(
         phase2_start = 0.0;
         dec = 1'b0;
         chop = 1'b0;
+        cleared = 1'b0;
         warned = 1'b0;
         floor_violation = 1'b0;
     end
@@ -82,10 +87,14 @@ module palmac_model #(
 
     always @(negedge rst_n) chop = 1'b0;
 
-    // end of phase 1: chop toggles in the gap, the reset window has cleared
-    // Cf, and the bottom plates hold this cycle's inputs
+    // chop toggles at seqclk, before the reset window, so that a reset and
+    // the transfer after it share a chop state
+    always @(posedge seqclk) chop = rst_n ? !chop : 1'b0;
+
+    // end of phase 1: the reset window has cleared Cf, and the bottom plates
+    // hold this cycle's inputs
     always @(negedge clk) begin
-        chop = rst_n ? !chop : 1'b0;
+        cleared = rst_int;
         if (rst_int) begin
             held = 0.0;
             floor_violation = 1'b0;
@@ -103,8 +112,10 @@ module palmac_model #(
         settled = 1.0 - $exp(-($realtime - phase2_start) * 1.0e-9 / tau);
         if (settled < 0.0)
             settled = 0.0;
+        // a reset in this cycle's chop state leaves x at the offset, so the
+        // transfer after it carries no chop flip
         held = (1.0 - leak) * held + (1.0 + gain_error) * settled * ideal + offset
-               + (chop ? ota_offset : -ota_offset);
+               + (chop ? 1.0 : -1.0) * ota_offset * (cleared ? first_share : 1.0);
         out = held;
         if (held < FLOOR) begin
             floor_violation = 1'b1;

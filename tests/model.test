@@ -26,7 +26,8 @@ proc synthetic {pattern_path gain offset tau leak ota} {
         set end [lindex $starts [expr {$k + 1}]]
         set clear [expr {[dict get $cycle reset] || [dict get [lindex $expected $k] clear]}]
         set base [expr {$clear ? 0.0 : (1.0 - $leak) * $held}]
-        set fixed [expr {$base + $offset + [lindex $signs $k] * $ota}]
+        set share [expr {$clear ? [fit::first_share] : 1.0}]
+        set fixed [expr {$base + $offset + [lindex $signs $k] * $ota * $share}]
         set full [expr {(1.0 + $gain) * [pattern::ideal $cycle]}]
         set strobed [dict get [lindex $expected $k] strobed]
         for {set t $start} {$t < $end - 1e-9} {set t [expr {$t + 0.2}]} {
@@ -84,6 +85,10 @@ test fit-ota-sign {a chopped offset given with the wrong sign moves the fitted o
 test fit-ota {the chopped half of the OTA offset, times 2 + Ctop/Cf} -body {
     list [format %.4f [expr {1000 * [fit::ota 0.001 -0.0005]}]] [format %.4f [expr {1000 * [fit::ota -0.0005 0.001]}]]
 } -result {4.2750 -4.2750}
+
+test fit-first-share {a first cycle carries (1 + Ctop/Cf) of the chopped half, not (2 + Ctop/Cf)} -body {
+    format %.5f [fit::first_share]
+} -result {0.82456}
 
 test fit-tau-slewing {a ramp before the tail leaves the tail's time constant} -body {
     set rows {}
@@ -186,7 +191,7 @@ test fit-missing-wave {a fit run that wrote no waveform fails} -body {
     cycles::read_wave [file join $cases no_such_wave.txt]
 } -returnCodes error -match glob -result {*cannot read*}
 
-test chops {chop is low through reset and toggles from the first cycle after it} -body {
+test chops {chop is low through reset and toggles at the seqclk of every cycle after it} -body {
     model::chops [pattern::read $cases/model_fit.pattern]
 } -result {-1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1}
 
@@ -218,6 +223,13 @@ test model-parameters {gain error, offset, chop-signed OTA offset and leak act w
     lassign [model_run $cases/model_floor.pattern {gain_error 0.1 offset 0.002 ota_offset 0.001 leak 0.05}] held
     set first [expr {1.1 * -7.2 / 7 + 0.002 + 0.001}]
     set second [expr {0.95 * $first + 1.1 * -1.2 / 7 + 0.002 - 0.001}]
+    list [near [lindex $held 5] $first 1e-6] [near [lindex $held 6] $second 1e-6]
+} -result {1 1}
+
+test model-first-share {a transfer onto a cleared Cf carries first_share of the OTA term, a later one all of it} -body {
+    lassign [model_run $cases/model_floor.pattern {ota_offset 0.001 first_share 0.5}] held
+    set first [expr {-7.2 / 7 + 0.0005}]
+    set second [expr {$first - 1.2 / 7 - 0.001}]
     list [near [lindex $held 5] $first 1e-6] [near [lindex $held 6] $second 1e-6]
 } -result {1 1}
 
