@@ -204,11 +204,14 @@ let chop_gate_margin_ns = min(gate_after_ns, gate_before_ns)
 echo "chop_gate_margin_ns = $&chop_gate_margin_ns"
 
 * chop low through rst_n, which rises at 95 ns, until the seqclk of the next cycle,
-* then one edge a cycle
+* then held from each edge to the next seqclk
 let early_end = seqclk_rise
+let held_a_from = reach_a + 1e-9
+let held_a_to = seqclk_rise_b
+let held_b_from = reach_b + 1e-9
 meas tran chop_early max v(chop) from = 1n to = $&early_end
-meas tran chop_held_a min v(chop) from = 150n to = 225n
-meas tran chop_held_b max v(chop) from = 250n to = 325n
+meas tran chop_held_a min v(chop) from = $&held_a_from to = $&held_a_to
+meas tran chop_held_b max v(chop) from = $&held_b_from to = 325n
 let chop_stray_v = max(chop_early, max(v(vdd)[0] - chop_held_a, chop_held_b))
 echo "chop_stray_v = $&chop_stray_v"
 

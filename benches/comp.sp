@@ -38,9 +38,9 @@ rp1 p1_drive phi1 100
 rp1b p1b_drive phi1b 100
 vcm vcm 0 {vcm}
 
-* strobe through two kit inverters, as the clock generator drives it, 5.5 ns after
+* strobe through two kit inverters, as the clock generator drives it, 10 ns after
 * phi1 rises as at tt, and held so that a slow decision can be timed
-vclk clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 45n 100n)
+vclk clock 0 pulse(0 {vdd} 14.5n 0.2n 0.2n 45n 100n)
 rclk clock drive 200
 xn1 strobeb drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 strobeb drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +69,7 @@ repeat 13
   set middle = "$&mid"
   alterparam x = $middle
   reset
-  tran 20p 17n
+  tran 20p 21n
   let final = v(dec)[length(v(dec)) - 1]
   if final gt $supply / 2
     set hi = $middle
@@ -100,8 +100,8 @@ meas tran tdec when split = half rise = 1
 let tdec_ns = (tdec - tstrobe) * 1e9
 echo "tdec_ns = $&tdec_ns"
 let kick = (v(outp) - v(srcp)) - (v(outn) - v(srcn))
-meas tran kickmax max kick from=9n to=24.5n
-meas tran kickmin min kick from=9n to=24.5n
+meas tran kickmax max kick from=14n to=24.5n
+meas tran kickmin min kick from=14n to=24.5n
 meas tran kickend find kick at=24.5n
 let kick_mv = max(abs(kickmax), abs(kickmin)) * 1000
 echo "kick_mv = $&kick_mv"

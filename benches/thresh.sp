@@ -30,7 +30,7 @@ cchop chop 0 0.1p
 cchopb chopb 0 0.1p
 
 * held outputs, closed-loop OTA as 470 ohm behind the 1 pF output node. Each cycle k
-* (strobe near 100(k-1) + 32 ns at tt) has its own case, set 75 ns into the cycle before, in
+* (strobe near 100(k-1) + 36 ns at tt) has its own case, set 75 ns into the cycle before, in
 * phase 2: threshold 0.1, 0.4, 0.8 V, common mode vcm - 50 mV or vcm + 20 mV, output
 * 10 mV above, then 10 mV below the threshold
 vop srcp 0 pwl(0 {vcm+0.005}

@@ -22,12 +22,12 @@ T {gap feedback, taken from the loaded late outputs} 120 1180 0 0 0.2 0.2 {}
 T {gap delay: 58 kohm and 50 fF,
 at least 1 ns at ff_hot} 240 1460 0 0 0.15 0.15 {}
 T {strobe, sequencer clock and reset window after phi1 rises} 120 1480 0 0 0.2 0.2 {}
-T {5.5 ns to strobe, after the plates
+T {10 ns to strobe, after the plates
 have settled on the held output} 180 1820 0 0 0.15 0.15 {}
 T {strobe ends at seqclk, once the decision is latched; the comparator's
 reset kick and the chop edge settle before the reset window; a fourth nor input as the other three} 260 1880 0 0 0.15 0.15 {}
-T {4.5 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
-T {10 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
+T {3 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
+T {7 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
 T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 0 0.15 0.15 {}
 T {output gates: one gate load on strobe
 and seqclk, 2/4 um for the two reset gates} 840 2230 0 0 0.15 0.15 {}
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 120 1700 0 0 {name=l90 lab=onel_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1590 0 0 {name=M21p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1560 0 0 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 220 1590 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 220 1650 0 0 {name=RM21 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 1650 0 0 {name=RM21 W=0.35 L=131 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1650 0 0 {name=l93 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=M21n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1780 0 0 {name=l94 lab=vss}
@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 440 1700 0 1 {name=l101 lab=late3}
 C {sky130_fd_pr/pfet_01v8.sym} 540 1590 0 0 {name=M22p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1560 0 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 560 1590 0 1 {name=l103 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 560 1650 0 0 {name=RM22 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1650 0 0 {name=RM22 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 1650 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1750 0 0 {name=M22n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 1780 0 0 {name=l105 lab=vss}
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 780 1700 0 1 {name=l112 lab=late10}
 C {sky130_fd_pr/pfet_01v8.sym} 880 1590 0 0 {name=M23p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1560 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 900 1590 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 900 1650 0 0 {name=RM23 W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1650 0 0 {name=RM23 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 1650 0 0 {name=l115 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1750 0 0 {name=M23n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1780 0 0 {name=l116 lab=vss}

@@ -231,6 +231,16 @@ Chop left 0.04 ns before seqclk when the toggle was clocked by late10 and seqclk
   The slave's pfet opened as late10 fell, one gate ahead of seqclk. The toggle now has its own
   complement of seqclk, one gate late, and chop leaves 0.21 to 0.50 ns after seqclk.
 
+A strobe 5.5 ns after phi1 read full-scale outputs up to 10.6 mV short at tt.
+  Each plate puts about 0.2 pF (1 pF in series with the preamp gate) on its output when it
+  joins, and steps by the output less its threshold, up to 0.91 V at full scale against a
+  0.8 V threshold. That pulled the held output about 340 mV toward the threshold, and the OTA's
+  hold loop recovered with a tail of about 3 ns. The mc deck at tt (nominal, extracted array)
+  read -1.0046 V for a full-scale cycle that the four-input comparator's column read as
+  -1.0152 V, and its gain error went from -1.28 to -1.85 %. The strobe now comes 10 ns after
+  phi1 and seqclk 13 ns, with the reset window still at 20 ns, and the same cycle reads
+  -1.0128 V (gain error -1.43 %).
+
 Column
 ------
 

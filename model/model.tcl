@@ -178,7 +178,7 @@ rp1b p1b_drive phi1b 100
 vcm vcm 0 {vcm}
 
 * strobe through two kit inverters, as the clock generator drives it
-vclk clock 0 pulse(0 {vdd} 10n 0.2n 0.2n 45n 100n)
+vclk clock 0 pulse(0 {vdd} 14.5n 0.2n 0.2n 45n 100n)
 rclk clock drive 200
 xn1 strobeb drive 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp1 strobeb drive vdrv vdrv sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -201,7 +201,7 @@ repeat 13
   set middle = "$&mid"
   alterparam x = $middle
   reset
-  tran 20p 17n
+  tran 20p 21n
   let final = v(dec)[length(v(dec)) - 1]
   if final gt $supply / 2
     set hi = $middle
