@@ -10,11 +10,14 @@ Top plates sit on vcm until phi2e falls, so each gate carries its output
 less its threshold, and the output common mode cancels in the pair} -1340 -520 0 0 0.2 0.2 {}
 T {output switches: lvt 16 / 32 um, so both plates settle
 alike with outputs 0.8 V apart; 8 / 16 um left 2.4 mV} -1290 -290 0 0 0.15 0.15 {}
-T {plates: 22 x 22 um, 1 pF, the OTA's
-phase-1 load; gates take 0.8 of a step} -1000 -260 0 0 0.15 0.15 {}
-T {threshold switches: as the output ones,
-a plate settles to 0.1 % well inside phase 2} -1290 200 0 0 0.15 0.15 {}
-T {top switches: as the others,
+T {plates: 22 x 22 um, 1 pF,
+the OTA's phase-1 load} -1000 -260 0 0 0.15 0.15 {}
+T {threshold switches: lvt 4 / 8 um, a plate
+settles to 0.1 % well inside phase 2} -1290 200 0 0 0.15 0.15 {}
+T {top caps: 11 x 11 um, 0.25 pF, so the plates
+load the outputs enough in phase 1 for the reset
+loop's phase margin; gates then take 0.7 of a step} -800 -40 0 0 0.15 0.15 {}
+T {top switches: as the threshold ones,
 equal release charge on both gates} -820 200 0 0 0.15 0.15 {}
 T {strongarm} -60 -560 0 0 0.3 0.3 {}
 T {set-reset latch} 1700 -560 0 0 0.3 0.3 {}
@@ -27,12 +30,12 @@ T {strongarm pair: 8 um2, its offset
 divided by the preamp's gain} -280 -110 0 0 0.15 0.15 {}
 T {preamp} -40 30 0 0 0.3 0.3 {}
 T {static, so the strobe's kick stays off the plates} -200 60 0 0 0.15 0.15 {}
-T {loads: 56 kohm, 0.7 V below vdd at tt, so the
-strongarm pair is not overdriven and the latch's
-share stays small; gain near 15, 5 ns} -440 140 0 0 0.15 0.15 {}
+T {loads: 56 kohm, 0.46 V below vdd at tt, so
+the strongarm pair is not overdriven and the
+latch's share of the offset stays small} -440 140 0 0 0.15 0.15 {}
 T {input pair: w l 32 um2, 0.85 mV
 sigma a pair, l 1 for gm} -440 230 0 0 0.15 0.15 {}
-T {tail: 10 kohm, 25 uA at tt} 30 360 0 0 0.15 0.15 {}
+T {tail: 10 kohm, 17 uA at tt} 30 360 0 0 0.15 0.15 {}
 T {tail: 4 um, 1.4 ns
 to decide at 1 mV} 30 -80 0 0 0.15 0.15 {}
 T {buffers: same load on both latch
@@ -83,7 +86,9 @@ N -1300 80 -1230 80 {lab=thp}
 N -1230 80 -1230 140 {lab=thp}
 N -1170 80 -1170 140 {lab=botp}
 N -1170 80 -1100 80 {lab=botp}
-N -870 -180 -760 -180 {lab=topp}
+N -870 -180 -820 -180 {lab=topp}
+N -820 -180 -760 -180 {lab=topp}
+N -820 -180 -820 -130 {lab=topp}
 N -400 -180 -340 -180 {lab=prep}
 N -760 -180 -760 80 {lab=topp}
 N -760 80 -730 80 {lab=topp}
@@ -100,7 +105,9 @@ N 1230 80 1300 80 {lab=thn}
 N 1230 80 1230 140 {lab=thn}
 N 1170 80 1170 140 {lab=botn}
 N 1100 80 1170 80 {lab=botn}
-N 760 -180 870 -180 {lab=topn}
+N 820 -180 870 -180 {lab=topn}
+N 760 -180 820 -180 {lab=topn}
+N 820 -180 820 -130 {lab=topn}
 N 340 -180 400 -180 {lab=pren}
 N 760 -180 760 80 {lab=topn}
 N 730 80 760 80 {lab=topn}
@@ -205,6 +212,10 @@ C {devices/lab_pin.sym} -760 -180 3 0 {name=l107 lab=topp}
 C {devices/lab_pin.sym} 760 -180 3 0 {name=l108 lab=topn}
 C {devices/lab_pin.sym} -1100 -180 3 0 {name=l109 lab=botp}
 C {devices/lab_pin.sym} 1100 -180 3 0 {name=l110 lab=botn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -100 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -820 -70 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -100 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l138 lab=vss}
 C {devices/lab_pin.sym} -400 -180 0 0 {name=l119 lab=prep}
 C {devices/lab_pin.sym} 400 -180 0 1 {name=l120 lab=pren}
 C {devices/lab_pin.sym} -200 100 0 0 {name=l121 lab=vdd}

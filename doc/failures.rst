@@ -213,33 +213,45 @@ The reset window closed 0.26 ns after phi1e.
 
 Sampling plates straight on the StrongARM's gates missed 3 of 12 decisions at tt.
   The plates sat on the outputs in phase 1 and on the thresholds in phase 2, with their top
-  plates released from vcm by phi2e, and took the row's common-mode cases. But the tail's turn-on
-  drew about 95 fC from each floating top plate, and that charge flowed through the output
-  switches, whose resistance differs when the outputs sit 0.8 V apart (lvt 4 / 8 um: near
-  150 ohm at 0.4 V and 800 ohm at 1.2 V). The top plates split by 10 mV during the decision and
-  the nominal offset at a 0.8 V threshold was 7.5 mV (comp deck at tt, schematic). Switches four
-  times wider gave 3.3 mV and 0 misses at tt but 1 at ss_cold, and a dummy device on each top
-  plate that gives up its channel at the strobe gave 3.7 mV. A static preamp now sits between the
-  plates and the StrongARM, so the strobe's kick stays off the plates.
+  plates released from vcm by phi2e, and took the row's common-mode cases. But the tail's
+  turn-on pulled each floating top plate down by 60 to 80 mV, and that charge flowed through the
+  output switches, whose resistance differs when the outputs sit 0.8 V apart. With lvt 4 / 8 um
+  switches the top plates split by 10 mV during the decision (thresh at tt). At 16 / 32 um the
+  row was met at tt but missed 1 at ss_cold, and a bisection on the comp deck's circuit at tt
+  put the offset at a 0.8 V threshold at 7.5 mV; 32 / 64 um gave 3.3 mV, and a dummy device on
+  each top plate that gives up its channel at the strobe gave 3.7 mV. A static preamp now sits
+  between the plates and the StrongARM, so the strobe's kick stays off the plates.
 
 A preamp on 21 kohm loads gave 2.74 mV of offset sigma at tt.
-  Its outputs sat about 0.1 V below vdd, so the StrongARM pair was overdriven and the latch's
-  mismatch counted, as with the gates reset to vdd. Loads of 56 kohm on a 10 kohm tail place
-  the pair near 1.1 V at tt, and comp_offset reads 1.20 to 1.22 mV at the four corners.
+  Its outputs sat less than 0.2 V below vdd, so the StrongARM pair was overdriven and the
+  latch's mismatch counted, as with the gates reset to vdd. Loads of 56 kohm on a 10 kohm tail
+  hold the pair's gates at 1.34 V at tt (operating point), and comp_offset reads 1.19 to
+  1.22 mV at the four corners.
 
 Chop left 0.04 ns before seqclk when the toggle was clocked by late10 and seqclk.
   The slave's pfet opened as late10 fell, one gate ahead of seqclk. The toggle now has its own
-  complement of seqclk, one gate late, and chop leaves 0.21 to 0.50 ns after seqclk.
+  complement of seqclk, one gate late, and chop leaves 0.20 to 0.50 ns after seqclk.
 
 A strobe 5.5 ns after phi1 read full-scale outputs up to 10.6 mV short at tt.
-  Each plate puts about 0.2 pF (1 pF in series with the preamp gate) on its output when it
-  joins, and steps by the output less its threshold, up to 0.91 V at full scale against a
-  0.8 V threshold. That pulled the held output about 340 mV toward the threshold, and the OTA's
+  Each plate, 1 pF in series with the preamp gate, steps by the output less its threshold when
+  it joins, up to 0.91 V at full scale against a 0.8 V threshold. That pulled the held output
+  about 340 mV toward the threshold, and the OTA's
   hold loop recovered with a tail of about 3 ns. The mc deck at tt (nominal, extracted array)
   read -1.0046 V for a full-scale cycle that the four-input comparator's column read as
   -1.0152 V, and its gain error went from -1.28 to -1.85 %. The strobe now comes 10 ns after
   phi1 and seqclk 13 ns, with the reset window still at 20 ns, and the same cycle reads
   -1.0128 V (gain error -1.43 %).
+
+Plates with floating top plates cost the reset loop its phase margin.
+  The four-input comparator's 2.3 kohm and 0.47 pF filters loaded each output in every phase.
+  Plates whose top plates float put only the plate in series with the preamp gate on the
+  outputs, and unity_phase_margin (stab, reset loop) fell from 53.7 to 42.6 deg at ss_cold and
+  from 52.0 to 44.6 deg at ss_hot. A 2.3 kohm resistor in series with each plate gave 44.2 deg
+  at ss_cold, and more resistance less (42.7 deg at 6.9 kohm, 40.2 deg at 15 kohm). With
+  0.5 pF from each top plate to vss the margin was 58.3 deg, and 52.1 deg behind the 2.3 kohm
+  resistor, which read a full-scale output 3.4 mV further short at tt (mc deck, nominal). Each
+  top plate now has 0.25 pF to vss and no resistor: 50.9 to 51.7 deg at the four corners,
+  with the same full-scale reads as without it.
 
 Column
 ------

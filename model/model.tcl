@@ -352,8 +352,11 @@ proc model::main {} {
     variable fit_pattern
     lassign [column_run $dir fit $fit_pattern] fit_pattern_read fit_rows fit_held
     set fitted [fit_wave $fit_pattern_read $fit_rows $fit_held $ota]
+    # a transfer onto a held sum adds what an idle cycle adds, a transfer
+    # onto a cleared Cf only what the zero-sum first cycles add
+    set hold_charge [expr {[dict get $fitted idle_charge] - [dict get $fitted offset]}]
     set parameters [dict create gain_error [dict get $fitted gain] offset [dict get $fitted offset] \
-                        tau [dict get $fitted tau] leak [dict get $fitted leak] ota_offset $ota \
+                        hold_charge $hold_charge tau [dict get $fitted tau] leak [dict get $fitted leak] ota_offset $ota \
                         first_share [fit::first_share] comp_offset $comp]
 
     # model against transistors
@@ -385,6 +388,7 @@ proc model::main {} {
     puts [format "tau_ns = %.3f" [expr {1e9 * [dict get $fitted tau]}]]
     puts [format "leak_pct = %.4f" [expr {100.0 * [dict get $fitted leak]}]]
     puts [format "idle_charge_mv = %.3f" [expr {1000.0 * [dict get $fitted idle_charge]}]]
+    puts [format "hold_charge_mv = %.3f" [expr {1000.0 * $hold_charge}]]
     puts [format "ota_offset_mv = %.4f" [expr {1000.0 * $ota}]]
     puts [format "comp_offset_mv = %.3f" [expr {1000.0 * $comp}]]
     puts "fire_mismatches = [llength $mismatched]"

@@ -3,6 +3,7 @@
 module palmac_model #(
     parameter real GAIN_ERROR  = 0.0,     // fraction: +0.01 is 1 % more than sum(w v)/7
     parameter real OFFSET      = 0.0,     // V added to the held output each cycle (injected charge)
+    parameter real HOLD_CHARGE = 0.0,     // V added beyond OFFSET when Cf was not cleared in phase 1
     parameter real TAU         = 1.0e-9,  // s, time constant of the transfer in phase 2
     parameter real LEAK        = 0.0,     // fraction of the held output lost each cycle
     parameter real OTA_OFFSET  = 0.0,     // V at the output each cycle, with the chop state's sign
@@ -33,6 +34,7 @@ module palmac_model #(
 
     real gain_error  = GAIN_ERROR;
     real offset      = OFFSET;
+    real hold_charge = HOLD_CHARGE;
     real tau         = TAU;
     real leak        = LEAK;
     real ota_offset  = OTA_OFFSET;
@@ -51,6 +53,7 @@ module palmac_model #(
     initial begin
         void'($value$plusargs("gain_error=%f", gain_error));
         void'($value$plusargs("offset=%f", offset));
+        void'($value$plusargs("hold_charge=%f", hold_charge));
         void'($value$plusargs("tau=%f", tau));
         void'($value$plusargs("leak=%f", leak));
         void'($value$plusargs("ota_offset=%f", ota_offset));
@@ -113,8 +116,10 @@ module palmac_model #(
         if (settled < 0.0)
             settled = 0.0;
         // a reset in this cycle's chop state leaves x at the offset, so the
-        // transfer after it carries no chop flip
+        // transfer after it carries no chop flip, and it clears the charge
+        // that the chop edge and the comparator's plates leave in phase 1
         held = (1.0 - leak) * held + (1.0 + gain_error) * settled * ideal + offset
+               + (cleared ? 0.0 : hold_charge)
                + (chop ? 1.0 : -1.0) * ota_offset * (cleared ? first_share : 1.0);
         out = held;
         if (held < FLOOR) begin

@@ -12,7 +12,7 @@ proc near {value expected tolerance} {
 # A fit-run waveform of a column that follows the model's equations exactly,
 # in the columns that the decks write. The transfer rises exponentially from
 # 2 ns after clk falls, so a stretched cycle shows its time constant.
-proc synthetic {pattern_path gain offset tau leak ota} {
+proc synthetic {pattern_path gain offset tau leak ota {hold 0.0}} {
     set pattern [pattern::read $pattern_path]
     set starts [pattern::starts $pattern]
     set cycles [concat [dict get $pattern cycles] [list [pattern::idle $pattern]]]
@@ -27,7 +27,8 @@ proc synthetic {pattern_path gain offset tau leak ota} {
         set clear [expr {[dict get $cycle reset] || [dict get [lindex $expected $k] clear]}]
         set base [expr {$clear ? 0.0 : (1.0 - $leak) * $held}]
         set share [expr {$clear ? [fit::first_share] : 1.0}]
-        set fixed [expr {$base + $offset + [lindex $signs $k] * $ota * $share}]
+        set carried [expr {$clear ? 0.0 : $hold}]
+        set fixed [expr {$base + $offset + $carried + [lindex $signs $k] * $ota * $share}]
         set full [expr {(1.0 + $gain) * [pattern::ideal $cycle]}]
         set strobed [dict get [lindex $expected $k] strobed]
         for {set t $start} {$t < $end - 1e-9} {set t [expr {$t + 0.2}]} {
@@ -52,8 +53,8 @@ proc synthetic {pattern_path gain offset tau leak ota} {
     list $pattern $rows [lindex [cycles::sample $pattern $rows] 0]
 }
 
-proc fitted {pattern_path gain offset tau leak ota} {
-    lassign [synthetic $pattern_path $gain $offset $tau $leak $ota] pattern rows held
+proc fitted {pattern_path gain offset tau leak ota {hold 0.0}} {
+    lassign [synthetic $pattern_path $gain $offset $tau $leak $ota $hold] pattern rows held
     set result [model::fit_wave $pattern $rows $held $ota]
     list [format %.5f [expr {100 * [dict get $result gain]}]] [format %.4f [expr {1000 * [dict get $result offset]}]] \
         [format %.3f [expr {1e9 * [dict get $result tau]}]] [format %.5f [expr {100 * [dict get $result leak]}]] \
@@ -85,6 +86,10 @@ test fit-ota-sign {a chopped offset given with the wrong sign moves the fitted o
 test fit-ota {the chopped half of the OTA offset, times 2 + Ctop/Cf} -body {
     list [format %.4f [expr {1000 * [fit::ota 0.001 -0.0005]}]] [format %.4f [expr {1000 * [fit::ota -0.0005 0.001]}]]
 } -result {4.2750 -4.2750}
+
+test fit-hold-charge {charge that only an uncleared cycle carries shows in the idle charge, not in the offset} -body {
+    fitted $cases/model_fit.pattern -0.015 0.002 8e-9 0.004 0.0005 0.001
+} -result {-1.50000 2.0000 8.000 0.40000 3.0000}
 
 test fit-first-share {a first cycle carries (1 + Ctop/Cf) of the chopped half, not (2 + Ctop/Cf)} -body {
     format %.5f [fit::first_share]
@@ -230,6 +235,13 @@ test model-first-share {a transfer onto a cleared Cf carries first_share of the 
     lassign [model_run $cases/model_floor.pattern {ota_offset 0.001 first_share 0.5}] held
     set first [expr {-7.2 / 7 + 0.0005}]
     set second [expr {$first - 1.2 / 7 - 0.001}]
+    list [near [lindex $held 5] $first 1e-6] [near [lindex $held 6] $second 1e-6]
+} -result {1 1}
+
+test model-hold-charge {hold_charge is added to a transfer onto a held sum, not to one onto a cleared Cf} -body {
+    lassign [model_run $cases/model_floor.pattern {hold_charge 0.001}] held
+    set first [expr {-7.2 / 7}]
+    set second [expr {$first - 1.2 / 7 + 0.001}]
     list [near [lindex $held 5] $first 1e-6] [near [lindex $held 6] $second 1e-6]
 } -result {1 1}
 
