@@ -470,3 +470,10 @@ The planted comparator slip was not caught in the first clean-clone run.
   so the fault run failed CI. The trip point is far from linear in the width. The slip is
   now a 20 um device, which moves the trip point to +17.0 mV; a 16 um one reaches 46.5 mV, next
   to the edge of the bisection's +/-50 mV.
+
+The model missed the charge that only an uncleared cycle keeps.
+  With the chop edge before the reset window, a reset clears what the edge and the comparator's
+  plates leave on Cf in phase 1, so the zero-sum first cycles of the fit deck read 0.36 mV while
+  an idle cycle added 1.23 mV at tt. The model added the first cycles' offset to every cycle and
+  drifted 0.9 mV a cycle from the transistors, 1.72 % at tt. It now adds hold_charge, the idle
+  cycles' charge less that offset, to a transfer onto a held sum: 0.93 % at tt.
