@@ -476,4 +476,5 @@ The model missed the charge that only an uncleared cycle keeps.
   plates leave on Cf in phase 1, so the zero-sum first cycles of the fit deck read 0.36 mV while
   an idle cycle added 1.23 mV at tt. The model added the first cycles' offset to every cycle and
   drifted 0.9 mV a cycle from the transistors, 1.72 % at tt. It now adds hold_charge, the idle
-  cycles' charge less that offset, to a transfer onto a held sum: 0.93 % at tt.
+  cycles' charge less that offset, to a transfer onto a held sum: 0.72 % at tt, and 0.93 %
+  once the top plates had their 0.25 pF to vss.
