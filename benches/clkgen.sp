@@ -17,7 +17,7 @@ xdut clk cmp_en rst_int rst_n phi1e phi1 phi1b phi2e phi2 phi2b strobe seqclk rs
 + palmac_clkgen
 
 * loads: eight wdrv cells on the late phases, summing switches on the early ones,
-* two reset gates, the bridge on seqclk, all as gate and wire estimates
+* the reset T-switch gates, the bridge on seqclk, all as gate and wire estimates
 cphi1 phi1 0 0.2p
 cphi1b phi1b 0 0.2p
 cphi2 phi2 0 0.2p
@@ -25,8 +25,8 @@ cphi2b phi2b 0 0.2p
 cphi1e phi1e 0 0.1p
 cphi2e phi2e 0 0.1p
 cphi2eb phi2eb 0 0.15p
-crst rst 0 40f
-crstb rstb 0 40f
+crst rst 0 0.3p
+crstb rstb 0 0.2p
 cseq seqclk 0 20f
 cstrobe strobe 0 20f
 

@@ -23,8 +23,8 @@ cphi2b phi2b 0 0.2p
 cphi1e phi1e 0 0.1p
 cphi2e phi2e 0 0.1p
 cphi2eb phi2eb 0 0.15p
-crst rst 0 40f
-crstb rstb 0 40f
+crst rst 0 0.3p
+crstb rstb 0 0.2p
 cseq seqclk 0 20f
 cchop chop 0 0.1p
 cchopb chopb 0 0.1p

@@ -27,10 +27,12 @@ have settled on the held output} 180 1820 0 0 0.15 0.15 {}
 T {strobe ends at seqclk, once the decision is latched; the comparator's
 reset kick and the chop edge settle before the reset window; a fourth nor input as the other three} 260 1880 0 0 0.15 0.15 {}
 T {3 ns more to seqclk} 520 1820 0 0 0.15 0.15 {}
-T {7 ns more to the reset window} 860 1820 0 0 0.15 0.15 {}
+T {5 ns more to the reset window, which
+leaves the reset 17 ns at ss_cold} 860 1820 0 0 0.15 0.15 {}
 T {a falling input is delayed, a rising one clears the node at once} 120 1510 0 0 0.15 0.15 {}
-T {output gates: one gate load on strobe
-and seqclk, 2/4 um for the two reset gates} 840 2230 0 0 0.15 0.15 {}
+T {output gates: one gate load on strobe and seqclk; the reset
+pair drives the T-switch gates, about 0.3 pF on rst and 0.2 pF on
+rstb, so rst falls with phi1e and rstb leads it by one small gate} 840 2230 0 0 0.15 0.15 {}
 T {wire-load estimates: late phases 40 fF across the eight drivers, chop lines 30 fF to the OTA,
 early phases and phi2eb 20 fF to the summing switches, others 10 fF} 120 2740 0 0 0.2 0.2 {}
 T {chop toggle: master follows state_b while seqclk is low, the slave takes it when seqclk rises,
@@ -436,7 +438,7 @@ C {devices/lab_pin.sym} 780 1700 0 1 {name=l112 lab=late10}
 C {sky130_fd_pr/pfet_01v8.sym} 880 1590 0 0 {name=M23p L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1560 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 900 1590 0 1 {name=l114 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 900 1650 0 0 {name=RM23 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1650 0 0 {name=RM23 W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 1650 0 0 {name=l115 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1750 0 0 {name=M23n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1780 0 0 {name=l116 lab=vss}
@@ -525,15 +527,15 @@ C {devices/lab_pin.sym} 320 2570 0 1 {name=l170 lab=vss}
 C {devices/lab_pin.sym} 420 2600 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 420 2570 0 1 {name=l172 lab=vss}
 C {devices/lab_pin.sym} 500 2540 0 1 {name=l173 lab=rst_i}
-C {sky130_fd_pr/pfet_01v8.sym} 560 2490 0 0 {name=M29p L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 2590 0 0 {name=M29n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2490 0 0 {name=M29p L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 2590 0 0 {name=M29n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 2460 0 0 {name=l174 lab=vdd}
 C {devices/lab_pin.sym} 580 2490 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 580 2620 0 0 {name=l176 lab=vss}
 C {devices/lab_pin.sym} 580 2590 0 1 {name=l177 lab=vss}
 C {devices/lab_pin.sym} 640 2540 0 1 {name=l178 lab=rstb}
-C {sky130_fd_pr/pfet_01v8.sym} 700 2490 0 0 {name=M30p L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 700 2590 0 0 {name=M30n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2490 0 0 {name=M30p L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2590 0 0 {name=M30n L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 2460 0 0 {name=l179 lab=vdd}
 C {devices/lab_pin.sym} 720 2490 0 1 {name=l180 lab=vdd}
 C {devices/lab_pin.sym} 720 2620 0 0 {name=l181 lab=vss}

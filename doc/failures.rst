@@ -228,6 +228,27 @@ The reset window closed 0.26 ns after phi1e.
   It is now closed by the inverted clock, with larger gates, and ends 0.05 to 0.19 ns after
   phi1e, while the summing nodes are already held.
 
+A full-scale cycle left about 0.3 % of itself in the next one at ss_cold.
+  On the dot bench a cycle with every weight at zero read -3.8 mV after +1.011 V and +3.0 mV
+  after -1.015 V at ss_cold, and under 0.5 mV at the other corners. A run of four cycles with
+  the phases and the OTA's nodes saved showed that the reset window opened 30.4 ns after phi1
+  at ss_cold (20.3 ns at tt), because its res_high_po and MIM delay is 1.5 times slower there,
+  so rst was high for 11 ns before phi1e fell. The reset from full scale was still ringing, and
+  4.4 mV stood across the reset pair when it opened. Opening the window 6 ns earlier in a copy
+  of that run left +1.0 and -0.1 mV. The T-switch's 36/24 um gates (under the capacitor array)
+  then cleared it within the 11 ns, but the comparator's plates slowed the reset loop and the
+  zero-weight cycles read +2.0 and -1.7 mV again. The window now opens 5 ns after seqclk
+  instead of 7 ns (18.2 ns after phi1 at tt, 27.5 ns at ss_cold), which gives the reset 17 ns at
+  ss_cold, and the four-cycle run read +0.2 and +0.9 mV, the same sign after both signs of full
+  scale, so what is left is offset.
+
+The reset drivers were sized for the single reset pair.
+  The T-switch puts about 0.3 pF on rst and 0.2 pF on rstb, five times the pair's, and the
+  2/1 and 4/2 um inverters let rst fall 1.2 ns after phi1e at ss_cold in the column, with rstb
+  rising well before rst fell, so the vcm tie conducted while the gates were still on. The
+  inverters are 8/4 and 16/8 um, and the clock generator's bench loads rst and rstb with the
+  T-switch's gates; rst now falls 0.15 to 0.36 ns after phi1e.
+
 Sampling plates straight on the StrongARM's gates missed 3 of 12 decisions at tt.
   The plates sat on the outputs in phase 1 and on the thresholds in phase 2, with their top
   plates released from vcm by phi2e, and took the row's common-mode cases. But the tail's
