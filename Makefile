@@ -54,6 +54,10 @@ build/palmac_seq_tb.vvp: rtl/palmac_seq.sv tb/palmac_seq_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s palmac_seq_tb $^
 
+build/palmac_seq_cosim_tb.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv tb/palmac_seq_cosim_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ -s palmac_seq_cosim_tb $^
+
 build/palmac_model_tb.vvp: rtl/palmac_seq.sv rtl/palmac_model.sv tb/palmac_model_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s palmac_model_tb $^
@@ -89,7 +93,7 @@ mc: check-corner all
 	@status=0; signoff sim $(CONFIG) mc --corner $(corner) $(at) --samples $(N) --out build/signoff/mc-$(corner) || status=$$?; \
 	tclsh tools/yield.tcl build/signoff/mc-$(corner)/spec/mc $(N) && exit $$status
 
-test: build/palmac_seq_tb.vvp build/palmac_model_tb.vvp
+test: build/palmac_seq_tb.vvp build/palmac_seq_cosim_tb.vvp build/palmac_model_tb.vvp
 	tclsh tests/all.tcl
 
 # long records at ss_cold: 32 zero-input cycles over 30 mismatch samples,

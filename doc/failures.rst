@@ -332,6 +332,16 @@ A second transient in one deck left the sequencer's outputs at zero.
   d_cosim does not restart its Icarus process for a second ``tran``. The start-up bench keeps
   one transient and holds the column unpowered until its own ramp, which costs little.
 
+One mismatch sample ran with the strobe never enabled.
+  In sample 30 of the mc bench at ss_cold (CI run of the comparator on plates) cmp_en stayed low
+  and fire high from the first cycle after release, so no strobe came and the run had no figure.
+  The input bridge passes seqclk through its unknown band in about 0.09 ns, and in that sample
+  the band straddled a 1 ns tick of the shim (148.92 to 149.01 ns), so Icarus saw 0 to x and x to
+  1 as two rising edges. The first armed the sequencer and the second fired it, and the
+  cmp_en event of the first was lost on the analog side. The shim now reads an unknown bit as
+  0, the same deck then strobed in every cycle after release, and a bench of the shim
+  (tb/palmac_seq_cosim_tb.sv) clocks it through an unknown bit across a tick.
+
 Benches
 -------
 

@@ -15,6 +15,18 @@ test sequencer-bench {the Icarus bench of the sequencer, reset test included, ha
     set failures
 } -result 0
 
+test cosim-unknown-edge {a seqclk edge through the bridge's unknown band clocks the co-simulated sequencer once} -body {
+    set vvp [file join $root build palmac_seq_cosim_tb.vvp]
+    if {![file exists $vvp]} {
+        error "no $vvp: run make build/palmac_seq_cosim_tb.vvp"
+    }
+    set output [exec vvp -n $vvp]
+    if {![regexp -line {^cosim failures = (\d+)$} $output -> failures]} {
+        error "the bench printed no failure count"
+    }
+    set failures
+} -result 0
+
 test model-bench {the self-checking bench around the model has no failure} -body {
     set vvp [file join $root build palmac_model_tb.vvp]
     if {![file exists $vvp]} {
