@@ -43,8 +43,7 @@ save v(outp) v(outn) v(vcm)
 * which every later one stays within its band of the latest, 5 mV for the
 * output common mode and 1 % for the others. The run pauses every second
 * reading and stops once ten readings in a row have held, or at the reading
-* 5 us after the ramp, the limit, where the latest reading stands for the
-* final value.
+* 5 us after the ramp, the limit.
 let first = 0.1u + 15n
 let steady = 10
 let limit_index = 49
@@ -108,8 +107,14 @@ echo "cm_offset_mv = $&cm_offset_mv"
 let held = check - settled + 1
 echo "steady_readings = $&held"
 
-* settled at the first reading in band, from the end of the ramp
-let start_us = (first + settled * 100n - 0.1u) * 1e6
-echo "start_us = $&start_us"
+* settled at the first reading in band, from the end of the ramp; a run that
+* reaches its limit before ten readings have held has not settled, and gives
+* no figure
+if held ge steady
+  let start_us = (first + settled * 100n - 0.1u) * 1e6
+  echo "start_us = $&start_us"
+else
+  echo "not settled: $&held steady readings at the 5 us limit"
+end
 .endc
 .end
