@@ -26,7 +26,10 @@ switches inject is common mode and does not depend on the signal. While clk is l
 charge moves onto the feedback capacitors. The integrator is chopped, and its offset changes sign
 from one cycle to the next. The comparator reads the output held from the previous cycle at its
 strobe, early in phase 1, and a firing clears the feedback capacitors later in the same phase 1,
-so the input sampled in a firing cycle is kept. After window cycles without a firing the
+so the input sampled in a firing cycle is kept. The comparator's sampling plates hold the
+threshold in phase 2 and join the outputs only in phase 1, so it compares the output less the
+threshold whatever the output common mode, and it does not load the integrator while it
+integrates. After window cycles without a firing the
 integrator is cleared in the same way. rst_n acts at once and clears the integrator in every
 cycle while it is low.
 
@@ -252,52 +255,60 @@ the row is not run.
      - Status
    * - Single-cycle dot-product error (dot), %
      - at most 2
-     - 1.28
-     - 2.02
-     - 2.57
-     - 1.75
+     - 1.08
+     - 1.14
+     - 2.29
+     - 1.72
      - extracted array
-     - unmet at ss_cold and ss_hot
+     - unmet at ss_hot
    * - Single-cycle error at ss, stretch (dot), %
      - at most 1
      -
-     - 2.02
-     - 2.57
+     - 1.14
+     - 2.29
      -
      - extracted array
      - unmet
    * - Gain error of the straight-line fit (dot), %
      -
-     - -1.15
-     - -1.55
-     - -2.20
-     - -1.54
+     - -0.88
+     - -1.00
+     - -1.87
+     - -1.35
      - extracted array
      - printed
    * - Largest residual of the fit (dot), %
      -
+     - 0.09
      - 0.08
-     - 0.52
-     - 0.50
-     - 0.25
+     - 0.63
+     - 0.29
+     - extracted array
+     - printed
+   * - Zero weights after -1.03 V and after +1.03 V (dot), mV
+     -
+     - 0.8, 0.8
+     - 0.7, 0.0
+     - 0.5, 0.3
+     - 1.3, 1.3
      - extracted array
      - printed
    * - INL, single-input sweep (inl), %
      - at most 0.5
-     - 0.045
-     - 0.033
-     - 0.034
-     - 0.066
+     - 0.003
+     - 0.008
+     - 0.004
+     - 0.007
      - extracted array
      - met
    * - Settling to 0.1 % of the final value (settle), ns
      - at most 40
      -
-     - 57.0
+     - 45.0
      -
      -
      - extracted array
-     - unmet
+     - unmet at ss_cold
    * - Wrong firings, 32-cycle pattern (column)
      - 0
      - 0
@@ -316,15 +327,23 @@ the row is not run.
      - met
    * - Wrong decisions 10 mV from a threshold of 0.1, 0.4 or 0.8 V (thresh), of 12
      - 0 (project)
-     - 6
-     - 6
-     - 6
-     - 6
+     - 0
+     - 0
+     - 0
+     - 0
      - schematic
-     - unmet
+     - met
+   * - Decision ahead of seqclk, 10 mV from a threshold (thresh), ns
+     - at least 0.5 (project)
+     - 2.28
+     - 3.68
+     - 3.25
+     - 1.55
+     - schematic
+     - met
    * - Supply current while running (supply), mA
      - at most 1.1
-     - 0.626
+     - 0.653
      -
      -
      -
@@ -335,9 +354,9 @@ the row is not run.
      - 1.92
      - 3.12
      - 2.42
-     - 1.52
+     - not settled
      - extracted array
-     - met
+     - unmet at ff_hot
    * - Start-up of the bias cell on a 10 us ramp (bias_startup), us
      - at most 5 (project)
      - 0
@@ -348,26 +367,34 @@ the row is not run.
      - met
    * - Phase margin integrating (stab), deg
      - at least 60
-     - 97.1
-     - 115.0
-     - 110.0
-     - 95.7
+     - 88.6
+     - 106.8
+     - 102.0
+     - 86.9
      - schematic
      - met
    * - Phase margin, worse of hold and reset (stab), deg
      - at least 45
-     - 49.7
-     - 53.7
-     - 52.0
-     - 49.5
+     - 57.7
+     - 52.8
+     - 54.5
+     - 58.4
      - schematic
      - met
+   * - Hold and reset crossovers, comparator plates joined (stab), MHz
+     -
+     - 219, 250
+     - 187, 183
+     - 184, 194
+     - 255, 300
+     - schematic
+     - printed
    * - Common-mode phase margin, worst mode (stab), deg
      - at least 45
-     - 96.5
-     - 95.3
-     - 96.5
-     - 96.9
+     - 94.7
+     - 93.2
+     - 94.3
+     - 95.9
      - schematic
      - met
    * - OTA gain at the output centre (stab), dB
@@ -396,74 +423,74 @@ the row is not run.
      - unmet
    * - Phase gaps, worse of the two (clkgen), ns
      - at least 1 (project)
-     - 1.85
-     - 2.83
-     - 2.72
-     - 1.40
+     - 1.84
+     - 2.82
+     - 2.70
+     - 1.39
      - schematic
      - met
-   * - Chop edge inside the phase gap (clkgen), ns
+   * - Chop edge after seqclk and before the reset window (clkgen), ns
      - at least 0 (project)
-     - 0.31
-     - 0.52
-     - 0.45
-     - 0.22
+     - 0.28
+     - 0.50
+     - 0.47
+     - 0.20
      - schematic
      - met
-   * - Chopper switch gates inside the phase gap (clkgen), ns
+   * - Chopper switch gates after seqclk and before the reset window (clkgen), ns
      - at least 0 (project)
-     - 0.43
-     - 0.70
+     - 0.39
+     - 0.65
      - 0.62
-     - 0.31
+     - 0.29
      - schematic
      - met
    * - Early phase ahead of its late phase, worse of the two (clkgen), ns
      - at least 0.5 (project)
-     - 1.66
+     - 1.65
      - 2.47
      - 2.46
-     - 1.26
+     - 1.25
      - schematic
      - met
    * - Held sum lost each cycle, fitted (model), %
      - 0 to 1 (project)
-     - 0.55
-     - 0.51
-     - 0.53
-     - 0.63
+     - 0.41
+     - 0.94
+     - 0.72
+     - 0.73
      - model against the extracted array
      - met
    * - End of phase 1 after clk falls (clkgen), ns
      - at most 5 (project)
-     - not recorded
-     - 3.1
-     - not recorded
-     - not recorded
+     - 2.18
+     - 3.22
+     - 3.20
+     - 1.68
      - schematic
      - met at ss_cold, not recorded elsewhere
-   * - Chop held through rst_n and between gaps (clkgen), V
+   * - Chop held through rst_n and between its edges (clkgen), V
      - at most 0.1 (project)
-     - not recorded
-     - not recorded
-     - not recorded
-     - not recorded
+     - 0.00002
+     - 0.00002
+     - 0.00002
+     - 0.00009
      - schematic
      - not recorded
    * - Output noise, sampled estimate from .noise, stretch (noise), mV rms
      - at most 0.3
-     - 0.45
-     - 0.37
-     - 0.47
-     - 0.53
+     - 0.50
+     - 0.40
+     - 0.51
+     - 0.59
      - schematic
      - unmet
    * - Model against transistors, 32-cycle pattern (model), %
      - at most 1
+     - 0.70
      - 0.28
-     - 0.67
-     - 2.03
-     - 0.38
+     - 1.71
+     - 0.44
      - model against the extracted array
      - unmet at ss_hot
    * - Sequencer bench failures, reset test included (seq)
@@ -491,21 +518,22 @@ the row is not run.
      - routed layout
      - met
 
-The single-cycle error and the mismatch yield miss at ss because full scale still compresses at
-1.6 V, where the OTA's gain falls at the swing ends. Its cascodes leave saturation there at ss_hot,
-and a gain-boosted OTA that reached the budget's gain lost its phase margin in hold and reset.
-Settling at ss_cold keeps a tail set by the transfer switch and the top-plate capacitance. The
-threshold decisions miss because the four-input StrongARM follows the output common mode, which
-sits below vcm at the strobe. The noise estimate needs about twice the capacitance. The OTA gain
-rows hold the architecture's budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which
-no landed OTA meets.
+The single-cycle error at ss_hot and the mismatch yield miss because full scale still compresses
+at 1.6 V, where the OTA's gain falls at the swing ends. Its cascodes leave saturation there at
+ss_hot, and a gain-boosted OTA that reached the budget's gain lost its phase margin in hold and
+reset. Settling at ss_cold keeps a tail set by the integrating loop, whose summing nodes carry
+about 1 pF each. At ff_hot the column's start-up has not settled at its 5 us limit, because the
+output common mode still moves by more than 5 mV between readings, and this is not traced yet.
+The noise estimate needs about twice the capacitance. The OTA gain rows hold the architecture's
+budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which no landed OTA meets.
 
 Mismatch
 --------
 
 Each mismatch row is taken over 30 samples with fixed seeds. Min and max are the extremes over the
 samples. A typical value is given only where a nominal run of the same vectors exists, and none
-does in the recorded run. The near record runs outside CI (``make sweep``), on this version.
+does in the recorded run. The near record runs outside CI (``make sweep``) and was not run on the
+comparator on plates.
 
 .. list-table::
    :header-rows: 1
@@ -521,17 +549,17 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      - Status
    * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_cold
-     - 1.86
+     - 1.03
      - not run
-     - 6.14
+     - 3.38
      -
      - 2
-     - 4 of 30 within, unmet
+     - 25 of 30 within, unmet
    * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_hot
-     - 2.39
+     - 2.05
      - not run
-     - 3.78
+     - 3.18
      -
      - 2
      - 0 of 30 within, unmet
@@ -542,7 +570,7 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      - at least 0.93
-     - 0.13, unmet
+     - 0.83, unmet
    * - Share of samples within 2 % (mc, extracted array)
      - ss_hot
      -
@@ -553,18 +581,18 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      - 0.00, unmet
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_cold
-     - -14.1
+     - -7.5
      - not run
-     - 7.1
-     -
+     - 10.7
+     - 4.4
      -
      - printed
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_hot
-     - -10.1
+     - -7.4
      - not run
-     - 10.7
-     -
+     - 10.1
+     - 4.1
      -
      - printed
    * - Wrong decisions 20 mV either side of a threshold, all samples together (near record of make sweep, extracted array)
@@ -574,7 +602,7 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      - 0 (project)
-     - 11 over 7 samples, unmet
+     - not run on the comparator on plates
    * - Wrong decisions 20 mV either side of a threshold, all samples together (near record of make sweep, extracted array)
      - ss_hot
      -
@@ -582,13 +610,13 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      - 0 (project)
-     - 17 over 10 samples, unmet
+     - not run on the comparator on plates
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
      - tt
      -
      -
      -
-     - 1.95
+     - 1.20
      - sigma at most 4
      - met
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
@@ -596,7 +624,7 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      -
-     - 2.00
+     - 1.20
      - sigma at most 4
      - met
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
@@ -604,7 +632,7 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      -
-     - 2.36
+     - 1.19
      - sigma at most 4
      - met
    * - Comparator offset at a 0.8 V threshold (comp, schematic), mV
@@ -612,7 +640,7 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      -
      -
      -
-     - 1.99
+     - 1.22
      - sigma at most 4
      - met
    * - OTA input offset, chopper held in one state (ota_offset, schematic), mV
@@ -633,15 +661,16 @@ does in the recorded run. The near record runs outside CI (``make sweep``), on t
      - printed
    * - Capacitor ratio to Cf at full weight (ratio, extracted array alone), %
      - tt
-     - 0.44
+     - 0.020
      - not run
-     - 0.52
+     - 0.065
      -
      - at most 0.10 (project)
-     - unmet
+     - met
 
-Every capacitor ratio reads low, because the reset pair couples the output to the summing node and
-the two-unit capacitors carry less fringe.
+The reset is a T-switch whose middle node sits at vcm while it is open, so it adds nothing from
+the outputs to the summing nodes, and outp couples 31.84 fF to x_p against the seven feedback
+units' own 32.0 fF.
 
 Long records
 ------------
@@ -694,28 +723,34 @@ the model bench of the CI run that gave the characteristics above. These are mod
      - ff_hot
    * - Gain error
      - %
-     - -1.12
-     - -1.15
-     - -2.13
-     - -1.56
+     - -0.89
+     - -0.94
+     - -1.86
+     - -1.42
    * - Injected offset
      - mV
-     - 0.215
-     - 0.348
-     - 0.103
-     - 0.298
+     - 0.177
+     - 0.122
+     - 0.303
+     - 0.327
    * - Settling time constant
      - ns
-     - 4.26
-     - 7.55
-     - 5.52
-     - 3.08
+     - 3.07
+     - 5.99
+     - 4.16
+     - 2.30
    * - Leak of the held output, per cycle
      - %
-     - 0.555
-     - 0.506
-     - 0.526
-     - 0.627
+     - 0.413
+     - 0.944
+     - 0.717
+     - 0.731
+   * - Charge of a cycle that is not reset
+     - mV
+     - 0.540
+     - 0.179
+     - 0.001
+     - 0.457
    * - OTA offset, input-referred
      - mV
      - 0
@@ -724,10 +759,10 @@ the model bench of the CI run that gave the characteristics above. These are mod
      - 0
    * - Comparator offset
      - mV
-     - -1.422
-     - -0.861
-     - -1.263
-     - -2.155
+     - 0.006
+     - 0.079
+     - 0.104
+     - 0.018
 
 Plots
 -----

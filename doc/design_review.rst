@@ -8,8 +8,8 @@ clone, the dot bench at every corner on vectors the project had not seen, and a 
 phases and inner nodes saved (C1 to C8). The column with its array drawn and extracted was
 reviewed by a clean-clone CI run, the dot bench on unseen vectors at every corner, two rows
 tightened in a copy, and a hand calculation of the loop's feedback factor, loads and crossovers
-(D1 to D9). Each finding is kept here with the test or run that covers it. D1 to D6 are repaired
-in the next piece of work, and their rows say so.
+(D1 to D9). Each finding is kept here with the test or run that covers it. D1, D3, D5 and D6 are
+repaired, and D2 and D4, which lie inside the OTA, come in the next piece of work.
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +180,12 @@ in the next piece of work, and their rows say so.
      - The extracted array couples outp to x_p by 35.07 fF, 3.07 fF more than the feedback
        units' own fringe, through the reset pair and its wiring: -0.41 % of gain at every corner.
      - High
-     - Not repaired yet. A reset that couples nothing from out to x when open, and outp routed
-       clear of x_p and sp, come in the next piece of work.
-     - ratio bench (row ratio_error, 30 samples at tt, extracted array), pending at 0.44 to
-       0.52 %; dot's gain error at tt.
+     - The reset is a T-switch, two series gates of a 36 um nfet_01v8_lvt and a 24 um pfet_01v8
+       with their middle node tied to vcm by a 2 um nfet on rstb while rst is low, and its outer
+       gate and the output track sit beyond the transfer pfet. The extraction couples outp to
+       x_p by 31.84 fF, against 32.0 fF of the seven feedback units' own fringe.
+     - ratio bench on the new extraction (row ratio_error, 30 samples at tt): 0.020 to 0.065 %,
+       against 0.44 to 0.52 % before. dot's gain error at tt: -1.15 % before, -0.88 % after.
    * - D2
      - Each summing node carries about 1 pF (input pair and chopper pfets whose wells are tied
        to x), so beta is 0.166 and 1/(A beta) is 0.71 % at the centre gain.
@@ -196,9 +198,16 @@ in the next piece of work, and their rows say so.
      - The comparator's input filters load the outputs through phase 2, and the transfer pair
        works into 2.7 pF of top plates inside a 45.6 MHz loop, so settling takes 56.6 ns.
      - High
-     - Not repaired yet. A comparator whose plates join the outputs only in phase 1, then a wider
-       transfer pair, come in the next piece of work.
-     - settle bench at ss_cold on the extracted array (row settle), pending.
+     - The comparator samples: 1 pF plates sit on thp and thn in phase 2 with their top plates at
+       vcm, move to the outputs in phase 1, and drive a static preamp and a two-input StrongARM,
+       so nothing of it loads the outputs in phase 2 and the output common mode cancels (C4). The
+       strobe comes 9.9 ns after phi1 at tt, once the plates have settled, and seqclk 13.0 ns. The
+       transfer pair is 30/30 um. The plates load each output by about 0.3 pF in phase 1, not
+       the 1 pF of the plan, so the hold and reset crossovers fall less than twofold.
+     - settle bench at ss_cold on the extracted array (row settle): 57.0 ns before, 45.0 ns
+       after, still pending. thresh bench (rows threshold_misses and strobe_decided) and comp
+       bench (row comp_offset) at every corner. The stab bench's hold and reset loops include the
+       plates and print their crossovers (f_hold_mhz, f_reset_mhz) and phase margins.
    * - D4
      - The boosted OTA's boosters crossed at about 30 MHz, inside every loop, and lost
        unity_phase_margin; the landed OTA keeps 29.5 dB at the swing ends at ss_hot.
@@ -211,16 +220,24 @@ in the next piece of work, and their rows say so.
      - The reset closes in the other chop state than the transfer after it, so a first cycle
        carries about 7.4 times the chopped offset instead of 4.6 times.
      - Medium
-     - Not repaired yet. chop will toggle between seqclk and the reset window in the next piece
-       of work, and the model's chop sign with it.
-     - mc bench prints each sample's output after the first-cycle chop pair (chop_mv) at
-       ss_cold and ss_hot; row mc_yield.
+     - chop toggles at seqclk, clocked by seqclk and its own complement, before the reset window.
+       The clkgen rows chop_in_gap, chop_gate_in_gap and chop_held time the new edge, and the
+       model's chop toggles at its seqclk with first_share of the chopped term in a first cycle.
+     - mc bench at ss_cold, 30 samples: the first zero-input cycle after a clear read a mean of
+       -4.97 mV and a sigma of 6.68 mV before, and -0.11 mV and 5.10 mV in the clean-clone run
+       of this version (per-cycle lines of each run's post.log). clkgen rows at every corner,
+       the model's tests in tests/model.test, row mc_yield.
    * - D6
      - At ss_cold a cycle with every weight at zero reads -3.9 mV after a +1.017 V cycle.
      - Medium
-     - Not repaired yet. The charge that survives the reset is traced in the next piece of work.
-     - A dot pattern cycle with zero weights after each full-scale sign is to come with the
-       repair; the dot bench does not have it yet.
+     - The reset window opened 30.4 ns after phi1 at ss_cold, so rst was high for 11 ns before
+       phi1e fell, and a reset from full scale was still ringing when it opened. The T-switch's
+       36/24 um gates clear faster, the window now opens 5 ns after seqclk (27.5 ns after phi1
+       at ss_cold, 17 ns of reset), and the reset drivers are sized for the T-switch's gates.
+     - dot pattern: a cycle with every weight at zero after each sign of full scale, at every
+       corner. At ss_cold it read +3.0 mV after -1.015 V and -3.8 mV after +1.011 V on the
+       earlier column, and reads +0.7 and 0.0 mV in the clean-clone run of this version. Every
+       corner reads under 1.3 mV, with the same sign after both signs of full scale.
    * - D7
      - The pending list held a 'tool:' row saying that signoff sim exits 0 on a missed row with
        samples, which is not so; the records' rows were stretch rows, which gate nothing.
@@ -247,5 +264,6 @@ in the next piece of work, and their rows say so.
        into their idle cycle, and CI runs the column's benches on half the cores. The
        near-threshold decisions over mismatch moved to make sweep.
      - .ci/run prints its CPU time with bash's times at its end. Its clean-clone run spent
-       6,971 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before; the README's
-       CPU table comes from that run.
+       6,971 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before. The run of the
+       version with the comparator on plates spent 10,337 CPU seconds, over the budget, and is
+       listed in signoff/pending; the README's CPU table comes from that run.

@@ -423,6 +423,13 @@ The mismatch bench never put full scale of each sign in both chop states.
   ss_cold and 14 of 30 at ss_hot, and the samples within 2 % fell from 18 to 4 at ss_cold and
   from 1 to 0 at ss_hot. The decisions near the thresholds over mismatch moved to make sweep.
 
+CI went over its CPU budget with the comparator on plates.
+  The clean-clone run spent 10,337 CPU seconds against 10,000. One mc run alone on an idle
+  machine costs 6 % more than before, so the design adds little per run. The start-up bench at
+  ff_hot now runs to its 5 us limit (572 s against about 240 s), because the column does not
+  settle there, the dot pattern has three more cycles, and the machine ran the same work in
+  6,971 and 8,770 s before. Not repaired yet. The start-up at ff_hot is the first to trace.
+
 CI needed about 150 minutes on two cores.
   The clean-clone run of the drawn column spent about 18,000 CPU seconds, 9,100 of them in the
   60 mismatch runs of 1.7 us of column each. A column run's cost follows its time points and

@@ -57,75 +57,86 @@ simulation time.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.28 | 2.02 | 2.57 | 1.75 | missed at ss, pending |
-| Gain error of the straight-line fit (dot), % | | -1.15 | -1.55 | -2.20 | -1.54 | printed |
-| Largest residual of the fit (dot), % | | 0.08 | 0.52 | 0.50 | 0.25 | printed |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.045 | 0.033 | 0.034 | 0.066 | met |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 57.0 | | | missed, pending |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.13 | 0.00 | | missed, pending |
-| Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.95 | 2.00 | 2.36 | 1.99 | met |
+| Single-cycle dot-product error (dot) | at most 2 % | 1.08 | 1.14 | 2.29 | 1.72 | missed at ss_hot, pending |
+| Gain error of the straight-line fit (dot), % | | -0.88 | -1.00 | -1.87 | -1.35 | printed |
+| Largest residual of the fit (dot), % | | 0.09 | 0.08 | 0.63 | 0.29 | printed |
+| Zero weights after -1.03 V and after +1.03 V (dot), mV | | 0.8, 0.8 | 0.7, 0.0 | 0.5, 0.3 | 1.3, 1.3 | printed |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.003 | 0.008 | 0.004 | 0.007 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 45.0 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.83 | 0.00 | | missed, pending |
+| Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.20 | 1.20 | 1.19 | 1.22 | met |
 | OTA input offset sigma, chopper held (ota_offset, 30 samples), mV | at most 1.2 | | 1.08 | | | met |
-| Decisions 10 mV from a threshold, wrong (thresh) | 0 | 6 | 6 | 6 | 6 | missed, pending |
-| Supply current (supply), mA | at most 1.1 at tt | 0.626 | | | | met |
+| Decisions 10 mV from a threshold, wrong (thresh) | 0 | 0 | 0 | 0 | 0 | met |
+| Decision ahead of seqclk (thresh), ns | at least 0.5 (project) | 2.28 | 3.68 | 3.25 | 1.55 | met |
+| Supply current (supply), mA | at most 1.1 at tt | 0.653 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | 1.52 | met |
+| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | not settled | missed at ff_hot, pending |
 | Start-up of the bias cell on a 10 us ramp (bias_startup), us | at most 5 | 0 | 0 | 0 | 0 | met |
-| Phase margin integrating (stab), deg | at least 60 | 97.1 | 115.0 | 110.0 | 95.7 | met |
-| Phase margin, worse of hold and reset (stab), deg | at least 45 | 49.7 | 53.7 | 52.0 | 49.5 | met |
-| Common-mode phase margin, worst mode (stab), deg | at least 45 | 96.5 | 95.3 | 96.5 | 96.9 | met |
+| Phase margin integrating (stab), deg | at least 60 | 88.6 | 106.8 | 102.0 | 86.9 | met |
+| Phase margin, worse of hold and reset (stab), deg | at least 45 | 57.7 | 52.8 | 54.5 | 58.4 | met |
+| Hold and reset crossovers, comparator's plates joined (stab), MHz | | 219, 250 | 187, 183 | 184, 194 | 255, 300 | printed |
+| Common-mode phase margin, worst mode (stab), deg | at least 45 | 94.7 | 93.2 | 94.3 | 95.9 | met |
 | OTA gain at the output centre (stab), dB | | 61.2 | 58.6 | 59.8 | 61.2 | printed |
 | OTA gain, worst over +/-0.4 V a side (stab), dB | at least 75 (project) | 58.6 | 56.3 | 48.9 | 56.6 | missed, pending |
 | OTA gain at +/-0.52 V a side (stab), dB | at least 66 (project) | 49.7 | 47.8 | 29.5 | 41.5 | missed, pending |
-| Model against transistors, 32 cycles (model), % | at most 1 | 0.28 | 0.67 | 2.03 | 0.38 | missed at ss_hot, pending |
-| Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.55 | 0.51 | 0.53 | 0.63 | met |
-| Comparator offset fitted for the model (model), mV | -3 to 3 at tt | -1.42 | -0.86 | -1.26 | -2.16 | met |
-| Early phase ahead of its late phase (clkgen), ns | at least 0.5 | 1.66 | 2.47 | 2.46 | 1.26 | met |
-| End of phase 1 after clk falls (clkgen), ns | at most 5 | 2.12 | 3.16 | 3.12 | 1.62 | met |
-| Chop edge inside the phase gap (clkgen), ns | at least 0 | 0.31 | 0.52 | 0.45 | 0.22 | met |
-| Chopper switch gates inside the gap (clkgen), ns | at least 0 | 0.43 | 0.70 | 0.62 | 0.31 | met |
-| Chop held through rst_n and between gaps (clkgen), V | at most 0.1 | 0.00002 | 0.00002 | 0.00002 | 0.00009 | met |
-| Phase gaps (clkgen), ns | at least 1 | 1.85 | 2.83 | 2.72 | 1.40 | met |
-| Output noise, stretch (noise), mV | at most 0.3 | 0.45 | 0.37 | 0.47 | 0.53 | missed, stretch |
+| Model against transistors, 32 cycles (model), % | at most 1 | 0.70 | 0.28 | 1.71 | 0.44 | missed at ss_hot, pending |
+| Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.41 | 0.94 | 0.72 | 0.73 | met |
+| Comparator offset fitted for the model (model), mV | -3 to 3 at tt | 0.006 | 0.079 | 0.104 | 0.018 | met |
+| Early phase ahead of its late phase (clkgen), ns | at least 0.5 | 1.65 | 2.47 | 2.46 | 1.25 | met |
+| End of phase 1 after clk falls (clkgen), ns | at most 5 | 2.18 | 3.22 | 3.20 | 1.68 | met |
+| Chop edge after seqclk and before the reset window (clkgen), ns | at least 0 | 0.28 | 0.50 | 0.47 | 0.20 | met |
+| Chopper switch gates after seqclk and before the reset window (clkgen), ns | at least 0 | 0.39 | 0.65 | 0.62 | 0.29 | met |
+| Chop held through rst_n and between its edges (clkgen), V | at most 0.1 | 0.00002 | 0.00002 | 0.00002 | 0.00009 | met |
+| Phase gaps (clkgen), ns | at least 1 | 1.84 | 2.82 | 2.70 | 1.39 | met |
+| Output noise, stretch (noise), mV | at most 0.3 | 0.50 | 0.40 | 0.51 | 0.59 | missed, stretch |
 | Sequencer bench failures (seq) | 0 | 0 | | | | met |
 | Setup and hold slack of the routed sequencer, slow and fast (flow), ns | at least 0 | 1.857, 0.291 | | | | met |
 | Routing violations of the sequencer (flow) | 0 | 0 | | | | met |
-| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | 0.44 to 0.52 | | | | missed, pending |
+| Capacitor ratio to Cf (ratio, palmac_array, 30 samples at tt), % | at most 0.10 | 0.020 to 0.065 | | | | met |
 
 The model rows are model figures fitted from the schematic leaves with the extracted array; the
 flow rows come from the sequencer's routed layout with its extracted parasitics.
 
-The array passes signoff's DRC and LVS (264 devices, 28,184 um2), and its planted fault, one
-unit of input 3 wired to the plate of input 4, is caught by LVS. The column's configuration
-plants three more, each a patch in tests/faults: phi1 and phi1e taken from each other's driver
-chains in the clock generator (caught by early_release, -1.08 to -2.25 ns over the four
-corners), a timeout that restarts the count but leaves the integrator uncleared in the sequencer
-(caught by the seq bench), and one comparator input device of 20 um against 32 um (caught by
-model_comp_offset through the model's fit, 16.97 mV at tt). All four were caught in the
-clean-clone run.
+The array passes signoff's DRC and LVS (366 devices in netgen's count, 31,435 um2), and its planted
+fault, one unit of input 3 wired to the plate of input 4, is caught by LVS. The column's
+configuration plants three more, each a patch in tests/faults: phi1 and phi1e taken from each
+other's driver chains in the clock generator (caught by early_release, -1.05 to -2.22 ns over the
+four corners), a timeout that restarts the count but leaves the integrator uncleared in the
+sequencer (caught by the seq bench), and the outp-side preamp input device of the comparator at
+20 um against 32 um (caught by model_comp_offset through the model's fit, 24.1 mV at tt). All four
+were caught in the clean-clone run.
 
-Three changes took the ss corners most of the way. Each transfer switch gained a pfet on
-phi2eb, because the summing nodes rise with an input common mode below vcm and the nfet alone
-reached 12.7 kohm at ss_cold, and the OTA runs at twice its first current. Together they took dot
-at ss_cold from 8.71 to 2.44 % and settle from 103.0 to 57.6 ns. The strobe now ends at seqclk,
-so the comparator's reset no longer kicks the held output just before the chop edge, which had
-made a held sum grow by about 2 % a cycle; that took dot at ss_cold to 2.02 %. What remains at
-ss is the OTA's gain at the swing ends, where its cascodes leave saturation at ss_hot (-92 mV of
-Vds - Vdsat on the pmos cascode at the top end), and a settling tail of about 10 ns set by the
-transfer switch and the top-plate capacitance. The chopper costs about 0.15 % of gain at tt.
+Earlier work took the ss corners most of the way: a pfet on phi2eb beside each transfer nfet,
+the OTA at twice its first current, and a strobe that ends at seqclk (dot at ss_cold from 8.71
+to 2.02 %). Three changes to what loads and disturbs the integrator from outside the OTA
+followed, each measured on the extracted array:
 
-The mc bench now runs full scale of both signs in both chop states, and 4 of its 30 samples meet
-2 % at ss_cold (1.86 to 6.14 %) and none at ss_hot (2.39 to 3.78 %). The bench before gave 18
-and 1 of 30, because its full-scale vectors left -1.03 V out of one chop state. The worst cycle
-of 18 samples at ss_cold and 14 at ss_hot is -1.03 V through crossed switches in that state,
-where the offset that the transfer carries adds to the gain error. The output after one chop
-pair of zero input spreads from -14.1 to 7.1 mV at ss_cold and from -10.1 to 10.7 mV at
-ss_hot, against -39 to 13 mV at ss_cold before the chopper. The decisions on held outputs 20 mV either side of thresholds of 0.1, 0.4 and 0.8 V over 30
-mismatch samples are now a record of `make sweep` (near): 11 are wrong over 7 samples at ss_cold
-and 17 over 10 samples at ss_hot, run on this version outside CI, against 10 and 13 that the mc
-bench printed before. The rows not met yet, and
-every part that is not built, are listed with their reasons in `signoff/pending`, which CI
-prints.
+| Change | Effect |
+|---|---|
+| The comparator samples: its plates hold the threshold in phase 2 and join the outputs in phase 1 only, behind a static preamp | no comparator load on the outputs while they integrate, and the threshold no longer follows the output common mode (threshold_misses 6 of 12 to 0 at every corner) |
+| The reset is a T-switch whose middle node sits at vcm while rst is low, with its outer gate and output track beyond the transfer pfet, and the transfer pair is 30/30 um | outp couples 31.84 fF to x_p against the feedback units' own 32.0 fF (35.07 fF before), ratio_error 0.44 to 0.52 % to 0.020 to 0.065 %, dot's gain error at tt -1.15 to -0.88 % |
+| chop toggles at seqclk and the reset window opens 5 ns after it, 17 ns before phase 1 ends at ss_cold | a reset shares the chop state of the transfer after it, and a full-scale cycle no longer leaves about 0.3 % of itself in the next one at ss_cold |
+
+Together they took dot from 1.28, 2.02, 2.57 and 1.75 % to 1.08, 1.14, 2.29 and 1.72 % at tt,
+ss_cold, ss_hot and ff_hot, and settle at ss_cold from 57.0 to 45.0 ns. A cycle with every weight
+at zero after each sign of full scale, added to the dot pattern, read +3.0 mV after -1.015 V and
+-3.8 mV after +1.011 V at ss_cold on the earlier column (the same pattern run on it), and now
+reads 0.7 and 0.0 mV, under 1.3 mV at every corner, with the same sign after both signs of full
+scale. What remains at ss is inside the OTA: its gain at the swing ends, where its cascodes leave
+saturation at ss_hot (-92 mV of Vds - Vdsat on the pmos cascode at the top end), and a summing
+node of about 1 pF.
+
+The mc bench runs full scale of both signs in both chop states, through and crossed
+switches, each as a first cycle after a clear, and a chop pair of zero input. 25 of its 30
+samples at ss_cold now meet 2 % (1.03 to 3.38 %) against 4 before, and none at ss_hot (2.05 to
+3.18 %) against none before. The first zero-input cycle after a clear spreads with a sigma of
+5.10 mV at ss_cold against 6.68 mV before, with its mean from -4.97 to -0.11 mV, since the reset
+now shares the transfer's chop state and the full-scale cycle before it no longer leaves part of
+itself. The decisions on held outputs 20 mV either side of
+thresholds of 0.1, 0.4 and 0.8 V over 30 mismatch samples are a record of `make sweep` (near),
+which was not run on this comparator. The rows not met yet, and every part that is not built,
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 Long records
 ------------
@@ -139,7 +150,9 @@ integrator and whatever charge the column adds each cycle accumulates.
 | 32 cycles, weights +3, 30 samples: drift, worst | at most 25 mV | 302 mV (sigma 130 mV signed) | 281 mV (sigma 108 mV signed), 2 of 30 within | 140 mV (sigma 64 mV signed), 5 of 30 within |
 | 60 cycles, weights +3 then -3, nominal: drift | at most 50 mV | 1.2 mV | 22.0 mV | 1.9 mV, met |
 
-All three columns were run on this array at ss_cold with the schematic leaves (`make sweep`).
+All three columns were run at ss_cold with the schematic leaves (`make sweep`) on the array
+before its T-switch reset and with the four-input comparator. Neither record was run on the
+comparator on plates.
 The last was run before the decks were made to end 50 ns into their idle cycle, which moves no
 figure: the fixed record reads 1.911 mV after that change. Until the strobe was made to end at seqclk, the comparator's reset
 kicked the held output just before the chop edge, and a held sum grew by about 2 % a cycle, so
@@ -159,40 +172,51 @@ Model
 rtl/palmac_model.sv is a real-number model of the column around the same sequencer RTL. Each
 cycle the held output becomes
 
-    out = (1 - leak) * out + (1 + gain_error) * settled * sum(w_i * v_i) / 7 + offset +/- ota_offset
+    out = (1 - leak) * out + (1 + gain_error) * settled * sum(w_i * v_i) / 7 + offset
+          + hold_charge +/- ota_offset                  onto a held sum
+    out = (1 + gain_error) * settled * sum(w_i * v_i) / 7 + offset
+          +/- first_share * ota_offset                  onto a cleared Cf
 
 where settled = 1 - exp(-t2 / tau) is the share of the transfer that settles in phase 2 and the
-sign of ota_offset follows the chop state. The comparator decides against the threshold plus
-comp_offset, and the model raises floor_violation when the running sum goes below -1.03 V.
+sign of ota_offset follows the chop state, which toggles at seqclk. A reset shares the chop state
+of the transfer after it, so a first cycle keeps first_share = (1 + Ctop/Cf) / (2 + Ctop/Cf) of
+the chopped term, and it clears hold_charge, the charge that the chop edge and the comparator's
+plates leave on Cf in phase 1 of a cycle that is not reset. The comparator decides against the
+threshold plus comp_offset, and the model raises floor_violation when the running sum goes below
+-1.03 V.
 
 The parameters come from block runs at the same corner, never from the column run that the
 model is compared with (model/fit.tcl): gain error from the straight line through six
 single-cycle transfers, divided by the share that settles; offset from zero-input transfers with
 the switches through, crossed and parked; tau from the tail of a full-scale step with phase 2
-stretched; leak from holds of both signs; ota_offset from the OTA alone in both chop states; and
+stretched; leak from holds of both signs; hold_charge from the idle cycles of a hold less the
+offset; ota_offset from the OTA alone in both chop states; and
 comp_offset from the comparator's trip point. The model bench (model/model.tcl) then runs the
 model and a transistor column on one 32-cycle pattern (benches/patterns/model.pattern) and
 prints the largest difference of the held outputs read before each strobe.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain_error, % | -1.12 | -1.15 | -2.13 | -1.56 |
-| offset, mV | 0.215 | 0.348 | 0.103 | 0.298 |
-| tau, ns | 4.26 | 7.55 | 5.52 | 3.08 |
-| leak, % a cycle | 0.555 | 0.506 | 0.526 | 0.627 |
+| gain_error, % | -0.89 | -0.94 | -1.86 | -1.42 |
+| offset, mV | 0.177 | 0.122 | 0.303 | 0.327 |
+| tau, ns | 3.07 | 5.99 | 4.16 | 2.30 |
+| leak, % a cycle | 0.413 | 0.944 | 0.717 | 0.731 |
+| hold_charge, mV | 0.540 | 0.179 | 0.001 | 0.457 |
 | ota_offset, mV | 0 | 0 | 0 | 0 |
-| comp_offset, mV | -1.422 | -0.861 | -1.263 | -2.155 |
-| model against transistors, % of 1 V (limit 1) | 0.28 | 0.67 | 2.03, missed | 0.38 |
+| comp_offset, mV | 0.006 | 0.079 | 0.104 | 0.018 |
+| model against transistors, % of 1 V (limit 1) | 0.70 | 0.28 | 1.71, missed | 0.44 |
 
 These are model figures fitted on the schematic leaves with the extracted array, from the model
 bench at each corner in the clean-clone CI run of this version. The
-nominal OTA offset is zero and shows only with mismatch. At ss_hot the three cycles after the
--1.0 V full-scale cycle land 12 to 20 mV above the model, because the OTA's gain at the swing
-ends (29.5 dB there) loses charge that one linear gain term does not carry.
+nominal OTA offset is zero and shows only with mismatch. At ss_hot the transistors land 14 to
+17 mV above the model from the second cycle after the -1.0 V full-scale cycle until the next
+firing, because the OTA's gain at the swing ends (29.5 dB there) loses charge that one linear
+gain term does not carry.
 
 `make sweep` also runs the model's long records at each corner's fitted parameters
 (`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs); the figures below come
-from the parameters of the CI run. The single-input
+from the parameters of the CI run before the comparator on plates, and the records were not run
+on this version's parameters, whose hold_charge they do not yet pass to the model. The single-input
 linearity over every input and weight only echoes the fitted gain (-1.12 to -2.15 %), since the
 model is linear by construction and its nominal ota_offset is zero (INL 0.0001 % of 1 V, the
 print resolution). Over 1260 random cycles in 63-cycle windows, the fitted column fires 2 to 31
@@ -245,13 +269,14 @@ Weights and inputs may change from 5 ns after clk falls until clk rises. Phase 1
 at every corner (clkgen bench, row weight_hold). The dot bench changes them at both ends of the
 window.
 
-The sequencer runs on seqclk, 10 ns after phase 1 begins at tt. In each cycle the comparator
-strobes the output held from the cycle before, and its strobe ends at seqclk, 27.6 to 39.0 ns
-before phase 1 ends, so the kick of its reset has settled on the held output before the chop
-edge in the gap. A decision above the threshold sets fire for one
-cycle and clears the feedback capacitors in the reset window of the same cycle, which opens
-20 ns after phase 1 begins and closes with it. The input sampled in that cycle then integrates
-onto the cleared capacitors, so no input is lost. After window cycles without a firing the
+In phase 1 the comparator's sampling plates join the held outputs, and its strobe comes 9.9 ns
+after phase 1 begins at tt (14.6 ns at ss_cold), once they have settled. The sequencer runs on
+seqclk, 13.0 ns after phase 1 begins at tt (19.4 ns at ss_cold), and the strobe ends there. The
+chop edge follows seqclk, before the reset window, so a reset and the transfer after it share a
+chop state. A decision above the threshold sets fire for one cycle and clears the feedback
+capacitors in the reset window of the same cycle, which opens 18.2 ns after phase 1 begins at
+tt (27.5 ns at ss_cold) and closes with it. The input sampled in that cycle then integrates onto
+the cleared capacitors, so no input is lost. After window cycles without a firing the
 integrator is cleared in the same way. A decision is used only in a cycle whose strobe was
 enabled.
 
@@ -263,12 +288,10 @@ after release is the one sampled in that cycle.
 The running sum between resets must stay above -1.03 V. Below that the outputs clip, charge
 stays behind on the sampling capacitors, and a later cycle can fire wrongly.
 
-The comparator compares the sum of its two pairs' currents, so its effective threshold scales
-with the ratio of the overdrives of the output and threshold pairs. The output common mode
-must therefore have settled to vcm before the first decision. From power-up it settles within
-the start-up time below, and the benches hold rst_n low for four cycles after the initial
-condition, the mismatch bench for one. An output common mode away from vcm moves the threshold (row threshold_misses,
-listed in `signoff/pending`).
+In phase 2 the comparator's plates sit on thp and thn with their top plates at vcm, and in phase
+1 they move to the outputs, so the top plates carry the output less the threshold and the output
+common mode cancels. The benches hold rst_n low for four cycles after the initial condition, the
+mismatch bench for one, so that the output common mode has settled from power-up.
 
 Running it
 ----------
@@ -306,13 +329,16 @@ Simulation time
 
 CI must end within 120 minutes on a machine of this kind with two cores, so the whole of
 `.ci/run` is held to 10,000 CPU seconds, which bash's `times` prints at its end. The clean-clone
-run that gave the results above took 31 minutes 35 s on 8 cores and 6,971 CPU seconds
-(6,884 s user and 87 s system). It ended SIGNOFF OPEN on both configurations, with all four
-planted faults caught and 169 of 169 tests passed. A run of the version before its last test and
-documents gave the same figures to every digit, in 6,970 CPU seconds, and a run of the version
-after it, which changed only documents, gave them again in 8,770 CPU seconds and 39 minutes 47 s
-on the same machine. The same work can thus take about a quarter more CPU time when the machine
-is slower, which the budget still holds.
+run that gave the results above took 49 minutes on 8 cores and 10,337 CPU seconds (10,218 s user
+and 119 s system), over the budget, which `signoff/pending` lists. It ended SIGNOFF OPEN on the
+column's configuration and SIGNOFF PASS on the array's, with all four planted faults caught and
+177 of 177 tests passed. A run of the version before it, with the co-simulation shim that lost a
+sequencer event in one mismatch sample, took 11,974 CPU seconds and 63 minutes. The version
+before the comparator on plates took 6,971 and 8,770 CPU seconds in two runs of the same work,
+so the machine's speed moves the total by about a quarter. One mc run at ss_cold, run alone with
+`rusage all` on an idle machine, took 47.8 s on this version against 45.3 s on the one before,
+so most of the rise comes from the start-up bench at ff_hot, which now runs to its 5 us limit
+(572 s), from the dot pattern's three more cycles, and from the machine.
 
 ### Profile of a column run
 
@@ -375,34 +401,34 @@ at its start and end.
 
 ### CPU time of each bench
 
-| Bench | Runs | Seconds, all runs | Longest run, s | Review's run before, CPU s |
+| Bench | Runs | Seconds, all runs | Longest run, s | Version before the comparator on plates, s |
 |---|---|---|---|---|
-| mc | 60 | 2433 | 52 | about 9,100 |
-| model | 4 | 1149 | 294 | about 2,200 |
-| startup | 4 | 779 | 243 | about 2,200 |
-| inl | 4 | 442 | 118 | about 1,100 |
-| dot | 4 | 433 | 113 | about 1,100 |
-| fire | 4 | 375 | 99 | 770 |
-| comp | 120 | 272 | 4 | 800 |
-| column | 1 | 198 | 198 | 400 |
-| clkgen | 4 | 89 | 24 | |
-| thresh | 4 | 74 | 20 | |
-| flow | 1 | 72 | 72 | |
-| stab | 4 | 60 | 17 | |
-| supply | 1 | 49 | 49 | |
-| settle | 1 | 36 | 36 | |
-| noise | 4 | 21 | 13 | |
-| ota_offset | 30 | 15 | 1 | |
-| bias_startup | 4 | 1 | 0 | |
-| seq | 1 | 0 | 0 | |
-| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 129 | | |
-| planted faults of the column's configuration | 3 | 260 | | about 700 |
+| mc | 60 | 3287 | 75 | 2433 |
+| startup | 4 | 1510 | 572 | 779 |
+| model | 4 | 1461 | 380 | 1149 |
+| dot | 4 | 820 | 216 | 433 |
+| inl | 4 | 732 | 189 | 442 |
+| comp | 120 | 651 | 8 | 272 |
+| fire | 4 | 432 | 121 | 375 |
+| column | 1 | 233 | 233 | 198 |
+| clkgen | 4 | 128 | 35 | 89 |
+| flow | 1 | 109 | 109 | 72 |
+| thresh | 4 | 104 | 29 | 74 |
+| supply | 1 | 79 | 79 | 49 |
+| stab | 4 | 58 | 16 | 60 |
+| settle | 1 | 52 | 52 | 36 |
+| noise | 4 | 25 | 12 | 21 |
+| ota_offset | 30 | 22 | 1 | 15 |
+| bias_startup | 4 | 2 | 1 | 1 |
+| seq | 1 | 0 | 0 | 0 |
+| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 156 | | 129 |
+| planted faults of the column's configuration | 3 | 361 | | 260 |
 
 Times are each run's seconds from its first to its last file in its run folder, all corners and
 samples together, with four runs of the column's configuration and the array's configuration
 running at once. The planted faults rerun the clock generator at four corners, the sequencer's
-bench and one model run at tt (260 s in all). The last column gives the review's clean-clone run
-of the column before these changes, about 18,000 CPU seconds in all.
+bench and one model run at tt. The last column gives the clean-clone run of the version before
+the comparator on plates (6,971 CPU seconds in all).
 
 Files
 -----
