@@ -39,11 +39,11 @@ proc sweep_points {w gain offset chopped} {
 test parameters-known-answer {printed figures become plusargs in the model's units} -body {
     set result [records::parameters [read_text $cases/records_runs/model-ss_cold/spec/model/ss_cold/command.log]]
     list [dict keys $result] [to_digits [dict values $result] 12]
-} -result {{gain_error offset tau leak ota_offset comp_offset} {-0.020000000000 0.001000000000 0.000000008000 0.001000000000 -0.000250000000 0.002000000000}}
+} -result {{gain_error offset tau leak ota_offset comp_offset hold_charge} {-0.020000000000 0.001000000000 0.000000008000 0.001000000000 -0.000250000000 0.002000000000 0.000500000000}}
 
 test parameters-bench-log {the parameters from a log of the model bench, its cycle table ahead of them} -body {
     to_digits [dict values [records::parameters [read_text $cases/records_model_bench.log]]] 12
-} -result {-0.010922000000 0.000202000000 0.000000004640 -0.028433000000 0.000000000000 -0.001422000000}
+} -result {-0.010922000000 0.000202000000 0.000000004640 -0.028433000000 0.000000000000 -0.001422000000 0.000182000000}
 
 test parameters-last-printed {the last printed value of a figure counts} -body {
     set text "[read_text $cases/records_runs/model-tt/spec/model/tt/command.log]offset_mv = -2.5\n"

@@ -10,6 +10,7 @@ namespace eval records {
         leak_pct       leak        0.01
         ota_offset_mv  ota_offset  0.001
         comp_offset_mv comp_offset 0.001
+        hold_charge_mv hold_charge 0.001
     }
 }
 

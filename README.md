@@ -215,13 +215,13 @@ gain term does not carry.
 
 `make sweep` also runs the model's long records at each corner's fitted parameters
 (`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs); the figures below come
-from the parameters of the CI run before the comparator on plates, and the records were not run
-on this version's parameters, whose hold_charge they do not yet pass to the model. The single-input
-linearity over every input and weight only echoes the fitted gain (-1.12 to -2.15 %), since the
-model is linear by construction and its nominal ota_offset is zero (INL 0.0001 % of 1 V, the
-print resolution). Over 1260 random cycles in 63-cycle windows, the fitted column fires 2 to 31
-times differently from the ideal one (81, 26 and 10 ideal firings at thresholds of 0.1, 0.4 and
-0.8 V), mostly through its leak, and its running sum differs from the ideal one by up to 0.8 V.
+from the model runs of the clean-clone CI run of this version, read by `tclsh tb/model_records.tcl`.
+The single-input linearity over every input and weight only echoes the fitted gain (-0.89 to
+-1.87 %), since the model is linear by construction and its nominal ota_offset is zero (INL
+0.0001 % of 1 V, the print resolution). Over 1260 random cycles in 63-cycle windows, the fitted
+column fires 2 to 38 times differently from the ideal one (81, 26 and 10 ideal firings at
+thresholds of 0.1, 0.4 and 0.8 V), mostly through its leak and hold_charge, and its running sum
+differs from the ideal one by up to 0.8 V.
 
 Sequencer
 ---------
