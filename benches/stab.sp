@@ -4,12 +4,12 @@ palmac_ota loop gain in integrate, hold and reset
 
 .include benches/rig.spice
 
-* Dynamic gmin stepping stalls for minutes on nine rigs at once, though each
-* converges alone in seconds; source stepping finds the point in about 15 s.
-* With the extracted array the operating point before the ac run failed at
-* ff_hot and ss_hot and fell into a transient operating point that ran for
-* half an hour; KLU with a 1 Tohm shunt on every node finds it in seconds.
-.option gminsteps=0 rshunt=1e12 klu
+* KLU with a 1 Tohm shunt on every node finds the operating point before the
+* ac run, which with the extracted array otherwise fell into a transient
+* operating point that ran for half an hour. Source stepping alone lost it at
+* ff_hot with the 480/0.67 top sources, so gmin stepping is left on; without
+* KLU that stalled for minutes on nine rigs at once.
+.option rshunt=1e12 klu
 
 vsup vdd 0 {vdd}
 vref vref 0 {vcm}

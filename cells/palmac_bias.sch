@@ -20,10 +20,10 @@ T {MN2: 4x the diode} 300 90 0 0 0.2 0.2 {}
 T {R1: sets gm of MN1 near 1/R1} 300 110 0 0 0.2 0.2 {}
 T {MP4: as MP1} 640 30 0 0 0.2 0.2 {}
 T {MN4: density of the nmos cascodes} 640 50 0 0 0.2 0.2 {}
-T {R2: sink drain held near 0.2 V} 640 70 0 0 0.2 0.2 {}
+T {R2: sink drain held 0.13 to 0.18 V above vss} 640 70 0 0 0.2 0.2 {}
 T {MN5: as MN1} 640 90 0 0 0.2 0.2 {}
-T {MP5: below the cascodes' density, so the top sources keep about 20 mV over Vdsat at the top of the swing} 640 110 0 0 0.2 0.2 {}
-T {R3: source drain held near 0.2 V} 640 130 0 0 0.2 0.2 {}
+T {MP5: at the cascodes' density, so the drop on R3 alone sets the top sources' Vds} 640 110 0 0 0.2 0.2 {}
+T {R3: top-source drain held 0.14 to 0.22 V below vdd} 640 130 0 0 0.2 0.2 {}
 T {MR1: replica top source, 1/20} 960 30 0 0 0.2 0.2 {}
 T {MR2: replica pmos cascode} 960 50 0 0 0.2 0.2 {}
 T {MR3: replica input device, keeps the tail drain low} 960 70 0 0 0.2 0.2 {}
@@ -157,42 +157,42 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -180 0 0 {name=MS1 L=8 W=0.42 nf=1 mult=1 
 C {devices/lab_pin.sym} 30 -180 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 130 -180 2 0 {name=l8 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 150 -130 3 0 {name=l9 sig_type=std_logic lab=kick}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -60 0 0 {name=MS2 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -60 0 0 {name=MS2 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 30 -60 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 130 -60 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -130 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -130 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 240 -70 2 0 {name=l13 sig_type=std_logic lab=vbn}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -340 0 1 {name=MP1 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -340 0 1 {name=MP1 L=0.67 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 -340 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -340 1 0 {name=l15 sig_type=std_logic lab=vbp}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -200 0 0 {name=MN2 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -200 0 0 {name=MN2 L=1 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 330 -200 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 430 -200 2 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -110 2 0 {name=R1 W=1 L=28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -110 2 0 {name=R1 W=1 L=25 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 -110 2 0 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -340 0 0 {name=MP2 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -340 0 0 {name=MP2 L=0.67 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 590 -340 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -200 0 1 {name=MN1 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -200 0 1 {name=MN1 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -250 2 0 {name=l20 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 530 -200 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -340 0 0 {name=MP4 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -340 0 0 {name=MP4 L=0.67 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 650 -340 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 750 -340 2 0 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -280 2 0 {name=l24 sig_type=std_logic lab=vbcn}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=0.5 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=MN4 L=0.5 W=4.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 750 -200 2 0 {name=l25 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 -110 2 0 {name=R2 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 -110 2 0 {name=R2 W=1 L=70 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 770 -110 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 -370 2 0 {name=R3 W=1 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 -370 2 0 {name=R3 W=1 L=96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 930 -370 2 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -280 0 0 {name=MP5 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -280 0 0 {name=MP5 L=0.35 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 910 -280 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 -230 2 0 {name=l29 sig_type=std_logic lab=vbcp}
-C {sky130_fd_pr/nfet_01v8.sym} 860 -150 0 0 {name=MN5 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 -150 0 0 {name=MN5 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 810 -150 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 910 -150 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -340 0 0 {name=MR1 L=1 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -340 0 0 {name=MR1 L=0.67 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -340 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1070 -340 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -290 3 0 {name=l34 sig_type=std_logic lab=rfold}
@@ -202,20 +202,20 @@ C {devices/lab_pin.sym} 1070 -250 2 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 -220 2 0 {name=l37 sig_type=std_logic lab=vbcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -190 0 0 {name=CR1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -160 2 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -170 0 0 {name=MR5 L=0.5 W=3.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -170 0 0 {name=MR5 L=0.5 W=4.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -170 0 0 {name=l39 sig_type=std_logic lab=vbcn}
 C {devices/lab_pin.sym} 1070 -170 2 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -110 1 0 {name=l41 sig_type=std_logic lab=rsink}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 0 {name=MR6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 0 {name=MR6 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -60 0 0 {name=l42 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1060 -60 3 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 1 {name=MR7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -60 0 1 {name=MR7 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -60 2 0 {name=l44 sig_type=std_logic lab=vbcm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 -230 0 0 {name=MR3 L=0.5 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -230 0 0 {name=l45 sig_type=std_logic lab=vbcn}
 C {devices/lab_pin.sym} 1230 -230 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1200 -175 2 0 {name=l47 sig_type=std_logic lab=rtail}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MR4 L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -120 0 0 {name=MR4 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1130 -120 0 0 {name=l48 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1230 -120 2 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 200 170 0 0 {name=Cwire_vbn m=1 value=20f footprint=1206 device="wire load estimate"}

@@ -7,20 +7,20 @@ E {}
 T {folded cascode, nmos input, chopped} -180 -720 0 0 0.4 0.4 {}
 T {input pair: W L 60 um2 for 1 mV sigma} 380 -220 0 0 0.2 0.2 {}
 T {tail: 40x the bias diode} 520 60 0 0 0.2 0.2 {}
-T {top sources: standard vt at L 1 for output resistance and matching} 240 -580 0 0 0.2 0.2 {}
+T {top sources: 480/0.67 for 0.13 V of Vdsat at 1.6 V and 85 C; at L 1 the same W/L puts up to 0.7 pF of Cgd on the folding node} 240 -580 0 0 0.2 0.2 {}
 T {as M4} 860 -580 0 0 0.2 0.2 {}
 T {pmos cascodes: 144/0.35 for about 80 mV of Vdsat at the top of the swing} 240 -290 0 0 0.2 0.2 {}
 T {as M6} 860 -290 0 0 0.2 0.2 {}
-T {nmos cascodes: short L, they need only keep the sinks in saturation} 240 -130 0 0 0.2 0.2 {}
+T {nmos cascodes: 90/0.5, so with the sinks they fit in the 0.28 V below the bottom of the swing} 240 -130 0 0 0.2 0.2 {}
 T {as M8} 860 -130 0 0 0.2 0.2 {}
-T {fixed half of the sinks} 160 60 0 0 0.2 0.2 {}
+T {fixed half of the sinks: 80/1, about 0.12 V of Vdsat at 1.6 V and 85 C} 160 60 0 0 0.2 0.2 {}
 T {steered half, nominal gate vbcm} -200 60 0 0 0.2 0.2 {}
 T {as M10} 940 60 0 0 0.2 0.2 {}
 T {as M12} 1220 60 0 0 0.2 0.2 {}
 T {wire-load estimates: outputs 20 fF to the array and comparator, folding nodes 8 fF, chop lines 10 fF, pair gates 5 fF,
 cmfb line 10 fF, tail 5 fF, sinks 4 fF} -180 120 0 0 0.2 0.2 {}
 T {MOSP, MOSN, MOXP, MOXN: output chopper at the cascode sources, which chops the pair and the top sources.
-48/0.15 takes about 9 mV of the stack's headroom at 100 uA} 300 -680 0 0 0.2 0.2 {}
+72/0.15 takes about 9 mV of the stack's headroom at 170 uA} 300 -680 0 0 0.2 0.2 {}
 T {chop drivers and input chopper, near vcm} -1140 -780 0 0 0.3 0.3 {}
 T {MDSP, MDSN, MDXP, MDXN: 36/18 um inverters, so a chop line sees about 55 fF
 and the switch gates get sharp edges inside the phase gap} -1140 -740 0 0 0.2 0.2 {}
@@ -214,7 +214,7 @@ C {devices/iopin.sym} -300 -130 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=vss}
 C {devices/lab_pin.sym} -100 -600 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -180 40 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -540 0 0 {name=M4 L=1 W=240 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -540 0 0 {name=M4 L=0.67 W=480 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -540 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 250 -540 2 0 {name=l4 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 380 -450 0 0 {name=Cwire_fold_p m=1 value=8f footprint=1206 device="wire load estimate"}
@@ -224,14 +224,14 @@ C {devices/lab_pin.sym} 150 -260 0 0 {name=l6 sig_type=std_logic lab=vbcp}
 C {devices/lab_pin.sym} 250 -260 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 300 -170 0 0 {name=Cwire_outp m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 300 -140 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M8 L=0.5 W=60 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M8 L=0.5 W=90 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -140 0 0 {name=l9 sig_type=std_logic lab=vbcn}
 C {devices/lab_pin.sym} 250 -140 2 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 40 -20 0 0 {name=Cwire_sink_p m=1 value=4f footprint=1206 device="wire load estimate"}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -20 0 0 {name=M10 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -20 0 0 {name=M10 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -20 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 250 -20 2 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -20 0 0 {name=M12 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -20 0 0 {name=M12 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/capa.sym} -150 10 0 0 {name=Cwire_cmfb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} -50 -20 2 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 -120 0 0 {name=M1 L=0.5 W=120 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -239,10 +239,10 @@ C {devices/lab_pin.sym} 510 -120 2 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -120 0 1 {name=M2 L=0.5 W=120 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 690 -120 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 660 -30 0 0 {name=Cwire_tail m=1 value=5f footprint=1206 device="wire load estimate"}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -20 0 0 {name=M3 L=1 W=160 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -20 0 0 {name=M3 L=1 W=320 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 530 -20 0 0 {name=l16 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 630 -20 2 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -540 0 1 {name=M5 L=1 W=240 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -540 0 1 {name=M5 L=0.67 W=480 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -540 2 0 {name=l18 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 950 -540 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 820 -450 0 0 {name=Cwire_fold_n m=1 value=8f footprint=1206 device="wire load estimate"}
@@ -252,14 +252,14 @@ C {devices/lab_pin.sym} 1050 -260 2 0 {name=l21 sig_type=std_logic lab=vbcp}
 C {devices/lab_pin.sym} 950 -260 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 900 -170 0 0 {name=Cwire_outn m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 900 -140 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 1 {name=M9 L=0.5 W=60 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -140 0 1 {name=M9 L=0.5 W=90 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -140 2 0 {name=l24 sig_type=std_logic lab=vbcn}
 C {devices/lab_pin.sym} 950 -140 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1160 -20 0 0 {name=Cwire_sink_n m=1 value=4f footprint=1206 device="wire load estimate"}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 1 {name=M11 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -20 0 1 {name=M11 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -20 2 0 {name=l26 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 950 -20 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 1 {name=M13 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -20 0 1 {name=M13 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -20 2 0 {name=l28 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1250 -20 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -320 2 0 {name=l30 sig_type=std_logic lab=fold_p}
@@ -269,19 +269,19 @@ C {devices/lab_pin.sym} -80 -50 0 0 {name=l33 sig_type=std_logic lab=sink_p}
 C {devices/lab_pin.sym} 1280 -50 2 0 {name=l34 sig_type=std_logic lab=sink_n}
 C {devices/ipin.sym} -300 -310 0 0 {name=p12 lab=chop}
 C {devices/ipin.sym} -300 -280 0 0 {name=p13 lab=chopb}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MOSP L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MOSP L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -400 0 0 {name=l40 sig_type=std_logic lab=cross}
 C {devices/lab_pin.sym} 250 -400 2 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 260 -330 2 0 {name=l42 sig_type=std_logic lab=cas_p}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 1 {name=MOSN L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 1 {name=MOSN L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -400 2 0 {name=l43 sig_type=std_logic lab=cross}
 C {devices/lab_pin.sym} 950 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 -330 0 0 {name=l45 sig_type=std_logic lab=cas_n}
-C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 1 {name=MOXP L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -400 0 1 {name=MOXP L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 510 -400 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 -340 3 0 {name=l47 sig_type=std_logic lab=cas_n}
 C {devices/lab_pin.sym} 600 -400 1 0 {name=l48 sig_type=std_logic lab=straight}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -400 0 0 {name=MOXN L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -400 0 0 {name=MOXN L=0.15 W=72 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 690 -400 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -340 3 0 {name=l50 sig_type=std_logic lab=cas_p}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -620 0 0 {name=MDSP L=0.15 W=36 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

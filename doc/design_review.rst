@@ -66,7 +66,7 @@ repaired, and D2 and D4, which lie inside the OTA, come in the next piece of wor
    * - R7
      - At 85 C the output stacks do not fit full scale at 1.6 V, so the gain at full scale falls.
      - High
-     - Open. The swing-end gain is 29.5 dB at ss_hot; gain-boosted cascodes did not keep
+     - Open. The swing-end gain is 37.8 dB at ss_hot (D10); gain-boosted cascodes did not keep
        their phase margin (C3).
      - stab bench at every corner: open-loop gain over the swing and Vds - Vdsat of every
        stack device at both ends.
@@ -267,3 +267,8 @@ repaired, and D2 and D4, which lie inside the OTA, come in the next piece of wor
        6,971 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before. The run of the
        version with the comparator on plates spent 10,337 CPU seconds, over the budget, and is
        listed in signoff/pending; the README's CPU table comes from that run.
+   * - D10
+     - At 1.6 V, 85 C dot read 2.78 % (tt) and 3.61 % (ff).
+     - High
+     - Top sources 480/0.67, sinks and nmos cascodes at half density, 72/0.15 output chopper.
+     - Row dot_error_low_supply_hot, tt and ff_hot at 1.6 V, 85 C.

@@ -45,6 +45,25 @@ A two-stage OTA met the gain but lost settling and the reset.
   needed, which the supply row does not allow, and the stability deck did not converge at
   ss_cold. The design did not land.
 
+The single-cycle error missed 2 % at 1.6 V and 85 C with typical and fast transistors.
+  The four corners set typical and fast transistors only at 1.8 and 1.95 V. At 1.6 V and 85 C
+  the dot bench read 2.78 % (tt) and 3.61 % (ff), where the 240/1 top source alone needed
+  0.21 V of Vdsat of the 0.28 V above a +0.52 V output at ff and left the pmos cascode 121 mV
+  into triode. A top source of four times the width (960/1, 0.12 V of Vdsat) with the sinks
+  and nmos cascodes at half their density read 1.65 and 2.01 %, but unity_phase_margin fell to
+  38.2 deg at ss_cold. Near triode a top source's Cgd rises steeply (0.72 pF at 0.10 V of Vds
+  against 0.12 pF at 0.19 V for 960/1 at ss_cold), and the folding-node pole moved into the hold
+  and reset loops. A 720/1 top source with more drop on R3 read 1.58 and 1.94 % at 44.8 deg,
+  and with still more drop 2.12 % at ff and 46.3 deg, since the constant-gm bias lowers the top
+  sources' Vds at cold and raises their Vdsat at hot. The same W/L at two thirds of the width
+  (480/0.67) has less Cgd and kept 49.8 to 50.3 deg, but with 60 squares on R3 settle read
+  45.5 ns against 45.0 ns. With MP5 at the cascodes' density and 96 squares on R3, so that the
+  drop on R3 alone sets the top sources' Vds, and 72/0.15 output chopper switches (9 in place of
+  14 mV at ff), the dot bench reads 1.86 % at ff, settle 42.8 ns and unity_phase_margin
+  49.3 deg at ss_cold (signoff sim of each bench, schematic leaves with the extracted array).
+  R1 went from 28 to 25 squares to keep the current with the nmos diode at twice its width,
+  and ota_offset reads 1.08 mV, as before.
+
 The boosted OTA's offset was 5.37 mV sigma.
   Its top sources and sinks sit only 15 to 45 mV above Vdsat, so each booster's input offset
   becomes a current error that the chopper of the input pair does not reach. Booster pairs of
@@ -355,6 +374,13 @@ Settling was judged against the end of its own window.
   the value 1 ns before the next clk rise. The value at phi2 falling was tried first and lay
   inside the kick of the summing switches opening, which read as 441 ns.
 
+The stab bench lost its operating point at ff_hot with the 480/0.67 top sources.
+  The first operating point was found, but the one that the ac run repeats after the
+  capacitors are altered failed in source stepping and in the transient operating point that
+  followed. More Newton iterations (itl1 = 500) or source steps did not help in signoff's own
+  start-up file. With gmin stepping left on, as well as KLU and the 1 Tohm shunts, every corner
+  converges in about a minute, and the first landing's margins moved by at most 0.25 deg.
+
 The stab bench hung at ff_hot on the extracted array.
   Source stepping failed on the operating point that ngspice repeats before the ac run, and
   the transient operating point that followed ran past 25 minutes in CI. A 1 Tohm shunt on
@@ -518,6 +544,12 @@ The model missed at ss_hot after a negative full-scale cycle.
   0.66 %), but at ss_hot the three cycles after -1.0 V land 12 to 20 mV above the model
   (2.02 %). The OTA's gain at the swing ends is 29.5 dB there, so a transfer that ends near
   full scale leaves charge that the model's one gain term cannot carry.
+
+The model voided its OTA run on a stepping warning.
+  With the 480/0.67 top sources the operating point of the OTA's offset run at ss_cold fails
+  in gmin stepping and is found by source stepping, and the model read the warning's closing
+  "failed" as a failed run. A stepping method's warning is no longer a failure, since an
+  operating point that no method finds ends in an error line.
 
 The planted comparator slip was not caught in the first clean-clone run.
   A 24 um input device against 32 um moved the model's fitted comparator offset only from

@@ -38,10 +38,15 @@ proc model::slurp {path} {
     return $text
 }
 
-# ngspice lines that void a run, as signoff reads them
+# ngspice lines that void a run, as signoff reads them. A stepping method's
+# warning is not one: ngspice goes on to the next method, and an operating
+# point that none of them finds ends in an error line.
 proc model::failures {text} {
     set found {}
     foreach line [split $text \n] {
+        if {[regexp {^\s*Warning: .* stepping failed$} $line]} {
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|Unable to open input file|IC on non-existent node|no such vector|failed!?$} $line]} {
             lappend found [string trim $line]
         }

@@ -192,6 +192,14 @@ test ngspice-clean {a log with no error line passes} -body {
     llength [model::failures "Circuit: palmac column\nNo. of Data Rows : 614\ntrip_mv = -1.42212\nNote: Simulation executed from .control section\n"]
 } -result 0
 
+test ngspice-stepping-warning {a stepping method that fails before another finds the operating point does not void the run} -body {
+    llength [model::failures "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\noffset_mv = -0.12\n"]
+} -result 0
+
+test ngspice-no-operating-point {an operating point that no method finds voids the run} -body {
+    llength [model::failures "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nError: The operating point could not be simulated successfully.\n"]
+} -result 1
+
 test fit-missing-wave {a fit run that wrote no waveform fails} -body {
     cycles::read_wave [file join $cases no_such_wave.txt]
 } -returnCodes error -match glob -result {*cannot read*}
