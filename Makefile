@@ -58,7 +58,7 @@ build/palmac_seq_cosim_tb.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv tb/palm
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s palmac_seq_cosim_tb $^
 
-build/palmac_model_tb.vvp: rtl/palmac_seq.sv rtl/palmac_model.sv tb/palmac_model_tb.sv
+build/palmac_model_tb.vvp: rtl/palmac_seq.sv rtl/palmac_seq_cosim.sv rtl/palmac_model.sv tb/palmac_model_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ -s palmac_model_tb $^
 

@@ -227,6 +227,25 @@ module palmac_model_tb;
                      floor_violation);
         end
 
+    // the co-simulation wrapper at power-up: every input bit low from time
+    // zero, rst_n among them, and no seqclk edge
+    logic [0:8] shim_in = '0;
+    logic [0:8] shim_out;
+
+    palmac_seq_cosim shim (.din(shim_in), .dout(shim_out));
+
+    task automatic check_shim(input string when);
+        check((^shim_out) !== 1'bx, $sformatf("wrapper with rst_n low from time zero, %s: unknown output %b", when,
+                                               shim_out));
+        check(shim_out === 9'b010000000, $sformatf("wrapper with rst_n low from time zero, %s: %b, expected reset values",
+                                                    when, shim_out));
+    endtask
+
+    initial begin
+        #1 check_shim("1 ns");
+        #49 check_shim("50 ns");
+    end
+
     initial begin
         int fires_before;
         int timeouts_before;
