@@ -272,3 +272,8 @@ repaired, and D2 and D4, which lie inside the OTA, come in the next piece of wor
      - High
      - Top sources 480/0.67, sinks and nmos cascodes at half density, 72/0.15 output chopper.
      - Row dot_error_low_supply_hot, tt and ff_hot at 1.6 V, 85 C.
+   * - D11
+     - With rst_n low from time zero, the wrapper's outputs stayed unknown until seqclk.
+     - Low
+     - Its rst_n starts high and follows its bit from time zero.
+     - seq bench: the wrapper, every input low from time zero, no clock.

@@ -361,6 +361,17 @@ One mismatch sample ran with the strobe never enabled.
   0, the same deck then strobed in every cycle after release, and a bench of the shim
   (tb/palmac_seq_cosim_tb.sv) clocks it through an unknown bit across a tick.
 
+The wrapper's outputs were unknown until the first seqclk with rst_n low from time zero.
+  The wrapper passed rst_n as its bit compared with 1, which reads 0 from the first instant, so
+  the sequencer's always_ff never saw a falling edge of rst_n and nothing reset before the first
+  clock. The bench of the sequencer let rst_n go from x to 0 at 0.5 ns, which is an edge, and
+  checked only after it. The wrapper's rst_n now starts high and follows its bit from the first
+  time step, and the seq bench checks the wrapper with every input low from time zero and no
+  clock. In the column runs rst_int is now high from time zero rather than shown as 0 V until
+  the first seqclk: settle at ss_cold read 42.5 against 42.8 ns, dot at ss_hot 1.300 against
+  1.299 %, mc at ss_hot 2.08 to 3.59 % against 2.08 to 3.60 %, and start-up at ff_hot stood
+  18.0 mV above vcm at its limit, as before (signoff sim of each bench).
+
 Benches
 -------
 

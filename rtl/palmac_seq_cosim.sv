@@ -12,9 +12,18 @@ module palmac_seq_cosim (
     output logic [0:8] dout
 );
 
+    // rst_n starts high and follows its bit from the first time step, so a
+    // bit that is low from time zero still gives the sequencer's
+    // asynchronous reset the falling edge that it acts on
+    logic reset_bit;
+    logic rst_n = 1'b1;
+
+    assign reset_bit = (din[1] === 1'b1);
+    always_comb rst_n = reset_bit;
+
     palmac_seq sequencer (
         .clk     (din[0] === 1'b1),
-        .rst_n   (din[1] === 1'b1),
+        .rst_n   (rst_n),
         .dec     (din[2] === 1'b1),
         .window  ({din[8], din[7], din[6], din[5], din[4], din[3]}),
         .cmp_en  (dout[0]),

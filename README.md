@@ -242,7 +242,9 @@ settle within 5 ns of seqclk (flow/constraint.sdc).
 The bench (tb/palmac_model_tb.sv) runs directed cases (consecutive firings, a timeout right
 after a firing, rst_n during an accumulation, a sum exactly at the threshold, a running sum down
 to -1.03 V and back) and 1200 random cycles with a fixed seed, checks every output against a
-reference computed in the bench, and fails on any unknown output after reset.
+reference computed in the bench, and fails on any unknown output after reset. It also holds the
+d_cosim wrapper with every input low from time zero and no seqclk, and fails unless its outputs
+take their reset values at once.
 
 Pins
 ----
