@@ -690,19 +690,20 @@ each cycle accumulates.
    * - Drift over 32 cycles, worst of 30 samples (5 of 30 within)
      - at most 25
      - 140
-     - unmet
+     - not run on this version
    * - Drift over 32 cycles, sigma of the signed drift over 30 samples
      -
      - 64
-     - printed
+     - not run on this version
    * - Drift over 60 cycles, weights +3 then -3, nominal
      - at most 50
      - 1.9
-     - met
+     - not run on this version
 
 The part of the OTA's offset that the chopper does not reach (its sinks and nmos cascodes) accounts
-for a share of the 32-cycle drift, and the rest has not been traced. Both records come from
-``make sweep`` on this version (schematic leaves, extracted array).
+for a share of the 32-cycle drift, and the rest has not been traced. Both figures come from
+``make sweep`` on the version before the comparator on plates and the T-switch reset (schematic
+leaves, extracted array).
 
 Real-number model
 -----------------

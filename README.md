@@ -152,7 +152,7 @@ integrator and whatever charge the column adds each cycle accumulates.
 
 All three columns were run at ss_cold with the schematic leaves (`make sweep`) on the array
 before its T-switch reset and with the four-input comparator. Neither record was run on the
-comparator on plates.
+comparator on plates or on the present OTA.
 The last was run before the decks were made to end 50 ns into their idle cycle, which moves no
 figure: the fixed record reads 1.911 mV after that change. Until the strobe was made to end at seqclk, the comparator's reset
 kicked the held output just before the chop edge, and a held sum grew by about 2 % a cycle, so
