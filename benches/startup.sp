@@ -35,16 +35,19 @@ xcolumn vdd vss vcm clk
 .tran 1n 5.12u 0 0.5n
 
 .control
-save v(outp) v(outn) v(vcm)
+save v(outp) v(outn) v(vcm) v(vdd) v(xcolumn.strobe)
 + v(xcolumn.vbn) v(xcolumn.vbcn) v(xcolumn.vbp) v(xcolumn.vbcp) v(xcolumn.cmfb)
 
 * Its nodes ripple with the phases, so each is read once a cycle at the same
-* phase, 15 ns after clk rises. A node has settled at the first reading from
+* phase, 0.5 ns before the strobe, where the comparator reads the outputs. A
+* fixed 15 ns after clk landed just after the chop edge at ff_hot, where vbcp
+* differs by 5 % between the two chop states. The strobe's delay after clk is
+* taken from the latest cycle. A node has settled at the first reading from
 * which every later one stays within its band of the latest, 5 mV for the
 * output common mode and 1 % for the others. The run pauses every second
 * reading and stops once ten readings in a row have held, or at the reading
 * 5 us after the ramp, the limit.
-let first = 0.1u + 15n
+let first_clk = 0.1u
 let steady = 10
 let limit_index = 49
 let check = steady + 1
@@ -52,7 +55,8 @@ let settled = 0
 let done = 0
 let started = 0
 while done = 0
-  let pause = first + check * 100n + 1n
+  let latest_clk = first_clk + check * 100n
+  let pause = latest_clk + 45n
   set pause = "$&pause"
   delete all
   stop when time > $pause
@@ -62,6 +66,14 @@ while done = 0
   else
     resume
   end
+  let half = v(vdd)[length(v(vdd)) - 1] / 2
+  let strobe_at = -1
+  meas tran strobe_at when v(xcolumn.strobe) = half rise = 1 from = $&latest_clk
+  if strobe_at lt 0
+    echo "no strobe in the cycle from $&latest_clk s"
+    quit 1
+  end
+  let first = first_clk + strobe_at - latest_clk - 0.5n
   let cm = (v(outp) + v(outn)) / 2 - v(vcm)
   let at_latest = first + check * 100n
   let settled = 0

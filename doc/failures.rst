@@ -422,6 +422,14 @@ The start-up bench could not report more than about 1.9 us.
   kept the whole column powered off and simulated for 10 us, moved to a deck of its own
   (row bias_startup), judged 6 us after its ramp.
 
+The start-up bench read its nodes inside the chop edge at ff_hot.
+  It read every node 15 ns after clk rises, which at ff_hot is about 2 ns after seqclk and the
+  chop edge, so vbcp read 0.714 and 0.677 V in alternate cycles, 5 % apart, and the run went to
+  its 5 us limit without a figure (1046 s of a signoff sim run). The output common mode itself
+  had held within 3 mV from about 1.5 us. The bench now reads every node 0.5 ns before the
+  strobe, at the strobe's delay after clk in the latest cycle, and start-up reads 2.12, 3.62,
+  2.62 and 1.61 us at tt, ss_cold, ss_hot and ff_hot (signoff sim of the bench on this version).
+
 make column and make mc stopped without their tables.
   signoff names a run folder after the supply given with ``--at`` (tt_vdd_1.8), which the
   column target did not look for, and it exits 1 when a row is missed, which stopped the mc
