@@ -4,12 +4,12 @@ palmac_ota loop gain in integrate, hold and reset
 
 .include benches/rig.spice
 
-* KLU with a 1 Tohm shunt on every node finds the operating point before the
-* ac run, which with the extracted array otherwise fell into a transient
-* operating point that ran for half an hour. Source stepping alone lost it at
-* ff_hot with the 480/0.67 top sources, so gmin stepping is left on; without
-* KLU that stalled for minutes on nine rigs at once.
-.option rshunt=1e12 klu
+* Source stepping with KLU and a 1 Tohm shunt on every node finds the
+* operating point before the ac run, which with the extracted array otherwise
+* fell into a transient operating point that ran for half an hour. Gmin
+* stepping stalls for minutes on nine rigs at once. With the 480/0.67 top
+* sources the default steps lost the point at ff_hot, so they are 1000.
+.option gminsteps=0 rshunt=1e12 klu itl6=1000
 
 vsup vdd 0 {vdd}
 vref vref 0 {vcm}

@@ -388,9 +388,13 @@ Settling was judged against the end of its own window.
 The stab bench lost its operating point at ff_hot with the 480/0.67 top sources.
   The first operating point was found, but the one that the ac run repeats after the
   capacitors are altered failed in source stepping and in the transient operating point that
-  followed. More Newton iterations (itl1 = 500) or source steps did not help in signoff's own
-  start-up file. With gmin stepping left on, as well as KLU and the 1 Tohm shunts, every corner
-  converges in about a minute, and the first landing's margins moved by at most 0.25 deg.
+  followed. More Newton iterations (itl1 = 300 or 500) did not help in signoff's own start-up
+  file. Gmin stepping left on found it at every corner in about 85 s a run, after failing
+  first and handing over to source stepping, and a 100 Gohm shunt in place of 1 Tohm found it
+  in 30 s but moved unity_phase_margin by up to 1.7 deg. The bench now keeps gmin stepping off
+  and gives source stepping 1000 steps (itl6), which finds it at every corner in about 65 s
+  with the same margins as gmin stepping, and the first landing's margins moved by at most
+  0.25 deg.
 
 The stab bench hung at ff_hot on the extracted array.
   Source stepping failed on the operating point that ngspice repeats before the ac run, and
