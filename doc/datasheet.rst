@@ -232,8 +232,11 @@ only the comparator inside the column. Mismatch runs use fixed seeds.
 Electrical characteristics
 --------------------------
 
-The figures come from the clean-clone run of the CI script on this version that the palmac
-overview records under Results. The capacitor array is drawn, and every
+The figures come from the clean-clone run of the CI script on this version, the OTA with
+480/0.67 top sources, on 26 December 2026, which the palmac overview records under Results. The
+row at 1.6 V and 85 C runs the dot bench with typical and with fast transistors at that supply
+and temperature, crossings of the ranges that the four corners leave out; its fast figure
+stands in the ff_hot column. The capacitor array is drawn, and every
 bench of the whole column simulates its capacitance-only extraction, with the other blocks as
 schematics with estimated wire loads. These rows are marked "extracted array" below, and signoff's
 verdict line says "on the schematic" for them because the other blocks are schematics. The block
@@ -255,56 +258,64 @@ the row is not run.
      - Status
    * - Single-cycle dot-product error (dot), %
      - at most 2
-     - 1.08
-     - 1.14
-     - 2.29
-     - 1.72
+     - 0.84
+     - 0.89
+     - 1.30
+     - 1.21
      - extracted array
-     - unmet at ss_hot
+     - met
+   * - Single-cycle error at 1.6 V and 85 C, tt and ff transistors (dot), %
+     - at most 2
+     - 1.51
+     -
+     -
+     - 1.86
+     - extracted array
+     - met
    * - Single-cycle error at ss, stretch (dot), %
      - at most 1
      -
-     - 1.14
-     - 2.29
+     - 0.89
+     - 1.30
      -
      - extracted array
-     - unmet
+     - unmet at ss_hot
    * - Gain error of the straight-line fit (dot), %
      -
-     - -0.88
-     - -1.00
-     - -1.87
-     - -1.35
+     - -0.67
+     - -0.74
+     - -1.04
+     - -0.92
      - extracted array
      - printed
    * - Largest residual of the fit (dot), %
      -
+     - 0.07
      - 0.09
-     - 0.08
-     - 0.63
-     - 0.29
+     - 0.24
+     - 0.18
      - extracted array
      - printed
    * - Zero weights after -1.03 V and after +1.03 V (dot), mV
      -
      - 0.8, 0.8
-     - 0.7, 0.0
+     - 0.9, -0.3
      - 0.5, 0.3
-     - 1.3, 1.3
+     - 1.1, 1.2
      - extracted array
      - printed
    * - INL, single-input sweep (inl), %
      - at most 0.5
-     - 0.003
      - 0.008
-     - 0.004
-     - 0.007
+     - 0.011
+     - 0.008
+     - 0.016
      - extracted array
      - met
    * - Settling to 0.1 % of the final value (settle), ns
      - at most 40
      -
-     - 45.0
+     - 42.5
      -
      -
      - extracted array
@@ -343,7 +354,7 @@ the row is not run.
      - met
    * - Supply current while running (supply), mA
      - at most 1.1
-     - 0.653
+     - 0.639
      -
      -
      -
@@ -351,12 +362,12 @@ the row is not run.
      - met
    * - Start-up of the column on a 0.1 us ramp (startup), us
      - at most 5
-     - 1.92
-     - 3.12
-     - 2.42
-     - not settled
+     - 2.12
+     - 3.62
+     - 2.62
+     - 1.61
      - extracted array
-     - unmet at ff_hot
+     - met
    * - Start-up of the bias cell on a 10 us ramp (bias_startup), us
      - at most 5 (project)
      - 0
@@ -367,58 +378,58 @@ the row is not run.
      - met
    * - Phase margin integrating (stab), deg
      - at least 60
-     - 88.6
-     - 106.8
-     - 102.0
-     - 86.9
+     - 86.8
+     - 105.1
+     - 99.9
+     - 84.9
      - schematic
      - met
    * - Phase margin, worse of hold and reset (stab), deg
      - at least 45
-     - 57.7
-     - 52.8
-     - 54.5
-     - 58.4
+     - 53.7
+     - 49.3
+     - 50.3
+     - 53.9
      - schematic
      - met
    * - Hold and reset crossovers, comparator plates joined (stab), MHz
      -
-     - 219, 250
-     - 187, 183
-     - 184, 194
-     - 255, 300
+     - 210, 240
+     - 184, 179
+     - 178, 188
+     - 247, 290
      - schematic
      - printed
    * - Common-mode phase margin, worst mode (stab), deg
      - at least 45
-     - 94.7
-     - 93.2
-     - 94.3
-     - 95.9
+     - 96.1
+     - 94.1
+     - 95.1
+     - 97.5
      - schematic
      - met
    * - OTA gain at the output centre (stab), dB
      -
-     - 61.2
-     - 58.6
-     - 59.8
-     - 61.2
+     - 63.1
+     - 61.1
+     - 61.7
+     - 63.2
      - schematic
      - printed
    * - OTA gain, worst over +/-0.4 V a side (stab), dB
      - at least 75 (project)
-     - 58.6
-     - 56.3
-     - 48.9
-     - 56.6
+     - 61.2
+     - 59.2
+     - 56.1
+     - 60.3
      - schematic
      - unmet
    * - OTA gain at +/-0.52 V a side (stab), dB
      - at least 66 (project)
-     - 49.7
-     - 47.8
-     - 29.5
-     - 41.5
+     - 55.8
+     - 53.6
+     - 37.8
+     - 48.7
      - schematic
      - unmet
    * - Phase gaps, worse of the two (clkgen), ns
@@ -439,10 +450,10 @@ the row is not run.
      - met
    * - Chopper switch gates after seqclk and before the reset window (clkgen), ns
      - at least 0 (project)
-     - 0.39
-     - 0.65
-     - 0.62
-     - 0.29
+     - 0.40
+     - 0.66
+     - 0.63
+     - 0.30
      - schematic
      - met
    * - Early phase ahead of its late phase, worse of the two (clkgen), ns
@@ -455,10 +466,10 @@ the row is not run.
      - met
    * - Held sum lost each cycle, fitted (model), %
      - 0 to 1 (project)
-     - 0.41
-     - 0.94
-     - 0.72
-     - 0.73
+     - 0.36
+     - 0.76
+     - 0.60
+     - 0.64
      - model against the extracted array
      - met
    * - End of phase 1 after clk falls (clkgen), ns
@@ -468,7 +479,7 @@ the row is not run.
      - 3.20
      - 1.68
      - schematic
-     - met at ss_cold, not recorded elsewhere
+     - met
    * - Chop held through rst_n and between its edges (clkgen), V
      - at most 0.1 (project)
      - 0.00002
@@ -476,23 +487,23 @@ the row is not run.
      - 0.00002
      - 0.00009
      - schematic
-     - not recorded
+     - met
    * - Output noise, sampled estimate from .noise, stretch (noise), mV rms
      - at most 0.3
-     - 0.50
-     - 0.40
      - 0.51
-     - 0.59
+     - 0.40
+     - 0.52
+     - 0.61
      - schematic
      - unmet
    * - Model against transistors, 32-cycle pattern (model), %
      - at most 1
-     - 0.70
-     - 0.28
-     - 1.71
-     - 0.44
+     - 0.59
+     - 0.33
+     - 0.63
+     - 0.32
      - model against the extracted array
-     - unmet at ss_hot
+     - met
    * - Sequencer bench failures, reset test included (seq)
      - 0
      - 0
@@ -518,14 +529,14 @@ the row is not run.
      - routed layout
      - met
 
-The single-cycle error at ss_hot and the mismatch yield miss because full scale still compresses
-at 1.6 V, where the OTA's gain falls at the swing ends. Its cascodes leave saturation there at
-ss_hot, and a gain-boosted OTA that reached the budget's gain lost its phase margin in hold and
-reset. Settling at ss_cold keeps a tail set by the integrating loop, whose summing nodes carry
-about 1 pF each. At ff_hot the column's start-up has not settled at its 5 us limit, because the
-output common mode still moves by more than 5 mV between readings, and this is not traced yet.
-The noise estimate needs about twice the capacitance. The OTA gain rows hold the architecture's
-budget of 75 dB over +/-0.4 V a side and 66 dB at +/-0.52 V, which no landed OTA meets.
+The single-cycle error meets its limit at every corner and at both crossings of 1.6 V and 85 C,
+where it has its least margin (1.86 % with fast transistors), since the output stacks have the
+least headroom there. The mismatch yield meets its share at ss_cold and misses at ss_hot, where
+each first cycle after a clear carries the chopped OTA offset on top of the nominal full-scale
+error. The OTA gain rows hold the architecture's budget of 75 dB over +/-0.4 V a side and 66 dB
+at +/-0.52 V, which the landed folded cascode misses at the swing ends (37.8 dB at ss_hot), and
+settling at ss_cold keeps a tail set by the integrating loop, whose summing nodes carry about
+1 pF each. The noise estimate needs about twice the capacitance.
 
 Mismatch
 --------
@@ -549,17 +560,17 @@ comparator on plates.
      - Status
    * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_cold
-     - 1.03
+     - 0.87
      - not run
-     - 3.38
+     - 2.95
      -
      - 2
-     - 25 of 30 within, unmet
+     - 28 of 30 within, met
    * - Worst single-cycle error, full scale of both signs in both chop states and a chop pair (mc, extracted array), %
      - ss_hot
-     - 2.05
+     - 2.08
      - not run
-     - 3.18
+     - 3.59
      -
      - 2
      - 0 of 30 within, unmet
@@ -570,7 +581,7 @@ comparator on plates.
      -
      -
      - at least 0.93
-     - 0.83, unmet
+     - 0.93, met
    * - Share of samples within 2 % (mc, extracted array)
      - ss_hot
      -
@@ -581,18 +592,18 @@ comparator on plates.
      - 0.00, unmet
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_cold
-     - -7.5
+     - -6.3
      - not run
-     - 10.7
-     - 4.4
+     - 8.5
+     - 3.8
      -
      - printed
    * - Output after one chop pair of zero input (mc, extracted array), mV
      - ss_hot
-     - -7.4
+     - -6.5
      - not run
-     - 10.1
-     - 4.1
+     - 8.6
+     - 3.7
      -
      - printed
    * - Wrong decisions 20 mV either side of a threshold, all samples together (near record of make sweep, extracted array)
@@ -656,7 +667,7 @@ comparator on plates.
      -
      -
      -
-     - 0.44
+     - 0.34
      -
      - printed
    * - Capacitor ratio to Cf at full weight (ratio, extracted array alone), %
@@ -724,34 +735,34 @@ the model bench of the CI run that gave the characteristics above. These are mod
      - ff_hot
    * - Gain error
      - %
-     - -0.89
-     - -0.94
-     - -1.86
-     - -1.42
+     - -0.68
+     - -0.69
+     - -1.01
+     - -1.01
    * - Injected offset
      - mV
-     - 0.177
-     - 0.122
-     - 0.303
-     - 0.327
+     - 0.166
+     - 0.130
+     - 0.302
+     - 0.283
    * - Settling time constant
      - ns
-     - 3.07
-     - 5.99
-     - 4.16
-     - 2.30
+     - 2.89
+     - 5.62
+     - 4.72
+     - 2.43
    * - Leak of the held output, per cycle
      - %
-     - 0.413
-     - 0.944
-     - 0.717
-     - 0.731
+     - 0.355
+     - 0.763
+     - 0.599
+     - 0.638
    * - Charge of a cycle that is not reset
      - mV
-     - 0.540
-     - 0.179
-     - 0.001
-     - 0.457
+     - 0.550
+     - 0.174
+     - 0.017
+     - 0.505
    * - OTA offset, input-referred
      - mV
      - 0

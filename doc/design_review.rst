@@ -265,8 +265,8 @@ repaired, and D2 and D4, which lie inside the OTA, come in the next piece of wor
        near-threshold decisions over mismatch moved to make sweep.
      - .ci/run prints its CPU time with bash's times at its end. Its clean-clone run spent
        6,971 CPU seconds (31.6 minutes on 8 cores), against about 18,000 before. The run of the
-       version with the comparator on plates spent 10,337 CPU seconds, over the budget, and is
-       listed in signoff/pending; the README's CPU table comes from that run.
+       version with 480/0.67 top sources spent 18,924 CPU seconds (87 minutes on 8 cores), over
+       the budget, and is listed in signoff/pending; the README's CPU figures come from that run.
    * - D10
      - At 1.6 V, 85 C dot read 2.78 % (tt) and 3.61 % (ff).
      - High

@@ -52,44 +52,48 @@ Results
 The capacitor array is drawn in Magic (layout/palmac_array.tcl) and every column bench simulates
 its C-only extraction. The other blocks are schematics with estimated wire loads. signoff's
 verdict lines say "on the schematic" for every row, since the other blocks are schematics. The
-figures below come from one run of `.ci/run` on a clean clone of this version, described under
-simulation time.
+figures below come from one run of `.ci/run` on a clean clone of this version, the OTA with
+480/0.67 top sources, on 26 December 2026, described under simulation time. The row at 1.6 V and
+85 C is the dot bench run with tt and ff transistors at that supply and temperature
+(dot_error_low_supply_hot), crossings of the specification's ranges that the four corners leave
+out.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Single-cycle dot-product error (dot) | at most 2 % | 1.08 | 1.14 | 2.29 | 1.72 | missed at ss_hot, pending |
-| Gain error of the straight-line fit (dot), % | | -0.88 | -1.00 | -1.87 | -1.35 | printed |
-| Largest residual of the fit (dot), % | | 0.09 | 0.08 | 0.63 | 0.29 | printed |
-| Zero weights after -1.03 V and after +1.03 V (dot), mV | | 0.8, 0.8 | 0.7, 0.0 | 0.5, 0.3 | 1.3, 1.3 | printed |
-| INL, single-input sweep (inl) | at most 0.5 % | 0.003 | 0.008 | 0.004 | 0.007 | met |
-| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 45.0 | | | missed, pending |
-| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.83 | 0.00 | | missed, pending |
+| Single-cycle dot-product error (dot) | at most 2 % | 0.84 | 0.89 | 1.30 | 1.21 | met |
+| Single-cycle error at 1.6 V and 85 C, tt and ff transistors (dot), % | at most 2 | 1.51 | | | 1.86 | met |
+| Gain error of the straight-line fit (dot), % | | -0.67 | -0.74 | -1.04 | -0.92 | printed |
+| Largest residual of the fit (dot), % | | 0.07 | 0.09 | 0.24 | 0.18 | printed |
+| Zero weights after -1.03 V and after +1.03 V (dot), mV | | 0.8, 0.8 | 0.9, -0.3 | 0.5, 0.3 | 1.1, 1.2 | printed |
+| INL, single-input sweep (inl) | at most 0.5 % | 0.008 | 0.011 | 0.008 | 0.016 | met |
+| Settling to 0.1 % of the final value (settle) | at most 40 ns at ss_cold | | 42.5 | | | missed, pending |
+| Mismatch samples within 2 % (mc, 30 samples) | at least 0.93 | | 0.93 | 0.00 | | met at ss_cold, missed at ss_hot, pending |
 | Comparator offset sigma at 0.8 V (comp, 30 samples), mV | at most 4 | 1.20 | 1.20 | 1.19 | 1.22 | met |
 | OTA input offset sigma, chopper held (ota_offset, 30 samples), mV | at most 1.2 | | 1.08 | | | met |
 | Decisions 10 mV from a threshold, wrong (thresh) | 0 | 0 | 0 | 0 | 0 | met |
 | Decision ahead of seqclk (thresh), ns | at least 0.5 (project) | 2.28 | 3.68 | 3.25 | 1.55 | met |
-| Supply current (supply), mA | at most 1.1 at tt | 0.653 | | | | met |
+| Supply current (supply), mA | at most 1.1 at tt | 0.639 | | | | met |
 | Wrong firings, 32 cycles (column) | 0 at tt | 0 | | | | met |
 | Wrong firings, short pattern (fire) | 0 | 0 | 0 | 0 | 0 | met |
-| Start-up of the column (startup), us | at most 5 | 1.92 | 3.12 | 2.42 | not settled | missed at ff_hot, pending |
+| Start-up of the column (startup), us | at most 5 | 2.12 | 3.62 | 2.62 | 1.61 | met |
 | Start-up of the bias cell on a 10 us ramp (bias_startup), us | at most 5 | 0 | 0 | 0 | 0 | met |
-| Phase margin integrating (stab), deg | at least 60 | 88.6 | 106.8 | 102.0 | 86.9 | met |
-| Phase margin, worse of hold and reset (stab), deg | at least 45 | 57.7 | 52.8 | 54.5 | 58.4 | met |
-| Hold and reset crossovers, comparator's plates joined (stab), MHz | | 219, 250 | 187, 183 | 184, 194 | 255, 300 | printed |
-| Common-mode phase margin, worst mode (stab), deg | at least 45 | 94.7 | 93.2 | 94.3 | 95.9 | met |
-| OTA gain at the output centre (stab), dB | | 61.2 | 58.6 | 59.8 | 61.2 | printed |
-| OTA gain, worst over +/-0.4 V a side (stab), dB | at least 75 (project) | 58.6 | 56.3 | 48.9 | 56.6 | missed, pending |
-| OTA gain at +/-0.52 V a side (stab), dB | at least 66 (project) | 49.7 | 47.8 | 29.5 | 41.5 | missed, pending |
-| Model against transistors, 32 cycles (model), % | at most 1 | 0.70 | 0.28 | 1.71 | 0.44 | missed at ss_hot, pending |
-| Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.41 | 0.94 | 0.72 | 0.73 | met |
+| Phase margin integrating (stab), deg | at least 60 | 86.8 | 105.1 | 99.9 | 84.9 | met |
+| Phase margin, worse of hold and reset (stab), deg | at least 45 | 53.7 | 49.3 | 50.3 | 53.9 | met |
+| Hold and reset crossovers, comparator's plates joined (stab), MHz | | 210, 240 | 184, 179 | 178, 188 | 247, 290 | printed |
+| Common-mode phase margin, worst mode (stab), deg | at least 45 | 96.1 | 94.1 | 95.1 | 97.5 | met |
+| OTA gain at the output centre (stab), dB | | 63.1 | 61.1 | 61.7 | 63.2 | printed |
+| OTA gain, worst over +/-0.4 V a side (stab), dB | at least 75 (project) | 61.2 | 59.2 | 56.1 | 60.3 | missed, pending |
+| OTA gain at +/-0.52 V a side (stab), dB | at least 66 (project) | 55.8 | 53.6 | 37.8 | 48.7 | missed, pending |
+| Model against transistors, 32 cycles (model), % | at most 1 | 0.59 | 0.33 | 0.63 | 0.32 | met |
+| Held sum lost each cycle, fitted (model), % | 0 to 1 | 0.36 | 0.76 | 0.60 | 0.64 | met |
 | Comparator offset fitted for the model (model), mV | -3 to 3 at tt | 0.006 | 0.079 | 0.104 | 0.018 | met |
 | Early phase ahead of its late phase (clkgen), ns | at least 0.5 | 1.65 | 2.47 | 2.46 | 1.25 | met |
 | End of phase 1 after clk falls (clkgen), ns | at most 5 | 2.18 | 3.22 | 3.20 | 1.68 | met |
 | Chop edge after seqclk and before the reset window (clkgen), ns | at least 0 | 0.28 | 0.50 | 0.47 | 0.20 | met |
-| Chopper switch gates after seqclk and before the reset window (clkgen), ns | at least 0 | 0.39 | 0.65 | 0.62 | 0.29 | met |
+| Chopper switch gates after seqclk and before the reset window (clkgen), ns | at least 0 | 0.40 | 0.66 | 0.63 | 0.30 | met |
 | Chop held through rst_n and between its edges (clkgen), V | at most 0.1 | 0.00002 | 0.00002 | 0.00002 | 0.00009 | met |
 | Phase gaps (clkgen), ns | at least 1 | 1.84 | 2.82 | 2.70 | 1.39 | met |
-| Output noise, stretch (noise), mV | at most 0.3 | 0.50 | 0.40 | 0.51 | 0.59 | missed, stretch |
+| Output noise, stretch (noise), mV | at most 0.3 | 0.51 | 0.40 | 0.52 | 0.61 | missed, stretch |
 | Sequencer bench failures (seq) | 0 | 0 | | | | met |
 | Setup and hold slack of the routed sequencer, slow and fast (flow), ns | at least 0 | 1.857, 0.291 | | | | met |
 | Routing violations of the sequencer (flow) | 0 | 0 | | | | met |
@@ -118,25 +122,25 @@ followed, each measured on the extracted array:
 | The reset is a T-switch whose middle node sits at vcm while rst is low, with its outer gate and output track beyond the transfer pfet, and the transfer pair is 30/30 um | outp couples 31.84 fF to x_p against the feedback units' own 32.0 fF (35.07 fF before), ratio_error 0.44 to 0.52 % to 0.020 to 0.065 %, dot's gain error at tt -1.15 to -0.88 % |
 | chop toggles at seqclk and the reset window opens 5 ns after it, 17 ns before phase 1 ends at ss_cold | a reset shares the chop state of the transfer after it, and a full-scale cycle no longer leaves about 0.3 % of itself in the next one at ss_cold |
 
-Together they took dot from 1.28, 2.02, 2.57 and 1.75 % to 1.08, 1.14, 2.29 and 1.72 % at tt,
-ss_cold, ss_hot and ff_hot, and settle at ss_cold from 57.0 to 45.0 ns. A cycle with every weight
-at zero after each sign of full scale, added to the dot pattern, read +3.0 mV after -1.015 V and
--3.8 mV after +1.011 V at ss_cold on the earlier column (the same pattern run on it), and now
-reads 0.7 and 0.0 mV, under 1.3 mV at every corner, with the same sign after both signs of full
-scale. What remains at ss is inside the OTA: its gain at the swing ends, where its cascodes leave
-saturation at ss_hot (-92 mV of Vds - Vdsat on the pmos cascode at the top end), and a summing
-node of about 1 pF.
+On this OTA, whose output stacks fit full scale at 1.6 V and 85 C, dot reads 0.84, 0.89, 1.30
+and 1.21 % at tt, ss_cold, ss_hot and ff_hot. Its least margin is at 1.6 V and 85 C with fast
+transistors, 1.86 % (1.51 % with typical ones), where the output stacks have the least headroom.
+A cycle with every weight at zero after each sign of full scale reads 0.9 and -0.3 mV at ss_cold
+and at most 1.2 mV at every corner. The gain rows miss at the swing ends, 37.8 dB at +/-0.52 V
+a side at ss_hot, where the pmos cascode at the top end sits 59 mV below saturation (Vds -
+Vdsat), and settle at ss_cold, 42.5 ns, keeps a tail set by the integrating loop, whose summing
+nodes carry about 1 pF each.
 
 The mc bench runs full scale of both signs in both chop states, through and crossed
-switches, each as a first cycle after a clear, and a chop pair of zero input. 25 of its 30
-samples at ss_cold now meet 2 % (1.03 to 3.38 %) against 4 before, and none at ss_hot (2.05 to
-3.18 %) against none before. The first zero-input cycle after a clear spreads with a sigma of
-5.10 mV at ss_cold against 6.68 mV before, with its mean from -4.97 to -0.11 mV, since the reset
-now shares the transfer's chop state and the full-scale cycle before it no longer leaves part of
-itself. The decisions on held outputs 20 mV either side of
-thresholds of 0.1, 0.4 and 0.8 V over 30 mismatch samples are a record of `make sweep` (near),
-which was not run on this comparator. The rows not met yet, and every part that is not built,
-are listed with their reasons in `signoff/pending`, which CI prints.
+switches, each as a first cycle after a clear, and a chop pair of zero input. 28 of its 30
+samples at ss_cold meet 2 % (0.87 to 2.95 %), which meets the row's share of 0.93, and none at
+ss_hot (2.08 to 3.59 %), which misses it. Each of those cycles carries the chopped OTA offset
+that only a pair of cycles cancels (design review D5): the first zero-input cycle after a clear
+spreads with a sigma of 5.13 mV at ss_cold and 4.70 mV at ss_hot (means -0.40 and -0.18 mV), and
+at ss_hot it comes on top of a nominal full-scale error of 1.0 to 1.3 % (dot). The decisions on held outputs
+20 mV either side of thresholds of 0.1, 0.4 and 0.8 V over 30 mismatch samples are a record of
+`make sweep` (near), which was not run on this comparator. The rows not met yet, and every part
+that is not built, are listed with their reasons in `signoff/pending`, which CI prints.
 
 Long records
 ------------
@@ -197,29 +201,28 @@ prints the largest difference of the held outputs read before each strobe.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain_error, % | -0.89 | -0.94 | -1.86 | -1.42 |
-| offset, mV | 0.177 | 0.122 | 0.303 | 0.327 |
-| tau, ns | 3.07 | 5.99 | 4.16 | 2.30 |
-| leak, % a cycle | 0.413 | 0.944 | 0.717 | 0.731 |
-| hold_charge, mV | 0.540 | 0.179 | 0.001 | 0.457 |
+| gain_error, % | -0.68 | -0.69 | -1.01 | -1.01 |
+| offset, mV | 0.166 | 0.130 | 0.302 | 0.283 |
+| tau, ns | 2.89 | 5.62 | 4.72 | 2.43 |
+| leak, % a cycle | 0.355 | 0.763 | 0.599 | 0.638 |
+| hold_charge, mV | 0.550 | 0.174 | 0.017 | 0.505 |
 | ota_offset, mV | 0 | 0 | 0 | 0 |
 | comp_offset, mV | 0.006 | 0.079 | 0.104 | 0.018 |
-| model against transistors, % of 1 V (limit 1) | 0.70 | 0.28 | 1.71, missed | 0.44 |
+| model against transistors, % of 1 V (limit 1) | 0.59 | 0.33 | 0.63 | 0.32 |
 
 These are model figures fitted on the schematic leaves with the extracted array, from the model
-bench at each corner in the clean-clone CI run of this version. The
-nominal OTA offset is zero and shows only with mismatch. At ss_hot the transistors land 14 to
-17 mV above the model from the second cycle after the -1.0 V full-scale cycle until the next
-firing, because the OTA's gain at the swing ends (29.5 dB there) loses charge that one linear
-gain term does not carry.
+bench at each corner in the clean-clone CI run of this version that gave the results above. The
+nominal OTA offset is zero and shows only with mismatch. The largest difference, 6.3 mV at
+ss_hot, comes in the run of small held sums after the -1.0 V full-scale cycle, where the model
+sits 3 to 6 mV below the transistors, by turns with the chop state.
 
 `make sweep` also runs the model's long records at each corner's fitted parameters
 (`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs); the figures below come
 from the model runs of the clean-clone CI run of this version, read by `tclsh tb/model_records.tcl`.
-The single-input linearity over every input and weight only echoes the fitted gain (-0.89 to
--1.87 %), since the model is linear by construction and its nominal ota_offset is zero (INL
+The single-input linearity over every input and weight only echoes the fitted gain (-0.68 to
+-1.01 %), since the model is linear by construction and its nominal ota_offset is zero (INL
 0.0001 % of 1 V, the print resolution). Over 1260 random cycles in 63-cycle windows, the fitted
-column fires 2 to 38 times differently from the ideal one (81, 26 and 10 ideal firings at
+column fires 2 to 34 times differently from the ideal one (81, 26 and 10 ideal firings at
 thresholds of 0.1, 0.4 and 0.8 V), mostly through its leak and hold_charge, and its running sum
 differs from the ideal one by up to 0.8 V.
 
@@ -331,16 +334,19 @@ Simulation time
 
 CI must end within 120 minutes on a machine of this kind with two cores, so the whole of
 `.ci/run` is held to 10,000 CPU seconds, which bash's `times` prints at its end. The clean-clone
-run that gave the results above took 49 minutes on 8 cores and 10,337 CPU seconds (10,218 s user
-and 119 s system), over the budget, which `signoff/pending` lists. It ended SIGNOFF OPEN on the
-column's configuration and SIGNOFF PASS on the array's, with all four planted faults caught and
-177 of 177 tests passed. A run of the version before it, with the co-simulation shim that lost a
-sequencer event in one mismatch sample, took 11,974 CPU seconds and 63 minutes. The version
-before the comparator on plates took 6,971 and 8,770 CPU seconds in two runs of the same work,
-so the machine's speed moves the total by about a quarter. One mc run at ss_cold, run alone with
-`rusage all` on an idle machine, took 47.8 s on this version against 45.3 s on the one before,
-so most of the rise comes from the start-up bench at ff_hot, which now runs to its 5 us limit
-(572 s), from the dot pattern's three more cycles, and from the machine.
+run that gave the results above took 87 minutes on 8 cores and 18,924 CPU seconds (18,731 s user
+and 193 s system), almost twice the budget, which `signoff/pending` lists. It ended SIGNOFF OPEN
+on the column's configuration and SIGNOFF PASS on the array's, with all four planted faults
+caught and 179 of 179 tests passed. Read as the span from each run folder's first file to its
+last, with four runs at once beside the tests, the column's runs took 6,526 s for mc (60 runs),
+3,004 s for model (4), 2,392 s for startup (4), 2,074 s for dot (6), 1,372 s for inl (4), 1,019 s
+for fire (4) and 1,920 s for the other benches together; the planted faults took 559 s of wall
+time. On the
+same machine, idle, the two dot runs at tt (the corner and 1.6 V at 85 C) took 416 CPU seconds
+alone against 678 s of span in the CI run, and 496 s on the version before the 480/0.67 top
+sources, so the runs slow each other down by about three fifths here and the new OTA costs no
+more time. Clean-clone runs of earlier versions, with nearly the same benches, took from 6,971
+to 11,974 CPU seconds.
 
 ### Profile of a column run
 
@@ -403,34 +409,37 @@ at its start and end.
 
 ### CPU time of each bench
 
-| Bench | Runs | Seconds, all runs | Longest run, s | Version before the comparator on plates, s |
+| Bench | Runs | Seconds, all runs | Longest run, s | Version before the 480/0.67 top sources, s |
 |---|---|---|---|---|
-| mc | 60 | 3287 | 75 | 2433 |
-| startup | 4 | 1510 | 572 | 779 |
-| model | 4 | 1461 | 380 | 1149 |
-| dot | 4 | 820 | 216 | 433 |
-| inl | 4 | 732 | 189 | 442 |
-| comp | 120 | 651 | 8 | 272 |
-| fire | 4 | 432 | 121 | 375 |
-| column | 1 | 233 | 233 | 198 |
-| clkgen | 4 | 128 | 35 | 89 |
-| flow | 1 | 109 | 109 | 72 |
-| thresh | 4 | 104 | 29 | 74 |
-| supply | 1 | 79 | 79 | 49 |
-| stab | 4 | 58 | 16 | 60 |
-| settle | 1 | 52 | 52 | 36 |
-| noise | 4 | 25 | 12 | 21 |
-| ota_offset | 30 | 22 | 1 | 15 |
-| bias_startup | 4 | 2 | 1 | 1 |
+| mc | 60 | 6526 | 132 | 3287 |
+| model | 4 | 3004 | 782 | 1461 |
+| startup | 4 | 2392 | 722 | 1510 |
+| dot | 6 | 2074 | 390 | 820 (4 runs) |
+| inl | 4 | 1372 | 363 | 732 |
+| fire | 4 | 1019 | 268 | 432 |
+| comp | 120 | 542 | 6 | 651 |
+| column | 1 | 512 | 512 | 233 |
+| stab | 4 | 245 | 65 | 58 |
+| supply | 1 | 149 | 149 | 79 |
+| settle | 1 | 126 | 126 | 52 |
+| clkgen | 4 | 113 | 30 | 128 |
+| flow | 1 | 93 | 93 | 109 |
+| thresh | 4 | 93 | 24 | 104 |
+| noise | 4 | 26 | 13 | 25 |
+| ota_offset | 30 | 20 | 1 | 22 |
+| bias_startup | 4 | 1 | 1 | 2 |
 | seq | 1 | 0 | 0 | 0 |
-| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 156 | | 129 |
-| planted faults of the column's configuration | 3 | 361 | | 260 |
+| the array's configuration (DRC, LVS, extraction, ratio at three corners, its fault) | | 139 | | 156 |
+| planted faults of the column's configuration | 3 | 559 | | 361 |
 
 Times are each run's seconds from its first to its last file in its run folder, all corners and
 samples together, with four runs of the column's configuration and the array's configuration
 running at once. The planted faults rerun the clock generator at four corners, the sequencer's
-bench and one model run at tt. The last column gives the clean-clone run of the version before
-the comparator on plates (6,971 CPU seconds in all).
+bench and one model run at tt. The last column gives the clean-clone run of the version with
+the comparator on plates and the OTA before its 480/0.67 top sources (10,337 CPU seconds in
+all), whose runs took about half as long as this run's. Two dot runs of that version took 496 s
+alone on the machine of this run against 416 s for this version, so the difference lies in the
+machine and its load, not in the circuit.
 
 Files
 -----
