@@ -136,11 +136,12 @@ switches, each as a first cycle after a clear, and a chop pair of zero input. 28
 samples at ss_cold meet 2 % (0.87 to 2.95 %), which meets the row's share of 0.93, and none at
 ss_hot (2.08 to 3.59 %), which misses it. Each of those cycles carries the chopped OTA offset
 that only a pair of cycles cancels (design review D5): the first zero-input cycle after a clear
-spreads with a sigma of 5.13 mV at ss_cold and 4.70 mV at ss_hot (means -0.40 and -0.18 mV), and
-at ss_hot it comes on top of a nominal full-scale error of 1.0 to 1.3 % (dot). The decisions on held outputs
-20 mV either side of thresholds of 0.1, 0.4 and 0.8 V over 30 mismatch samples are a record of
-`make sweep` (near), which was not run on this comparator. The rows not met yet, and every part
-that is not built, are listed with their reasons in `signoff/pending`, which CI prints.
+spreads with a sigma of 5.13 mV at ss_cold and 4.70 mV at ss_hot (means -0.40 and -0.18 mV),
+and at ss_hot it comes on top of a nominal full-scale error of 1.0 to 1.3 % (dot). The decisions
+on held outputs 20 mV either side of thresholds of 0.1, 0.4 and 0.8 V over 30 mismatch samples
+are a record of `make sweep` (near), which was not run on this comparator. The rows not met yet,
+and every part that is not built, are listed with their reasons in `signoff/pending`, which CI
+prints.
 
 Long records
 ------------
@@ -164,8 +165,8 @@ every offset that a transfer carried was multiplied over the record. That accoun
 nominal drift of 22.0 mV and for half of the zero record. What remains of the zero record
 comes from the offsets that the chopper does not reach: with full weight on every input each
 transfer carries about 4.4 times the OTA's input-referred offset, and the sinks and nmos
-cascodes, which are not chopped, leave 0.44 mV sigma of it (ota_offset bench), about 60 mV over
-32 cycles. The rest has not been traced. The zero record misses its limit and is listed in
+cascodes, which are not chopped, left 0.44 mV sigma of it on that version (ota_offset bench),
+about 60 mV over 32 cycles. The rest has not been traced. The zero record misses its limit and is listed in
 `signoff/pending`. Both records' rows are ordinary rows and make sweep keeps signoff's status,
 so it ends with status 1 when a record is missed. With the fixed record's limit tightened to 1 mV
 in a copy, `signoff sim` read 1.911 mV, printed "missed" and exited 1.
@@ -217,8 +218,10 @@ ss_hot, comes in the run of small held sums after the -1.0 V full-scale cycle, w
 sits 3 to 6 mV below the transistors, by turns with the chop state.
 
 `make sweep` also runs the model's long records at each corner's fitted parameters
-(`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs); the figures below come
-from the model runs of the clean-clone CI run of this version, read by `tclsh tb/model_records.tcl`.
+(`make sweep-model MODEL_RUNS=build/signoff` reads existing model runs, one folder
+model-CORNER a corner, as `make model` writes them); the figures below come from the four model
+folders of the clean-clone CI run of this version, linked into that layout and read by
+`tclsh tb/model_records.tcl`.
 The single-input linearity over every input and weight only echoes the fitted gain (-0.68 to
 -1.01 %), since the model is linear by construction and its nominal ota_offset is zero (INL
 0.0001 % of 1 V, the print resolution). Over 1260 random cycles in 63-cycle windows, the fitted
